@@ -1,0 +1,37 @@
+# seafoam-count build
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+LEAVES := input_mux vi_converter tail_mirror osc_core shaper
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+
+.PHONY: all netlist clean test convert
+
+all: netlist rtl
+
+include rtl/Makefile.inc
+
+netlist: $(NETLISTS)
+
+# xschem needs its own folder under HOME, and undo in memory when several start at once
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $< >$(@D)/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line" >&2; exit 1; }
+
+clean:
+	rm -rf build
+
+VIN ?= 1.0
+WSEL ?= 00
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+convert: all
+	@mkdir -p $(HOME)/.xschem
+	$(PYTHON) tools/convert.py $(VIN) $(WSEL)

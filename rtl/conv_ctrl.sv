@@ -1,0 +1,241 @@
+// Conversion control of the voltage-to-count converter.
+//
+// A conversion counts oscillator periods (CLKOSC) during a window of 64, 128
+// or 256 REFCLK cycles, set by WSEL. The window is timed in the REFCLK domain,
+// crosses into the CLKOSC domain to gate a saturating 12-bit counter, and the
+// gate returns as an acknowledgement before the count is copied to COUNT and
+// DONE rises. EN low resets everything, and timeouts make sure DONE always
+// rises, with COUNT at 0 when the oscillator did not answer.
+
+`timescale 1ns / 1ps
+
+module conv_ctrl (
+    input  logic        REFCLK,
+    input  logic        EN,
+    input  logic        TM,
+    input  logic [1:0]  WSEL,
+    input  logic        CLKOSC,
+    output logic [11:0] COUNT,
+    output logic        DONE,
+    output logic        TP,
+    output logic        WINDOW
+);
+
+    localparam logic [2:0] WAKE    = 3'd0;
+    localparam logic [2:0] OPEN    = 3'd1;
+    localparam logic [2:0] DRAIN   = 3'd2;
+    localparam logic [2:0] FINISH  = 3'd3;
+    localparam logic [2:0] RESTART = 3'd4;
+
+    localparam int WAKE_CYCLES     = 3;
+    localparam int READY_TIMEOUT   = 32;
+    localparam int ACK_TIMEOUT     = 16;
+    localparam int READY_CYCLES    = 8;
+
+    // Reset synchronisers
+
+    logic [1:0] ref_reset_sync;
+    logic       ref_reset_n;
+
+    always_ff @(posedge REFCLK or negedge EN) begin
+        if (!EN) ref_reset_sync <= 2'b00;
+        else     ref_reset_sync <= {ref_reset_sync[0], 1'b1};
+    end
+
+    assign ref_reset_n = ref_reset_sync[1];
+
+    logic [1:0] osc_reset_sync;
+    logic       osc_reset_n;
+
+    always_ff @(posedge CLKOSC or negedge EN) begin
+        if (!EN) osc_reset_sync <= 2'b00;
+        else     osc_reset_sync <= {osc_reset_sync[0], 1'b1};
+    end
+
+    assign osc_reset_n = osc_reset_sync[1];
+
+    // Mode synchronisers
+
+    logic [2:0] mode_meta;
+    logic [2:0] mode_sync;
+
+    always_ff @(posedge REFCLK or negedge EN) begin
+        if (!EN) begin
+            mode_meta <= 3'b000;
+            mode_sync <= 3'b000;
+        end else begin
+            mode_meta <= {TM, WSEL};
+            mode_sync <= mode_meta;
+        end
+    end
+
+    logic       tm_sync;
+    logic [1:0] wsel_sync;
+
+    assign tm_sync   = mode_sync[2];
+    assign wsel_sync = mode_sync[1:0];
+
+    // Oscillator domain: ready flag
+
+    logic [2:0] ready_count;
+    logic       osc_ready;
+
+    always_ff @(posedge CLKOSC or negedge osc_reset_n) begin
+        if (!osc_reset_n) begin
+            ready_count <= '0;
+            osc_ready   <= 1'b0;
+        end else if (!osc_ready) begin
+            ready_count <= ready_count + 3'd1;
+            osc_ready   <= (ready_count == 3'(READY_CYCLES - 1));
+        end
+    end
+
+    // Oscillator domain: gate and counter
+
+    logic [1:0]  gate_sync;
+    logic        gate;
+    logic        gate_last;
+    logic [11:0] osc_count;
+
+    always_ff @(posedge CLKOSC or negedge osc_reset_n) begin
+        if (!osc_reset_n) begin
+            gate_sync <= 2'b00;
+            gate_last <= 1'b0;
+        end else begin
+            gate_sync <= {gate_sync[0], WINDOW};
+            gate_last <= gate;
+        end
+    end
+
+    assign gate = gate_sync[1];
+
+    // The edge that sees the gate rise already closes one counted period, so
+    // the counter restarts at 1 to count every period of the gate.
+    always_ff @(posedge CLKOSC or negedge osc_reset_n) begin
+        if (!osc_reset_n)
+            osc_count <= '0;
+        else if (gate && !gate_last)
+            osc_count <= 12'd1;
+        else if (gate && osc_count != 12'hfff)
+            osc_count <= osc_count + 12'd1;
+    end
+
+    // Test divider
+
+    logic [3:0] divider;
+
+    always_ff @(posedge CLKOSC or negedge osc_reset_n) begin
+        if (!osc_reset_n) divider <= '0;
+        else              divider <= divider + 4'd1;
+    end
+
+    assign TP = divider[3] & tm_sync;
+
+    // Return synchronisers
+
+    logic [1:0] ready_return;
+    logic [1:0] ack_return;
+    logic       ready;
+    logic       ack;
+
+    always_ff @(posedge REFCLK or negedge ref_reset_n) begin
+        if (!ref_reset_n) begin
+            ready_return <= 2'b00;
+            ack_return   <= 2'b00;
+        end else begin
+            ready_return <= {ready_return[0], osc_ready};
+            ack_return   <= {ack_return[0], gate};
+        end
+    end
+
+    assign ready = ready_return[1];
+    assign ack   = ack_return[1];
+
+    // Window sequencer
+
+    logic [2:0] state;
+    logic [8:0] timer;
+    logic [2:0] mode_used;
+    logic       ack_seen;
+    logic [8:0] window_cycles;
+    logic       mode_changed;
+
+    assign window_cycles = (mode_used[1:0] == 2'b00) ? 9'd64 :
+                           (mode_used[1:0] == 2'b01) ? 9'd128 : 9'd256;
+
+    assign mode_changed = (state != WAKE) && (state != RESTART) && (mode_sync != mode_used);
+
+    always_ff @(posedge REFCLK or negedge ref_reset_n) begin
+        if (!ref_reset_n) begin
+            state     <= WAKE;
+            timer     <= '0;
+            mode_used <= '0;
+            ack_seen  <= 1'b0;
+            WINDOW    <= 1'b0;
+            COUNT     <= '0;
+            DONE      <= 1'b0;
+        end else if (mode_changed) begin
+            state  <= RESTART;
+            timer  <= '0;
+            WINDOW <= 1'b0;
+            DONE   <= 1'b0;
+        end else begin
+            case (state)
+                WAKE: begin
+                    mode_used <= mode_sync;
+                    ack_seen  <= 1'b0;
+                    timer     <= timer + 9'd1;
+                    if (timer >= 9'(WAKE_CYCLES - 1) && ready) begin
+                        state  <= OPEN;
+                        timer  <= '0;
+                        WINDOW <= 1'b1;
+                    end else if (timer == 9'(READY_TIMEOUT - 1)) begin
+                        state <= FINISH;
+                        COUNT <= '0;
+                        DONE  <= 1'b1;
+                    end
+                end
+
+                OPEN: begin
+                    timer <= timer + 9'd1;
+                    if (ack) ack_seen <= 1'b1;
+                    if (timer == window_cycles - 9'd1) begin
+                        state  <= DRAIN;
+                        timer  <= '0;
+                        WINDOW <= 1'b0;
+                    end
+                end
+
+                // A gate that never came back means the counter was never
+                // cleared, so its content is not this conversion's.
+                DRAIN: begin
+                    timer <= timer + 9'd1;
+                    if (!ack) begin
+                        state <= FINISH;
+                        COUNT <= ack_seen ? osc_count : '0;
+                        DONE  <= 1'b1;
+                    end else if (timer == 9'(ACK_TIMEOUT - 1)) begin
+                        state <= FINISH;
+                        COUNT <= '0;
+                        DONE  <= 1'b1;
+                    end
+                end
+
+                FINISH: ;
+
+                // The acknowledgement wait is bounded like the drain, so a
+                // stopped oscillator cannot hold DONE low for ever.
+                RESTART: begin
+                    timer <= timer + 9'd1;
+                    if (!ack || timer == 9'(ACK_TIMEOUT - 1)) begin
+                        state <= WAKE;
+                        timer <= '0;
+                    end
+                end
+
+                default: state <= WAKE;
+            endcase
+        end
+    end
+
+endmodule

@@ -1,0 +1,135 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Input mux: VIN, or VFORCE in test mode, to VG; VG held at VSS in power-down} 0 -120 0 0 0.4 0.4 {}
+C {iopin.sym} 0 0 0 0 {name=p1 lab=VDDA}
+C {iopin.sym} 0 40 0 0 {name=p2 lab=VSS}
+C {iopin.sym} 0 80 0 0 {name=p3 lab=VIN}
+C {iopin.sym} 0 120 0 0 {name=p4 lab=VFORCE}
+C {ipin.sym} 0 160 0 0 {name=p5 lab=EN}
+C {ipin.sym} 0 200 0 0 {name=p6 lab=TM}
+C {iopin.sym} 0 240 0 0 {name=p7 lab=VG}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 100 0 0 {name=MNV W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {VIN gate: the NMOS carries the low end, the PMOS the high end; about 1 kohm at ss_cold} 340 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 280 100 0 0 {name=l1 lab=SELV}
+C {lab_pin.sym} 320 70 0 0 {name=l2 lab=VIN}
+C {lab_pin.sym} 320 130 0 0 {name=l3 lab=VG}
+C {lab_pin.sym} 320 100 0 0 {name=l4 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 300 0 0 {name=MPV W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 280 300 0 0 {name=l5 lab=SELVB}
+C {lab_pin.sym} 320 270 0 0 {name=l6 lab=VIN}
+C {lab_pin.sym} 320 330 0 0 {name=l7 lab=VG}
+C {lab_pin.sym} 320 300 0 0 {name=l8 lab=VDDA}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 100 0 0 {name=MNF W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {VFORCE gate, as the VIN gate} 740 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 680 100 0 0 {name=l9 lab=SELF}
+C {lab_pin.sym} 720 70 0 0 {name=l10 lab=VFORCE}
+C {lab_pin.sym} 720 130 0 0 {name=l11 lab=VG}
+C {lab_pin.sym} 720 100 0 0 {name=l12 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 300 0 0 {name=MPF W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 680 300 0 0 {name=l13 lab=SELFB}
+C {lab_pin.sym} 720 270 0 0 {name=l14 lab=VFORCE}
+C {lab_pin.sym} 720 330 0 0 {name=l15 lab=VG}
+C {lab_pin.sym} 720 300 0 0 {name=l16 lab=VDDA}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=MCL W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {power-down clamp: VG at VSS keeps the input device off} 1140 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1080 100 0 0 {name=l17 lab=ENB}
+C {lab_pin.sym} 1120 70 0 0 {name=l18 lab=VG}
+C {lab_pin.sym} 1120 130 0 0 {name=l19 lab=VSS}
+C {lab_pin.sym} 1120 100 0 0 {name=l20 lab=VSS}
+
+T {local logic on VDDA, minimum standard-threshold devices: SELV = EN and not TM, SELF = EN and TM} 300 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 500 0 0 {name=MP1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 500 0 0 {name=l21 lab=EN}
+C {lab_pin.sym} 320 470 0 0 {name=l22 lab=VDDA}
+C {lab_pin.sym} 320 530 0 0 {name=l23 lab=ENB}
+C {lab_pin.sym} 320 500 0 0 {name=l24 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 300 650 0 0 {name=MN1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 650 0 0 {name=l25 lab=EN}
+C {lab_pin.sym} 320 620 0 0 {name=l26 lab=ENB}
+C {lab_pin.sym} 320 680 0 0 {name=l27 lab=VSS}
+C {lab_pin.sym} 320 650 0 0 {name=l28 lab=VSS}
+
+C {sky130_fd_pr/pfet_01v8.sym} 500 500 0 0 {name=MP2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 500 0 0 {name=l29 lab=TM}
+C {lab_pin.sym} 520 470 0 0 {name=l30 lab=VDDA}
+C {lab_pin.sym} 520 530 0 0 {name=l31 lab=TMB}
+C {lab_pin.sym} 520 500 0 0 {name=l32 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 500 650 0 0 {name=MN2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 650 0 0 {name=l33 lab=TM}
+C {lab_pin.sym} 520 620 0 0 {name=l34 lab=TMB}
+C {lab_pin.sym} 520 680 0 0 {name=l35 lab=VSS}
+C {lab_pin.sym} 520 650 0 0 {name=l36 lab=VSS}
+
+C {sky130_fd_pr/pfet_01v8.sym} 700 500 0 0 {name=MP3 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 500 0 0 {name=l37 lab=EN}
+C {lab_pin.sym} 720 470 0 0 {name=l38 lab=VDDA}
+C {lab_pin.sym} 720 530 0 0 {name=l39 lab=SELVB}
+C {lab_pin.sym} 720 500 0 0 {name=l40 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 900 500 0 0 {name=MP4 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 500 0 0 {name=l41 lab=TMB}
+C {lab_pin.sym} 920 470 0 0 {name=l42 lab=VDDA}
+C {lab_pin.sym} 920 530 0 0 {name=l43 lab=SELVB}
+C {lab_pin.sym} 920 500 0 0 {name=l44 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 700 650 0 0 {name=MN3 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 650 0 0 {name=l45 lab=EN}
+C {lab_pin.sym} 720 620 0 0 {name=l46 lab=SELVB}
+C {lab_pin.sym} 720 680 0 0 {name=l47 lab=NV}
+C {lab_pin.sym} 720 650 0 0 {name=l48 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 700 800 0 0 {name=MN4 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 800 0 0 {name=l49 lab=TMB}
+C {lab_pin.sym} 720 770 0 0 {name=l50 lab=NV}
+C {lab_pin.sym} 720 830 0 0 {name=l51 lab=VSS}
+C {lab_pin.sym} 720 800 0 0 {name=l52 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 500 0 0 {name=MP5 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1080 500 0 0 {name=l53 lab=SELVB}
+C {lab_pin.sym} 1120 470 0 0 {name=l54 lab=VDDA}
+C {lab_pin.sym} 1120 530 0 0 {name=l55 lab=SELV}
+C {lab_pin.sym} 1120 500 0 0 {name=l56 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 650 0 0 {name=MN5 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1080 650 0 0 {name=l57 lab=SELVB}
+C {lab_pin.sym} 1120 620 0 0 {name=l58 lab=SELV}
+C {lab_pin.sym} 1120 680 0 0 {name=l59 lab=VSS}
+C {lab_pin.sym} 1120 650 0 0 {name=l60 lab=VSS}
+
+C {sky130_fd_pr/pfet_01v8.sym} 700 1000 0 0 {name=MP6 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 1000 0 0 {name=l61 lab=EN}
+C {lab_pin.sym} 720 970 0 0 {name=l62 lab=VDDA}
+C {lab_pin.sym} 720 1030 0 0 {name=l63 lab=SELFB}
+C {lab_pin.sym} 720 1000 0 0 {name=l64 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1000 0 0 {name=MP7 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 1000 0 0 {name=l65 lab=TM}
+C {lab_pin.sym} 920 970 0 0 {name=l66 lab=VDDA}
+C {lab_pin.sym} 920 1030 0 0 {name=l67 lab=SELFB}
+C {lab_pin.sym} 920 1000 0 0 {name=l68 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1150 0 0 {name=MN6 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 1150 0 0 {name=l69 lab=EN}
+C {lab_pin.sym} 720 1120 0 0 {name=l70 lab=SELFB}
+C {lab_pin.sym} 720 1180 0 0 {name=l71 lab=NF}
+C {lab_pin.sym} 720 1150 0 0 {name=l72 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1300 0 0 {name=MN7 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 1300 0 0 {name=l73 lab=TM}
+C {lab_pin.sym} 720 1270 0 0 {name=l74 lab=NF}
+C {lab_pin.sym} 720 1330 0 0 {name=l75 lab=VSS}
+C {lab_pin.sym} 720 1300 0 0 {name=l76 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 1000 0 0 {name=MP8 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1080 1000 0 0 {name=l77 lab=SELFB}
+C {lab_pin.sym} 1120 970 0 0 {name=l78 lab=VDDA}
+C {lab_pin.sym} 1120 1030 0 0 {name=l79 lab=SELF}
+C {lab_pin.sym} 1120 1000 0 0 {name=l80 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1150 0 0 {name=MN8 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1080 1150 0 0 {name=l81 lab=SELFB}
+C {lab_pin.sym} 1120 1120 0 0 {name=l82 lab=SELF}
+C {lab_pin.sym} 1120 1180 0 0 {name=l83 lab=VSS}
+C {lab_pin.sym} 1120 1150 0 0 {name=l84 lab=VSS}
+
+C {capa.sym} 1400 100 0 0 {name=CW1 m=1 value=10f}
+C {lab_pin.sym} 1400 70 0 0 {name=l85 lab=VG}
+C {lab_pin.sym} 1400 130 0 0 {name=l86 lab=VSS}
+T {estimated wire load: VG about 50 um to the input device} 1440 100 0 0 0.2 0.2 {}
