@@ -39,7 +39,7 @@ cdone done 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 59.7u
+tran 0.2n 59.7u
 wrdata conversion.txt v(en) v(xdut.window) v(xdut.clkosc) v(done) v(vddd)
 + v(count11) v(count10) v(count9) v(count8) v(count7) v(count6)
 + v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)

@@ -39,7 +39,7 @@ cdone done 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 12u
+tran 0.2n 12u
 wrdata testmode.txt v(tp) v(xdut.clkosc)
 .endc
 .end

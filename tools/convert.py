@@ -57,7 +57,7 @@ def deck(vin, wsel, folder):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 0.1n {stop}u",
+        f"tran 0.2n {stop}u",
         "wrdata convert.txt v(done) " + " ".join(f"v(count{bit})" for bit in range(11, -1, -1)),
         ".endc",
         ".end",

@@ -5,7 +5,7 @@ from ..settle import final_period, settle_time
 from .common import load, main, report
 
 TARGETS = ["0.7", "1.0", "1.3"]
-FINAL_START = 1.5e-6
+FINAL_START = 1.2e-6
 FINAL_PERIODS = 3
 
 
