@@ -235,3 +235,40 @@ def test_startup_post_on_a_known_wake(tmp_path):
     assert figures["settle_ns"] == pytest.approx(400 - 50.5, abs=0.2)
     assert figures["final_period_ns"] == pytest.approx(50.0, rel=1e-6)
     assert figures["wake_overshoot_mv"] == pytest.approx(50.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("high_node", ["v(xvco.s1)", "v(xvco.d2)"])
+def test_startup_overshoot_takes_the_highest_node(tmp_path, high_node):
+    edge_time, edge_clock = trapezoid(20e6, 1.6e-6, start=100e-9)
+    time = np.union1d(edge_time, np.linspace(0.0, 1.6e-6, 1601))
+    clock = np.interp(time, edge_time, edge_clock)
+    enable = np.where(time > 50e-9, 1.8, 0.0)
+    supply = np.full(time.shape, 1.8)
+    nodes = {name: np.full(time.shape, 1.0)
+             for name in ["v(xvco.s1)", "v(xvco.s2)", "v(xvco.d1)", "v(xvco.d2)"]}
+    nodes[high_node] = np.where((time > 60e-9) & (time < 70e-9), 1.88, 1.0)
+    nodes["v(xvco.s2)"] = np.full(time.shape, 1.83)
+    write(tmp_path / "startup.txt", ["time", "v(clkosc)", "v(en)", "v(vdda)", *nodes],
+          [time, clock, enable, supply, *nodes.values()])
+    code, figures, errors = run_post("measure.post.startup", tmp_path)
+    assert code == 0, errors
+    assert figures["wake_overshoot_mv"] == pytest.approx(80.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("low, high", [(18.0, 18.5), (18.5, 18.0)])
+def test_supply_shift_both_orders(tmp_path, low, high):
+    for supply, megahertz in (("1.62", low), ("1.80", 18.2), ("1.98", high)):
+        time, clock = trapezoid(megahertz * 1e6, 2.0e-6, start=3e-9)
+        write(tmp_path / f"supply_{supply}", ["time", "v(clkosc)"], [time, clock])
+    code, figures, errors = run_post("measure.post.supply", tmp_path)
+    assert code == 0, errors
+    assert figures["shift_pct"] == pytest.approx(0.5 / 18.2 * 100, rel=1e-4)
+
+
+def test_supply_post_fails_without_edges(tmp_path):
+    for supply in ("1.62", "1.80", "1.98"):
+        time = np.linspace(0, 2e-6, 50)
+        write(tmp_path / f"supply_{supply}", ["time", "v(clkosc)"], [time, np.zeros(time.shape)])
+    code, figures, errors = run_post("measure.post.supply", tmp_path)
+    assert code != 0
+    assert "edge" in errors

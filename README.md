@@ -25,10 +25,10 @@ The figures below come from the schematic (no block is drawn yet), each from one
 | supply_shift (1.62 to 1.98 V) | at most 4% | 1.17 | 1.61 | 0.72 | schematic, supply |
 | active_current (1.3 V input) | at most 450 uA at tt | 221 | 187 | 266 | schematic, power |
 | powerdown_current | at most 1 uA | 0.0008 | 0.00007 | 0.119 | schematic, power |
-| test_pin (16 f(TP) against f(CLKOSC)) | at most 0.5% at tt | 0.0003 | not run | not run | schematic, testmode |
-| conversion_typical, conversion (COUNT error) | at most 2 LSB | 0.70 | CONV_SS | CONV_FF | schematic, conversion |
-| count_rises (smallest COUNT step) | at least 1 LSB | 139 | RISE_SS | RISE_FF | schematic, conversion |
-| window_after_settle | at least 0 ns | 895 | WAKE_SS | WAKE_FF | schematic, conversion |
+| test_pin (16 f(TP) against f(CLKOSC)) | at most 0.5% at tt | 0.0012 | tt only | tt only | schematic, testmode |
+| conversion_typical, conversion (COUNT error) | at most 2 LSB | 0.68 | 0.59 | 0.72 | schematic, conversion |
+| count_rises (smallest COUNT step) | at least 1 LSB | 139 | 103 | 203 | schematic, conversion |
+| window_after_settle | at least 0 ns | 895 | 1160 | 898 | schematic, conversion |
 | model_agreement | at most 3% | not built | not built | not built | model |
 | logic_bench, logic_reset | 0 failures, 0 unknowns | not built | | | Icarus |
 | flow_violations and slacks | 0, and no negative slack | not built | | | OpenROAD |
