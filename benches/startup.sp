@@ -1,9 +1,10 @@
 * startup: EN rising at midscale from the power-down operating point, no initial condition
 .include $ROOT/spice/vco.spice
+.param vstart=1.0
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd_digital}
-vin vin_src 0 1.0
+vin vin_src 0 {vstart}
 rin vin_src vin 10k
 vforce vforce_src 0 1.0
 rforce vforce_src vforce 1k

@@ -7,8 +7,8 @@ from ..settle import final_period, settle_time
 from .common import load, main, report
 
 NODES = ["v(xvco.s1)", "v(xvco.s2)", "v(xvco.d1)", "v(xvco.d2)"]
-FINAL_START = 1.2e-6
-FINAL_PERIODS = 4
+FINAL_START = 1.0e-6
+FINAL_PERIODS = 3
 
 
 def measure():

@@ -13,31 +13,39 @@ seafoam-count is a voltage-to-count converter for a duty-cycled sensor hub on SK
 
 ## Results
 
-The figures below come from the schematic (no block is drawn yet), each from one run of `signoff sim signoff/converter.toml BENCH` on 2026-12-25 at the corner shown. The same benches run in CI through `signoff run signoff/converter.toml`, whose spec/table.md holds the figures of the last CI run. Corners: tt is 1.8 V and 27 C; ss_cold is slow process, 1.62 V, -20 C with high resistors and capacitors; ff_hot is fast process, 1.98 V, 85 C with low resistors and capacitors.
+The figures below come from the schematic (no block is drawn yet), from the CI run of `signoff run signoff/converter.toml` on 2026-12-25 (its build/signoff/converter/spec/values.csv). Corners: tt is 1.8 V and 27 C; ss_cold is slow process, 1.62 V, -20 C with high resistors and capacitors; ff_hot is fast process, 1.98 V, 85 C with low resistors and capacitors. Rows that the specification states at the typical corner run at tt only.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source |
+| Row | Limit | tt | ss_cold | ff_hot | Source and bench |
 |---|---|---|---|---|---|
-| f_high (1.3 V input) | at least 16 MHz | 27.9 | 19.1 | 44.2 | schematic, transfer |
+| f_high (1.3 V input) | at least 16 MHz | 27.9 | 19.1 | 44.3 | schematic, transfer |
 | f_ratio (1.3 V over 0.7 V) | at least 2.5 | 2.88 | 3.22 | 2.73 | schematic, transfer |
-| linearity (seven points) | at most 3% of span | 1.27 | 0.47 | 2.76 | schematic, transfer |
+| linearity (seven points) | at most 3% of span | 1.27 | 0.46 | 2.76 | schematic, transfer |
 | input_headroom (input Vds at 1.3 V) | at least 150 mV | 562 | 260 | 876 | schematic, transfer |
-| settle (1% of final period, from EN) | at most 500 ns | 82.6 | 111 | 103 | schematic, startup |
-| supply_shift (1.62 to 1.98 V) | at most 4% | 1.17 | 1.61 | 0.72 | schematic, supply |
-| active_current (1.3 V input) | at most 450 uA at tt | 221 | 187 | 266 | schematic, power |
+| settle (1% of final period, from EN) | at most 500 ns | 83.1 | 112 | 103 | schematic, startup |
+| supply_shift (1.62 to 1.98 V) | at most 4% | 1.16 | 1.61 | 0.72 | schematic, supply |
+| active_current (1.3 V input) | at most 450 uA | 222 | | | schematic, power |
 | powerdown_current | at most 1 uA | 0.0008 | 0.00007 | 0.119 | schematic, power |
-| test_pin (16 f(TP) against f(CLKOSC)) | at most 0.5% at tt | 0.0012 | tt only | tt only | schematic, testmode |
-| conversion_typical, conversion (COUNT error) | at most 2 LSB | 0.68 | 0.59 | 0.72 | schematic, conversion |
-| count_rises (smallest COUNT step) | at least 1 LSB | 139 | 103 | 203 | schematic, conversion |
+| test_pin (16 f(TP) against f(CLKOSC)) | at most 0.5% | 0.0015 | | | schematic, testmode |
+| conversion_typical, conversion (COUNT error) | at most 2 LSB | 0.68 | 0.60 | 0.39 | schematic, conversion |
+| count_rises (smallest COUNT step) | at least 1 LSB | 139 | 103 | 204 | schematic, conversion |
 | window_after_settle | at least 0 ns | 895 | 1160 | 898 | schematic, conversion |
 | model_agreement | at most 3% | not built | not built | not built | model |
 | logic_bench, logic_reset | 0 failures, 0 unknowns | not built | | | Icarus |
 | flow_violations and slacks | 0, and no negative slack | not built | | | OpenROAD |
 | mismatch_spread (stretch) | 3 sigma within 5% | 3.4% (30 samples) | | | schematic, midscale |
 | resolution (stretch) | at least 9 bits | not built | | | model |
-| wake_overshoot (project row) | at most 100 mV | 61.7 | 57.9 | 67.9 | schematic, startup |
-| restart_settle (project row) | at most 500 ns | 99.0 | 150 | 52.6 | schematic, restart |
+| wake_overshoot (project row) | at most 100 mV | 61.7 | 57.8 | 67.8 | schematic, startup |
+| restart_settle (project row) | at most 500 ns | 100 | 152 | 53.3 | schematic, restart |
 
-At tt the three conversions of the conversion bench read 156, 295 and 447 counts at 0.7, 1.0 and 1.3 V. The binding rows for frequency and settling are meant for the extracted core; until the core is drawn they are judged on the schematic, and signoff/pending says so. Everything still open is listed in signoff/pending, which CI prints.
+The conversion bench reads these counts for 16 us windows (schematic, same run):
+
+| Input | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0.7 V | 156 | 95 | 260 |
+| 1.0 V | 295 | 198 | 464 |
+| 1.3 V | 447 | 305 | 710 |
+
+The binding rows for frequency and settling are meant for the extracted core. Until the core is drawn they are judged on the schematic. Everything still open, the layout among it, is listed in signoff/pending, which CI prints. CI took 319 s of wall time on an 8-core machine in that run, most of it in signoff's simulations, which run side by side.
 
 ## Getting started
 
@@ -48,7 +56,7 @@ make convert VIN=1.0      # netlists the leaves, builds the logic, simulates one
 make test                 # the measurement tests (pytest)
 ```
 
-`make convert` also takes `WSEL=01` or `WSEL=10` for the 32 and 64 us windows. It needs numpy, scipy, pytest and matplotlib (`pip install -r requirements.txt`), ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog, Yosys and the SKY130 PDK under `$PDK_ROOT` (default /opt/pdk).
+At tt `make convert VIN=1.0` prints COUNT = 295 and DONE = 1, the count that the conversion bench reads at 1.0 V. `make convert` also takes `WSEL=01` or `WSEL=10` for the 32 and 64 us windows. It needs numpy, scipy, pytest and matplotlib (`pip install -r requirements.txt`), ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog, Yosys and the SKY130 PDK under `$PDK_ROOT` (default /opt/pdk).
 
 The project is signed off by `signoff`, a tool the project needs but does not contain. `signoff run signoff/converter.toml` runs every bench at every corner and holds each figure to the specification; only a last line of SIGNOFF PASS is signed off. Until every part is built it ends in SIGNOFF OPEN, which means that everything that failed is on the pending list. While designing, one bench runs at one corner with `signoff sim signoff/converter.toml BENCH --corner tt`, and the block benches with `signoff sim benches/blocks/blocks.toml BENCH --corner tt`.
 
@@ -87,7 +95,7 @@ The conversion control (rtl/conv_ctrl.sv) synchronises EN, TM and WSEL, waits 8 
 
 ![transfer](doc/img/transfer.png)
 
-The two plots are drawn by `python3 tools/plot.py RUNS doc/img` from the transfer and startup runs named above.
+The two plots are drawn by `python3 tools/plot.py build/signoff/converter/spec doc/img` from the transfer and startup runs of the CI run named above (schematic).
 
 ## Layout of the repository
 
