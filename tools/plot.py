@@ -17,10 +17,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure.edges import frequency, rising_edges  # noqa: E402
+from measure.post.transfer import LEVELS, WINDOW  # noqa: E402
 from measure.waves import read_table  # noqa: E402
 
 CORNERS = ["ss_cold", "tt", "ff_hot"]
-LEVELS = ["0.7", "0.8", "0.9", "1.0", "1.1", "1.2", "1.3"]
 
 
 def transfer(runs, out):
@@ -29,7 +29,7 @@ def transfer(runs, out):
         inputs, megahertz = [], []
         for level in LEVELS:
             table = read_table(runs / "transfer" / corner / f"transfer_{level}")
-            edges = rising_edges(table["time"], table["v(clkosc)"], 1.0e-6, 2.5e-6)
+            edges = rising_edges(table["time"], table["v(clkosc)"], *WINDOW)
             inputs.append(float(level))
             megahertz.append(frequency(edges) / 1e6)
         axes.plot(inputs, megahertz, "o-", label=corner)

@@ -83,7 +83,7 @@ CI (`.ci/run`) installs the packages, runs `make all`, `make test`, then `signof
 
 The input mux passes VIN (or VFORCE in test mode) to VG through transmission gates, and holds VG at VSS in power-down. The V-I converter sets I = (VG - VGS)/R with a long nfet_01v8_lvt input device over a 12.6 kohm res_high_po resistor, and a self-cascoded pfet_01v8_lvt mirror delivers I to NB, the diode of the tail mirror. The tail mirror copies I into both tails of the oscillator, from about 15 uA at 0.7 V to 50 uA at 1.3 V (tt).
 
-The oscillator is a source-coupled NMOS pair with a 1.1 pF cap_mim_m3_1 between its sources. Each drain is pulled up by a 41 kohm resistor and clamped by a diode-connected nfet_01v8_lvt whose body sits on its source, so the swing is one lvt VGS, about 0.55 V, with no body effect. Each half period the tails move the capacitor by twice the swing, so f = I/(4 C dV). The pair runs deeper in weak inversion than the clamps, so the balanced state, with both sides conducting, is unstable (loop gain 1.5 to 2.9).
+The oscillator is a source-coupled NMOS pair with a 1.1 pF cap_mim_m3_1 between its sources. Each drain is pulled up by a 41 kohm resistor and clamped by a diode-connected nfet_01v8_lvt whose body sits on its source, so the swing is one lvt VGS, about 0.55 V, with no body effect. Each half period the tails move the capacitor by twice the swing, so f = I/(4 C dV). The pair runs deeper in weak inversion than the clamps, so the balanced state, with both sides conducting, is unstable (loop gain 1.5 to 2.9 over the three corners, from benches/blocks/osc_sizing.sp with the schematic's devices and ideal tails).
 
 In power-down side 1 of the core (S1 and D1) is held at VDDA and side 2 (S2 and D2) at VSS, so the capacitor stores VDDA and no device conducts. When EN rises, side 2 is lifted by its pair device while S1 and D1 stay held, and a delayed enable releases them about 40 ns later. The tails then discharge S1, and that ramp is the first half-cycle. The startup plot shows it:
 
