@@ -45,7 +45,7 @@ The conversion bench reads these counts for 16 us windows (schematic, same run):
 | 1.0 V | 295 | 198 | 464 |
 | 1.3 V | 447 | 305 | 710 |
 
-The binding rows for frequency and settling are meant for the extracted core. Until the core is drawn they are judged on the schematic. Everything still open, the layout among it, is listed in signoff/pending, which CI prints. CI took 365 s of wall time on an 8-core machine in its last run, most of it in the simulations, which signoff runs side by side.
+The binding rows for frequency and settling are meant for the extracted core. Until the core is drawn they are judged on the schematic. Everything still open, the layout among it, is listed in signoff/pending, which CI prints. CI took 392 s of wall time on an 8-core machine in its last run, most of it in the simulations, which signoff runs side by side.
 
 ## Getting started
 
