@@ -9,9 +9,13 @@ PYTHON ?= python3
 LEAVES := input_mux vi_converter tail_mirror osc_core shaper
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist clean test convert
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+BLOCKS := osc_core tail_mirror shaper
+LAYOUTS := $(BLOCKS:%=build/layout/%.gds) build/layout/core.gds
 
-all: netlist rtl
+.PHONY: all netlist layout clean test convert
+
+all: netlist rtl layout
 
 include rtl/Makefile.inc
 
@@ -22,6 +26,16 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $< >$(@D)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line" >&2; exit 1; }
+
+layout: $(LAYOUTS)
+
+# each script draws its cell in build/layout and writes CELL.mag and CELL.gds there
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1
+	@test -s $@ || { echo "layout of $* wrote no GDS, see $(@D)/$*.log" >&2; exit 1; }
+
+build/layout/core.gds: $(BLOCKS:%=build/layout/%.gds)
 
 clean:
 	rm -rf build

@@ -30,8 +30,12 @@ C {lab_pin.sym} 720 370 0 0 {name=l6 lab=D2}
 C {lab_pin.sym} 720 430 0 0 {name=l7 lab=S2}
 C {lab_pin.sym} 720 400 0 0 {name=l8 lab=VSS}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 600 0 0 {name=C1 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
-T {timing cap, about 1.1 pF: 29 MHz at 50 uA and tt} 540 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 600 0 0 {name=C1A model=cap_mim_m3_1 W=23 L=11.5 MF=1 spiceprefix=X}
+T {timing cap in two halves, about 1.1 pF: 29 MHz at 50 uA and tt} 540 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=C1B model=cap_mim_m3_1 W=23 L=11.5 MF=1 spiceprefix=X}
+T {plates swapped against C1A, so S1 and S2 see the same bottom-plate load} 840 570 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 570 0 0 {name=l85 lab=S2}
+C {lab_pin.sym} 800 630 0 0 {name=l86 lab=S1}
 C {lab_pin.sym} 500 570 0 0 {name=l9 lab=S1}
 C {lab_pin.sym} 500 630 0 0 {name=l10 lab=S2}
 
@@ -146,16 +150,3 @@ C {lab_pin.sym} 1920 570 0 0 {name=l74 lab=END}
 C {lab_pin.sym} 1920 630 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 1920 600 0 0 {name=l76 lab=VSS}
 
-C {capa.sym} 300 800 0 0 {name=CW1 m=1 value=10f}
-C {lab_pin.sym} 300 770 0 0 {name=l77 lab=D1}
-C {lab_pin.sym} 300 830 0 0 {name=l78 lab=VSS}
-C {capa.sym} 450 800 0 0 {name=CW2 m=1 value=10f}
-C {lab_pin.sym} 450 770 0 0 {name=l79 lab=D2}
-C {lab_pin.sym} 450 830 0 0 {name=l80 lab=VSS}
-C {capa.sym} 600 800 0 0 {name=CW3 m=1 value=8f}
-C {lab_pin.sym} 600 770 0 0 {name=l81 lab=S1}
-C {lab_pin.sym} 600 830 0 0 {name=l82 lab=VSS}
-C {capa.sym} 750 800 0 0 {name=CW4 m=1 value=8f}
-C {lab_pin.sym} 750 770 0 0 {name=l83 lab=S2}
-C {lab_pin.sym} 750 830 0 0 {name=l84 lab=VSS}
-T {estimated wire loads: drains about 40 um of metal 1 and 2 each to the pair gates and the shaper; sources about 30 um to the tails} 300 860 0 0 0.2 0.2 {}

@@ -138,13 +138,3 @@ C {lab_pin.sym} 2980 600 0 0 {name=l89 lab=EN}
 C {lab_pin.sym} 3020 630 0 0 {name=l90 lab=DRIVE}
 C {lab_pin.sym} 3020 570 0 0 {name=l91 lab=VDDA}
 C {lab_pin.sym} 3020 600 0 0 {name=l92 lab=VDDA}
-C {capa.sym} 2600 0 0 0 {name=CW1 m=1 value=3f}
-C {lab_pin.sym} 2600 -30 0 0 {name=lw1 lab=DIFF_OUT}
-C {lab_pin.sym} 2600 30 0 0 {name=lw2 lab=VSS}
-C {capa.sym} 2750 0 0 0 {name=CW2 m=1 value=3f}
-C {lab_pin.sym} 2750 -30 0 0 {name=lw3 lab=RAIL_OUT}
-C {lab_pin.sym} 2750 30 0 0 {name=lw4 lab=VSS}
-C {capa.sym} 2900 0 0 0 {name=CW3 m=1 value=10f}
-C {lab_pin.sym} 2900 -30 0 0 {name=lw5 lab=CLKOSC}
-C {lab_pin.sym} 2900 30 0 0 {name=lw6 lab=VSS}
-T {estimated wire loads: about 20 um on each inner node, about 100 um from CLKOSC to the logic} 2600 70 0 0 0.2 0.2 {}

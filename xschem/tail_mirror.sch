@@ -99,7 +99,3 @@ C {lab_pin.sym} 1320 420 0 0 {name=l58 lab=ENB}
 C {lab_pin.sym} 1320 480 0 0 {name=l59 lab=VSS}
 C {lab_pin.sym} 1320 450 0 0 {name=l60 lab=VSS}
 
-C {capa.sym} 300 700 0 0 {name=CW1 m=1 value=15f}
-C {lab_pin.sym} 300 670 0 0 {name=l61 lab=NB}
-C {lab_pin.sym} 300 730 0 0 {name=l62 lab=VSS}
-T {estimated wire load: NB runs about 60 um across the array and to the shaper} 340 700 0 0 0.2 0.2 {}
