@@ -75,7 +75,7 @@ proc mx {x} {global xc; expr {2.0 * $xc - $x}}
 # Generated devices
 
 device pair  sky130_fd_pr__nfet_01v8_lvt {w 5 l 0.3 nf 6 guard 0 topc 0 botc 1}
-device clamp sky130_fd_pr__nfet_01v8_lvt {w 8 l 1 nf 4 guard 1 topc 1 botc 0}
+device clamp sky130_fd_pr__nfet_01v8_lvt {w 8 l 1 nf 4 guard 0 topc 1 botc 0}
 device load  sky130_fd_pr__pfet_01v8 {w 10 l 0.18 nf 4 guard 0}
 device hold  sky130_fd_pr__pfet_01v8 {w 6 l 0.15 nf 4 guard 0}
 device hold1 sky130_fd_pr__pfet_01v8 {w 2 l 0.15 nf 1 guard 0 topc 0 botc 1}
@@ -148,8 +148,11 @@ tap ns 10.55 30.0 10.95 46.0
 # Deep n-well with the two clamp p-wells cut out of its n-well
 rect dnwell 10.5 28.2 [expr {$W-10.5}] 47.4
 rect nwell 10.1 27.8 [expr {$W-10.1}] $H
+# Each p-well is the clamp diffusion plus 0.34 um to the n-well, and a single
+# p-tap row below it; a guard ring would add about 20% to the junction.
 foreach x [list $xMC1 [mx $xMC1]] {
-    hole nwell [expr {$x-3.415}] [expr {$yMC-4.895}] [expr {$x+3.415}] [expr {$yMC+4.895}]
+    hole nwell [expr {$x-3.065}] [expr {$yMC-4.895}] [expr {$x+3.065}] [expr {$yMC+4.185}]
+    rect pwell [expr {$x-3.065}] [expr {$yMC-4.895}] [expr {$x+3.065}] [expr {$yMC+4.185}]
 }
 
 # Timing capacitor: top plates come up through an m4 tab and an m3 island to the
@@ -245,7 +248,7 @@ foreach {x s} [list $xR1 1 [mx $xR1] -1] {
     }
 }
 
-# Clamps: sources and their p-well ring on D, drains and gates on T
+# Clamps: sources and their p-well tap on D, drains and gates on T
 
 foreach {x s} [list $xMC1 1 [mx $xMC1] -1] {
     foreach d {-2.58 0 2.58} {
@@ -253,6 +256,9 @@ foreach {x s} [list $xMC1 1 [mx $xMC1] -1] {
         rect m1 [expr {$x+$d-0.115}] [expr {$yMC-4.6}] [expr {$x+$d+0.115}] [expr {$yMC-4.1}]
     }
     rect m1 [expr {$x-2.695}] [expr {$yMC-4.75}] [expr {$x+2.695}] [expr {$yMC-4.45}]
+    rect psd [expr {$x-2.9}] [expr {$yMC-4.715}] [expr {$x+2.9}] [expr {$yMC-4.425}]
+    rect psc [expr {$x-2.78}] [expr {$yMC-4.655}] [expr {$x+2.78}] [expr {$yMC-4.485}]
+    rect li [expr {$x-2.86}] [expr {$yMC-4.655}] [expr {$x+2.86}] [expr {$yMC-4.485}]
     foreach d {-1.29 1.29} {
         rect m1 [expr {$x+$d-0.115}] [expr {$yMC+3.8}] [expr {$x+$d+0.115}] [expr {$yMC+4.1}]
     }
@@ -296,11 +302,10 @@ rect m2 [expr {$x-1.12}] [expr {$yMS+1.0}] 24.31 [expr {$yMS+1.5}]
 via1 24.15 [expr {$yMS+1.25}] 0.15 0.16
 rect m1 24.0 [expr {$yMS+1.0}] 24.3 [expr {$H-1.0}]
 
-# D1 hold switch beside it: source to the VDDA strap, drain to the clamp ring
+# D1 hold switch beside it: source to the VDDA strap, drain to the clamp's outer source
 rect m1 24.0 44.0 25.395 44.5
-rect m1 25.605 38.685 25.835 43.75
-rect m1 25.065 38.685 25.835 38.975
-rect mcon 25.125 38.745 25.295 38.915
+rect m1 25.605 36.0 25.835 43.75
+rect m1 24.525 36.0 25.835 36.4
 
 # END across the top to both hold switch gates
 rect m2 12.44 45.88 25.66 46.33
