@@ -28,10 +28,6 @@ proc via2 {x y} {
 proc via3 {x y} {
     rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
 }
-proc mcon {x y} {
-    rect m1 [expr {$x-0.145}] [expr {$y-0.145}] [expr {$x+0.145}] [expr {$y+0.145}]
-    rect mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
-}
 
 # Tap strip: diffusion, contact row, li and mcon row under a metal1 strap
 proc tap {kind x1 y1 x2 y2} {
@@ -156,7 +152,8 @@ foreach x [list $xMC1 [mx $xMC1]] {
 }
 
 # Timing capacitor: top plates come up through an m4 tab and an m3 island to the
-# source wires; the bottom plates reach the port wires in the centre gap through
+# source wires. The islands sit 1.35 um above the cap because capm.11 wants
+# 1.34 um from any other metal3. The bottom plates reach the port wires in the centre gap through
 # short m3 tabs, one above the other so that they cross the two m2 wires apart.
 
 foreach {x s} [list $xM1 1 [mx $xM1] -1] {
