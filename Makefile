@@ -13,13 +13,17 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 BLOCKS := osc_core tail_mirror shaper
 LAYOUTS := $(BLOCKS:%=build/layout/%.gds) build/layout/core.gds
 
-.PHONY: all netlist layout clean test convert
+.PHONY: all netlist layout clean test convert crossings
 
 all: netlist rtl layout
 
 include rtl/Makefile.inc
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/core.spice
+
+# the core's schematic with the three drawn leaves, for configurations that do not list the leaves
+build/core.spice: spice/core.spice $(BLOCKS:%=build/xschem/%.spice)
+	cat $^ >$@
 
 # xschem needs its own folder under HOME, and undo in memory when several start at once
 build/xschem/%.spice: xschem/%.sch
@@ -45,6 +49,10 @@ WSEL ?= 00
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# outside CI: the block, transfer and startup benches at every crossing, into doc/crossings.md
+crossings: all
+	$(PYTHON) tools/crossings.py
 
 convert: all
 	@mkdir -p $(HOME)/.xschem

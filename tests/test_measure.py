@@ -90,8 +90,8 @@ def edges_from_periods(spans, start=0.0):
 def test_settle_at_known_edge():
     spans = [60e-9, 45e-9, 38e-9, 33.6e-9] + [33.3e-9] * 10
     edges = edges_from_periods(spans, start=100e-9)
-    # the first period within 1% of 33.3 ns starts at the fourth edge
-    expected = 60e-9 + 45e-9 + 38e-9
+    # the first period within 1% of 33.3 ns ends at the fifth edge
+    expected = 60e-9 + 45e-9 + 38e-9 + 33.6e-9
     assert settle_time(edges, 100e-9, 33.3e-9) == pytest.approx(expected, rel=1e-9)
 
 
@@ -100,7 +100,7 @@ def test_settle_takes_the_last_disturbance():
     late = [34e-9] + [33.3e-9] * 6 + [40e-9] + [33.3e-9] * 6
     for spans in (early, late):
         edges = edges_from_periods(spans)
-        assert settle_time(edges, 0.0, 33.3e-9) == pytest.approx(sum(spans[:8]), rel=1e-9)
+        assert settle_time(edges, 0.0, 33.3e-9) == pytest.approx(sum(spans[:9]), rel=1e-9)
 
 
 def test_settle_fails_when_still_moving():
@@ -232,7 +232,7 @@ def test_startup_post_on_a_known_wake(tmp_path):
           [time, np.array(clock), enable, supply, s1, low, low, low])
     code, figures, errors = run_post("measure.post.startup", tmp_path)
     assert code == 0, errors
-    assert figures["settle_ns"] == pytest.approx(400 - 50.5, abs=0.2)
+    assert figures["settle_ns"] == pytest.approx(450 - 50.5, abs=0.2)
     assert figures["final_period_ns"] == pytest.approx(50.0, rel=1e-6)
     assert figures["wake_overshoot_mv"] == pytest.approx(50.0, rel=1e-6)
 

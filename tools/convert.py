@@ -29,6 +29,7 @@ def deck(vin, wsel, folder):
         f".lib {kit}/libs.tech/combined/sky130.lib.spice tt",
         f".include {kit}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
         *[f".include {ROOT}/build/xschem/{leaf}.spice" for leaf in LEAVES],
+        f".include {ROOT}/spice/core.spice",
         f".include {ROOT}/spice/vco.spice",
         f".include {folder}/converter.spice",
         ".param vdd=1.8 vdd_digital=1.8",

@@ -75,7 +75,7 @@ C {lab_pin.sym} 1020 390 0 0 {name=l42 lab=cascode_out}
 C {lab_pin.sym} 1020 450 0 0 {name=l43 lab=NB}
 C {lab_pin.sym} 1020 420 0 0 {name=l44 lab=VDDA}
 T {matches MC1. Holds MP2 drain at MP1 drain across VDDA} 1060 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 600 0 0 {name=MN1 W=80 L=4 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 600 0 0 {name=MN1 W=40 L=4 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 600 0 0 {name=l45 lab=VG}
 C {lab_pin.sym} 620 570 0 0 {name=l46 lab=mirror_gate}
 C {lab_pin.sym} 620 630 0 0 {name=l47 lab=input_source}

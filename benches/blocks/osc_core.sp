@@ -9,6 +9,13 @@ xtail vdda 0 enx nb s1 s2 tail_mirror
 xosc vdda 0 enx s1 s2 d1 d2 osc_core
 cd1 d1 0 5f
 cd2 d2 0 5f
+
+* estimated wire loads: drains about 40 um to the pair gates and the shaper, sources about 30 um to the tails
+cwd1 d1 0 10f
+cwd2 d2 0 10f
+cws1 s1 0 8f
+cws2 s2 0 8f
+cwnb nb 0 15f
 .control
 set num_threads=1
 tran 0.05n 1.5u

@@ -25,9 +25,9 @@ XB4 nb nb 0 0 sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=1
 
 Xdut vdda 0 en d1 d2 nb clkosc shaper
 
-* load: counter input, plus 5 fF estimated wire load
+* load: counter input, plus 15 fF estimated wire load to the logic
 Xload clkosc 0 0 vload vload yload sky130_fd_sc_hd__inv_1
-Cwire clkosc 0 5f
+Cwire clkosc 0 15f
 Cyload yload 0 2f
 
 .control
