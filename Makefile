@@ -11,7 +11,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 BLOCKS := osc_core tail_mirror shaper
-LAYOUTS := $(BLOCKS:%=build/layout/%.gds) build/layout/core.gds
+LAYOUTS := $(BLOCKS:%=build/layout/%.gds) build/layout/core.gds build/extracted/core_wells.spice
 
 .PHONY: all netlist layout clean test convert crossings
 
@@ -40,6 +40,11 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "layout of $* wrote no GDS, see $(@D)/$*.log" >&2; exit 1; }
 
 build/layout/core.gds: $(BLOCKS:%=build/layout/%.gds)
+
+# the core as extracted, with the clamp wells' junction capacitance that Magic leaves out
+build/extracted/core_wells.spice: build/layout/core.gds layout/well_junction.py netlist
+	signoff extract signoff/core.toml core
+	$(PYTHON) layout/well_junction.py $< build/extracted/core.spice $@
 
 clean:
 	rm -rf build

@@ -81,9 +81,10 @@ device ninv3 sky130_fd_pr__nfet_01v8 {w 0.42 l 4 nf 1 guard 0 topc 0 botc 1}
 device ninv4 sky130_fd_pr__nfet_01v8 {w 0.42 l 8 nf 1 guard 0 topc 0 botc 1}
 device ncap  sky130_fd_pr__nfet_01v8 {w 6 l 6 nf 1 guard 0 topc 0 botc 1}
 # guard ring metal only on the side that lands on the mid rail (bottom once rotated)
-device res1  sky130_fd_pr__res_high_po_0p69 {l 11 nx 8 guard 1 viagl 100}
-device res2  sky130_fd_pr__res_high_po_0p69 {l 11 nx 8 guard 1 viagr 100}
-device mim   sky130_fd_pr__cap_mim_m3_1 {w 23 l 11.5}
+set segment 7
+device res1  sky130_fd_pr__res_high_po_0p69 [list l $segment nx 8 guard 1 viagl 100]
+device res2  sky130_fd_pr__res_high_po_0p69 [list l $segment nx 8 guard 1 viagr 100]
+device mim   sky130_fd_pr__cap_mim_m3_1 {w 23 l 11}
 
 load $cell
 
@@ -220,11 +221,13 @@ via1 $xS2 $yS2
 rect m2 [expr {$xS2-0.16}] [expr {$yS2-0.25}] 45.54 [expr {$yS2+0.25}]
 rect m2 13.2 [expr {$yENB-0.25}] 48.8 [expr {$yENB+0.25}]
 
-# Load resistors: eight 11 um segments in series, ends on the inner side
+# Load resistors: eight segments in series, ends on the inner side. The T and D risers stay
+# where 11 um segments put them, and short straps reach the ends of the shorter segments.
 
 foreach {x s} [list $xR1 1 [mx $xR1] -1] {
-    set xe [expr {$x - 6.5125*$s}]
-    set xt [expr {$x + 6.5125*$s}]
+    set half [expr {$segment / 2.0 + 1.0125}]
+    set xe [expr {$x - $half*$s}]
+    set xt [expr {$x + $half*$s}]
     for {set k 0} {$k < 7} {incr k} {
         set y0 [expr {$yR - 4.095 + 1.17*$k}]
         set xl [expr {($k % 2 == 0) ? $xe : $xt}]
@@ -236,6 +239,7 @@ foreach {x s} [list $xR1 1 [mx $xR1] -1] {
     rect m1 [expr {min($xt-1.0375*$s, $xT+0.15*$s)}] [expr {$yT-0.25}] [expr {max($xt-1.0375*$s, $xT+0.15*$s)}] [expr {$yT+0.25}]
     rect m1 [expr {$xT-0.15}] [expr {$yT-0.25}] [expr {$xT+0.15}] 41.8
     set xd [expr {$x + 6.54*$s}]
+    rect m1 [expr {min($xt, $xd+0.25*$s)}] [expr {$yDt-0.25}] [expr {max($xt, $xd+0.25*$s)}] [expr {$yDt+0.25}]
     if {$s == 1} {
         rect m1 [expr {$xd-0.25}] [expr {$yDt}] [expr {$xd+0.25}] [expr {$yD1+0.25}]
         via1 $xd $yD1

@@ -4,8 +4,9 @@ Usage: python3 layout/well_junction.py CORE.gds EXTRACTED.spice OUT.spice
 
 Each clamp of osc_core sits in its own p-well (tied to D1 or D2) inside one deep n-well on VDDA.
 Magic extracts that junction as 0.12 fF/um2 of area overlap. The kit's pw2dn diode has
-cj = sw_pw_dnw_cj (0.3824 fF/um2 at tt) and cjsw = 0.3743 fF/um at tt, both scaled by the
-corner's sw_pw_dnw_cj, so we add the rest at zero bias as one capacitor per drain.
+cj = 0.3824 fF/um2 and cjsw = 0.3743 fF/um at tt, so we add the rest at zero bias as one
+capacitor per drain. Signoff reads every capacitor as a number, so the tt value stands at
+every corner (the kit moves cj by about 21% at ss and ff).
 """
 
 import sys
@@ -33,11 +34,8 @@ def wells(gds):
 
 
 def added_capacitance(area, perimeter):
-    """Missing capacitance as an ngspice expression in the kit's corner parameter, and its tt value in fF."""
-    expression = (f"{{sw_pw_dnw_cj/{CJ_TT_FF * 1e-3:g}*({area:.4f}*{CJ_TT_FF:g}e-15"
-                  f"+{perimeter:.4f}*{CJSW_TT_FF:g}e-15)-{area * MAGIC_AREA_FF:.4f}e-15}}")
-    typical = area * (CJ_TT_FF - MAGIC_AREA_FF) + perimeter * CJSW_TT_FF
-    return expression, typical
+    """Missing junction capacitance in fF at tt and zero bias."""
+    return area * (CJ_TT_FF - MAGIC_AREA_FF) + perimeter * CJSW_TT_FF
 
 
 def main(gds, extracted, out):
@@ -54,11 +52,11 @@ def main(gds, extracted, out):
     if not lines or not lines[0].startswith("*") or len(ends) != 1:
         raise SystemExit(f"{extracted} is not one extracted subcircuit")
 
-    expression, typical = added_capacitance(area1, perimeter1)
+    typical = added_capacitance(area1, perimeter1)
     added = [f"* p-well to deep n-well junction missing from the extraction: {area1:.2f} um2 and "
              f"{perimeter1:.2f} um per clamp, {typical:.2f} fF at tt and zero bias, added by "
              "layout/well_junction.py"]
-    added += [f"Cpw2dn_{drain} {drain} VDDA {expression}" for drain in ("D1", "D2")]
+    added += [f"Cpw2dn_{drain} {drain} VDDA {typical:.4f}e-15" for drain in ("D1", "D2")]
     lines[ends[0]:ends[0]] = added
     open(out, "w").write("\n".join(lines) + "\n")
     print(f"p-well {area1:.2f} um2, {perimeter1:.2f} um per clamp: added {typical:.2f} fF at D1 and at D2 "

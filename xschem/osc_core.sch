@@ -30,9 +30,9 @@ C {lab_pin.sym} 720 370 0 0 {name=l6 lab=D2}
 C {lab_pin.sym} 720 430 0 0 {name=l7 lab=S2}
 C {lab_pin.sym} 720 400 0 0 {name=l8 lab=VSS}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 600 0 0 {name=C1A model=cap_mim_m3_1 W=23 L=11.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 600 0 0 {name=C1A model=cap_mim_m3_1 W=23 L=11 MF=1 spiceprefix=X}
 T {timing cap in two halves, about 1.1 pF: 29 MHz at 50 uA and tt} 540 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=C1B model=cap_mim_m3_1 W=23 L=11.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=C1B model=cap_mim_m3_1 W=23 L=11 MF=1 spiceprefix=X}
 T {plates swapped against C1A, so S1 and S2 see the same bottom-plate load} 840 570 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 570 0 0 {name=l85 lab=S2}
 C {lab_pin.sym} 800 630 0 0 {name=l86 lab=S1}
@@ -53,13 +53,13 @@ C {lab_pin.sym} 720 70 0 0 {name=l16 lab=T2}
 C {lab_pin.sym} 720 130 0 0 {name=l17 lab=D2}
 C {lab_pin.sym} 720 100 0 0 {name=l18 lab=D2}
 
-C {sky130_fd_pr/res_high_po_0p69.sym} 200 220 0 0 {name=R1 L=88 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 200 220 0 0 {name=R1 L=56 model=res_high_po_0p69 spiceprefix=X mult=1}
 T {about 41 kohm: pulls the off side to T1, carries a small share at balance} 100 260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 190 0 0 {name=l19 lab=T1}
 C {lab_pin.sym} 200 250 0 0 {name=l20 lab=D1}
 C {lab_pin.sym} 180 220 0 0 {name=l21 lab=VSS}
 
-C {sky130_fd_pr/res_high_po_0p69.sym} 600 220 0 0 {name=R2 L=88 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 600 220 0 0 {name=R2 L=56 model=res_high_po_0p69 spiceprefix=X mult=1}
 T {as R1} 620 260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 190 0 0 {name=l22 lab=T2}
 C {lab_pin.sym} 600 250 0 0 {name=l23 lab=D2}
