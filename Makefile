@@ -11,9 +11,10 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 BLOCKS := osc_core tail_mirror shaper
-LAYOUTS := $(BLOCKS:%=build/layout/%.gds) build/layout/core.gds build/extracted/core_wells.spice
+LAYOUTS := $(BLOCKS:%=build/layout/%.gds) build/layout/core.gds \
+	build/extracted/core_wells.spice build/extracted/osc_core_wells.spice
 
-.PHONY: all netlist layout clean test convert crossings
+.PHONY: all netlist layout clean test convert crossings wake-mismatch
 
 all: netlist rtl layout
 
@@ -41,10 +42,10 @@ build/layout/%.gds: layout/%.tcl
 
 build/layout/core.gds: $(BLOCKS:%=build/layout/%.gds)
 
-# the core as extracted, with the clamp wells' junction capacitance that Magic leaves out
-build/extracted/core_wells.spice: build/layout/core.gds layout/well_junction.py netlist
-	signoff extract signoff/core.toml core
-	$(PYTHON) layout/well_junction.py $< build/extracted/core.spice $@
+# a cell with the clamps, as extracted, with the wells' junction capacitance that Magic leaves out
+build/extracted/%_wells.spice: build/layout/%.gds layout/well_junction.py netlist
+	signoff extract signoff/core.toml $*
+	$(PYTHON) layout/well_junction.py $< build/extracted/$*.spice $@
 
 clean:
 	rm -rf build
@@ -58,6 +59,11 @@ test:
 # outside CI: the block, transfer and startup benches at every crossing, into doc/crossings.md
 crossings: all
 	$(PYTHON) tools/crossings.py
+
+# outside CI: startup and restart over 30 fixed-seed mismatch samples at the slow and fast corners
+wake-mismatch: all
+	signoff sim signoff/converter.toml startup restart --corner ss_cold,ff_hot --samples 30 --out build/wake_mismatch \
+		| tee build/wake_mismatch.log
 
 convert: all
 	@mkdir -p $(HOME)/.xschem

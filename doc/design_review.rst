@@ -30,7 +30,7 @@ The plan was read against the specification before any circuit was drawn, by wor
    * - R4
      - "VGS above 0.3 V at ff_hot" ignores body effect, so a design at that edge gives f_ratio near 2.2.
      - puts f_ratio at risk
-     - The input device keeps its body at VSS and runs at 0.485 V of VGS at 0.7 V input at ff_hot (vi_converter block bench).
+     - The input device keeps its body at VSS and runs at 518 mV of VGS at 0.7 V input at ff_hot (vi_converter block bench, W=40 since the core was drawn).
      - transfer at ff_hot
    * - R5
      - The settle budget left out the slew of a large PMOS mirror gate: 240 to 445 ns at ss_cold.
@@ -70,15 +70,56 @@ The plan was read against the specification before any circuit was drawn, by wor
    * - S1
      - A precharged capacitor hides a balanced state that the clamp sizing makes stable: with pair gm below the load conductance at balance, a core that starts from 0 V across C1, or whose force pin rises from 0 V with EN high, stays balanced.
      - breaks settle in the field
-     - The loop gain at balance was 1.0 to 1.09 in the first sizing and is 1.5 to 2.9 now (doc/notes/osc_core-balance-gain.md).
+     - The loop gain at balance was 1.0 to 1.09 in the first sizing (doc/notes/osc_core-balance-gain.md). With the 26 kohm loads of the drawn core it is 1.65 to 7.7 over 15 to 60 uA at the three corners (benches/blocks/osc_sizing.sp with `--at rl=38.1`, ideal tails).
      - restart at every corner (project row restart_settle), at 0.7, 1.0 and 1.3 V
    * - S2
      - The stored state drives one plate far above VDDA at every wake: with S1 at VDDA, the lift of S2 pushes S1 towards 3 V.
      - overstress at every wake
-     - The stored charge stays, and S1 and D1 are held at VDDA until the lift of side 2 is over (doc/notes/osc_core-wake-overshoot.md). The highest node is 57 to 68 mV above VDDA.
+     - The stored charge stays, and S1 and D1 are held at VDDA until the lift of side 2 is over (doc/notes/osc_core-wake-overshoot.md). On the extracted core the highest node is 46 to 55 mV above VDDA at the three corners and at most 66 mV at the crossings (doc/crossings.md).
      - startup at every corner (project row wake_overshoot, 100 mV)
    * - S3
      - Three separate layouts of osc_core, tail_mirror and shaper leave the wires between them out of every extracted run, and DRC and LVS never see the blocks together.
      - the extracted rows would not show the real core
-     - The layout is not drawn yet. When it is, one core cell places and wires the three blocks, and DRC, LVS and extraction run on that cell.
-     - not built yet (signoff/pending)
+     - One cell, core, places and wires the three blocks inside a substrate guard ring (layout/core.tcl). DRC, LVS and extraction run on it, and every bench of the converter simulates its extraction.
+     - `signoff run signoff/core.toml`; every bench of `signoff run signoff/converter.toml`
+
+Review of the layout plan
+-------------------------
+
+A reading of the layout plan against the netlisted leaves and the sign-off tool's documentation added L1 to L5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - Each clamp's isolated p-well loads its drain through the p-well to deep n-well junction, about 35 fF at zero bias by the kit's pw2dn diode, while Magic extracts only 0.12 fF/um2 of overlap. The missing part never reaches sign-off, at the top of the transfer curve where linearity and f_ratio are thinnest.
+     - puts linearity and f_ratio at risk
+     - The p-wells are cut to the clamp diffusion plus one tap row (55.66 um2 and 30.42 um each). layout/well_junction.py adds the missing 25.99 fF at tt and zero bias to D1 and to D2 of Magic's netlist, and that netlist is the core that the converter configuration signs off. The added load made the transfer convex at ff_hot, which the 26 kohm loads fixed (doc/notes/osc_core-extracted-drain-load.md).
+     - transfer on the extracted core at every corner in CI; `make layout` prints the added capacitance
+   * - L2
+     - Taps drawn only in the core cell leave each block's wells floating when it is checked alone (nwell.4, LU.2, LU.3, floating bodies in LVS).
+     - breaks DRC and LVS of the three blocks
+     - Each block script draws its own substrate and well taps, and layout/core.tcl adds only the outer guard ring.
+     - `signoff run signoff/core.toml` (drc and lvs of each cell)
+   * - L3
+     - A row-end dummy that shares diffusion with NB, a finger-by-finger pair and an lvt dummy beside a held node add devices that LVS keeps.
+     - breaks LVS as drawn
+     - The four tail_mirror dummies sit on their own diffusion with every terminal on VSS, and LVS drops them as shorted. M1 and M2 are mirror images side by side with no dummies.
+     - lvs of tail_mirror and osc_core; power at ff_hot on the extracted core
+   * - L4
+     - Estimated wire loads are ideal capacitors in the leaf schematics, and an ideal element fails LVS.
+     - breaks LVS until the order is fixed
+     - The loads left the schematics of osc_core, tail_mirror and shaper in the change that added the layout. The block benches carry them on the ports, and the CLKOSC wire to the logic is in spice/vco.spice.
+     - lvs of the three blocks
+   * - L5
+     - Edge stubs for labels and D1 and D2 at minimum spacing add drain capacitance for nothing.
+     - minor
+     - Every port is labelled on a wire that runs there. D1 and D2 run 1.0 um apart in osc_core and the core, and the extraction gives 29.9 and 31.2 fF of wiring on them.
+     - extracted core figures in every bench
+

@@ -212,8 +212,8 @@ def test_transfer_post_fails_on_a_missing_level(tmp_path):
     assert "transfer_0.8" in errors
 
 
-def test_startup_post_on_a_known_wake(tmp_path):
-    # EN rises at 50 ns; the clock starts at 100 ns slow, then runs at 20 MHz from 400 ns
+def write_known_wake(path, prefix):
+    """EN rises at 50 ns; the clock starts at 100 ns slow, then runs at 20 MHz from 400 ns."""
     first = [100e-9, 190e-9, 270e-9, 340e-9, 400e-9]
     edges = first + list(400e-9 + 50e-9 * np.arange(1, 23))
     time, clock = [0.0, 50e-9, 51e-9], [0.0, 0.0, 0.0]
@@ -227,14 +227,35 @@ def test_startup_post_on_a_known_wake(tmp_path):
     supply = np.full(time.shape, 1.8)
     s1 = np.where(time < 60e-9, 1.85, 1.0)
     low = np.full(time.shape, 1.0)
-    write(tmp_path / "startup.txt", ["time", "v(clkosc)", "v(en)", "v(vdda)", "v(xvco.s1)", "v(xvco.s2)",
-                          "v(xvco.d1)", "v(xvco.d2)"],
+    nodes = [f"v({prefix}{node})" for node in ("s1", "s2", "d1", "d2")]
+    write(path, ["time", "v(clkosc)", "v(en)", "v(vdda)", *nodes],
           [time, np.array(clock), enable, supply, s1, low, low, low])
+
+
+def test_startup_post_on_a_known_wake(tmp_path):
+    write_known_wake(tmp_path / "startup.txt", "xvco.")
     code, figures, errors = run_post("measure.post.startup", tmp_path)
     assert code == 0, errors
+    # the first period inside the band ends at 450 ns
     assert figures["settle_ns"] == pytest.approx(450 - 50.5, abs=0.2)
     assert figures["final_period_ns"] == pytest.approx(50.0, rel=1e-6)
     assert figures["wake_overshoot_mv"] == pytest.approx(50.0, rel=1e-6)
+
+
+def test_core_post_on_a_known_wake(tmp_path):
+    write_known_wake(tmp_path / "core.txt", "")
+    code, figures, errors = run_post("measure.post.core", tmp_path)
+    assert code == 0, errors
+    assert figures["settle_ns"] == pytest.approx(450 - 50.5, abs=0.2)
+    assert figures["f_mhz"] == pytest.approx(20.0, rel=1e-6)
+    assert figures["wake_overshoot_mv"] == pytest.approx(50.0, rel=1e-6)
+
+
+def test_core_post_fails_on_the_startup_names(tmp_path):
+    write_known_wake(tmp_path / "core.txt", "xvco.")
+    code, _, errors = run_post("measure.post.core", tmp_path)
+    assert code != 0
+    assert "v(s1)" in errors
 
 
 @pytest.mark.parametrize("high_node", ["v(xvco.s1)", "v(xvco.d2)"])

@@ -31,8 +31,21 @@ BENCHES = [
     ("startup", "benches/crossings/converter.toml", ["settle_ns", "wake_overshoot_mv"]),
 ]
 
-SUMMARY = re.compile(r"^(\S+) (\S+): (.*)$")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\b")
 ROW = re.compile(r"^row (\S+), (.*)$")
+
+
+def printed(folder):
+    """Figures that the deck and its post-processor printed as 'name = number'; the last one counts."""
+    figures = {}
+    for log in ("run.log", "post.log"):
+        path = folder / log
+        if path.exists():
+            for line in path.read_text(errors="replace").splitlines():
+                match = FIGURE.match(line)
+                if match:
+                    figures[match.group(1)] = match.group(2)
+    return figures
 
 
 def run(bench, config, corner):
@@ -41,15 +54,8 @@ def run(bench, config, corner):
     command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(folder)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (OUT / f"{bench}_{corner}.log").write_text(result.stdout + result.stderr)
-    figures, rows = {}, []
-    for line in result.stdout.splitlines():
-        summary = SUMMARY.match(line)
-        if summary and summary.group(1) == bench and summary.group(2) == corner:
-            for pair in summary.group(3).split(", "):
-                name, _, value = pair.partition("=")
-                figures[name] = value
-        if ROW.match(line):
-            rows.append(line)
+    figures = printed(folder / "spec" / bench / corner)
+    rows = [line for line in result.stdout.splitlines() if ROW.match(line)]
     if result.returncode != 0 or not figures:
         return {}, rows, f"run failed (exit {result.returncode}), see build/crossings/{bench}_{corner}.log"
     return figures, rows, None
@@ -62,7 +68,12 @@ def table(bench, names, results):
         cells = []
         for corner in CORNERS:
             figures, _, failure = results[bench, corner]
-            cells.append("failed" if failure else figures.get(name, "not printed"))
+            if failure:
+                cells.append("failed")
+            elif name in figures:
+                cells.append(f"{float(figures[name]):.4g}")
+            else:
+                cells.append("not printed")
         lines.append(f"| {name} | " + " | ".join(cells) + " |")
     lines.append("")
     for corner in CORNERS:
@@ -92,8 +103,8 @@ def main():
         "Each block's bench and the whole-circuit transfer and startup benches ran once at every crossing "
         "below, with the core as drawn and extracted where the configuration lists its layout. "
         "The crossings are defined in `benches/crossings/corners.toml`, and ss_cold is the locked corner. "
-        "Row lines are copied from signoff's own output. A figure that a run did not print is shown as "
-        "such, and a run that failed says so.",
+        "Figures are read from each run's own log, and row lines are copied from signoff's output. "
+        "A figure that a run did not print is shown as such, and a run that failed says so.",
         "",
     ]
     for bench, _, names in BENCHES:
