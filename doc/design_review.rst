@@ -15,8 +15,8 @@ The plan was read against the specification before any circuit was drawn, by wor
    * - R1
      - A skewed-threshold inverter on one drain trips at a pfet_01v8_lvt threshold, 0.66 V at ss_cold and 0.25 V at ff_hot, while the drain swing stays under about 0.7 V. At ss_cold it never trips and at ff_hot it trips next to VDDA.
      - breaks f_high, f_ratio, conversion, test_pin
-     - The shaper is an NMOS pair on D1 and D2 with its tail mirrored from NB, so it decides at the crossing, followed by the skewed inverter. Its block bench (schematic) puts the trip within 2.3 mV of the crossing and 173 mV inside both drain levels at every corner and crossing.
-     - transfer and conversion at every corner; benches/blocks/shaper.sp at the corners and four crossings (run once, outside CI)
+     - The shaper is an NMOS pair on D1 and D2 with its tail mirrored from NB, so it decides at the crossing, followed by the skewed inverter. Its block bench on the extracted shaper puts the trip within 2.75 mV of the crossing and at least 172 mV inside both drain levels at ss_cold and the eight crossings of doc/crossings.md.
+     - transfer and conversion at every corner; benches/blocks/shaper.sp at the crossings (`make crossings`, outside CI)
    * - R2
      - The shaper leaks in power-down: a drain at VDDA with an lvt PMOS on at ff_hot passes about 0.9 uA.
      - puts powerdown_current at risk

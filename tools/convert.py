@@ -14,7 +14,9 @@ sys.path.insert(0, str(ROOT))
 from measure.counts import decode  # noqa: E402
 from measure.waves import read_table  # noqa: E402
 
-LEAVES = ["input_mux", "vi_converter", "tail_mirror", "osc_core", "shaper"]
+LEAVES = ["input_mux", "vi_converter"]
+# the drawn core as extracted, with its clamp wells, as the sign-off benches simulate it
+CORE = ROOT / "build" / "extracted" / "core_wells.spice"
 WINDOW_US = {"00": 16, "01": 32, "10": 64, "11": 64}
 
 
@@ -29,7 +31,7 @@ def deck(vin, wsel, folder):
         f".lib {kit}/libs.tech/combined/sky130.lib.spice tt",
         f".include {kit}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
         *[f".include {ROOT}/build/xschem/{leaf}.spice" for leaf in LEAVES],
-        f".include {ROOT}/spice/core.spice",
+        f".include {CORE}",
         f".include {ROOT}/spice/vco.spice",
         f".include {folder}/converter.spice",
         ".param vdd=1.8 vdd_digital=1.8",

@@ -1,13 +1,14 @@
 # seafoam-count
 
-seafoam-count is a voltage-to-count converter for a duty-cycled sensor hub on SKY130. When EN rises it wakes, turns a sensor voltage of 0.7 to 1.3 V into a frequency, counts that frequency over a window of 16, 32 or 64 us timed by a 4 MHz reference clock, reports a 12-bit count with DONE, and sleeps again when EN falls. The oscillator stores its first half-cycle as charge on its timing capacitor while it is powered down, so it runs settled from its first period, about 100 ns after EN. A test mode takes the input from a force pin and brings the oscillator divided by 16 out on TP.
+seafoam-count is a voltage-to-count converter for a duty-cycled sensor hub on SKY130. When EN rises it wakes, turns a sensor voltage of 0.7 to 1.3 V into a frequency, counts that frequency over a window of 16, 32 or 64 us timed by a 4 MHz reference clock, reports a 12-bit count with DONE, and sleeps again when EN falls. The oscillator stores its first half-cycle as charge on its timing capacitor while it is powered down, so its period is within 1% of final 110 to 210 ns after EN. A test mode takes the input from a force pin and brings the oscillator divided by 16 out on TP.
 
 ```
- VIN ---10k--+                                                                       
-             [input_mux]--VG--[vi_converter]--NB--[tail_mirror]==S1,S2==[osc_core]--D1,D2--[shaper]--CLKOSC--+
- VFORCE --1k-+    EN, TM                                             (MIM timing cap)                          |
-                  analog blocks on VDDA                                                                         |
- REFCLK, EN, TM, WSEL[1:0] ------------------------------------------> [conv_ctrl] <--------------------------+
+                                          +------------------------- core (drawn) --------------------------+
+ VIN ---10k--+                            |                                                                 |
+             [input_mux]--VG--[vi_converter]--NB-->[tail_mirror]==S1,S2==[osc_core]--D1,D2--[shaper]--CLKOSC--+
+ VFORCE --1k-+    EN, TM                  |                               (MIM timing cap)                  |  |
+                  analog blocks on VDDA   +-----------------------------------------------------------------+  |
+ REFCLK, EN, TM, WSEL[1:0] ----------------------------------------------> [conv_ctrl] <----------------------+
                                                         COUNT[11:0], DONE, TP on VDDD
 ```
 
@@ -56,9 +57,9 @@ make convert VIN=1.0      # netlists the leaves, builds the logic, simulates one
 make test                 # the measurement tests (pytest)
 ```
 
-At tt `make convert VIN=1.0` prints COUNT = 295 and DONE = 1, the count that the conversion bench reads at 1.0 V. `make convert` also takes `WSEL=01` or `WSEL=10` for the 32 and 64 us windows. It needs numpy, scipy, pytest and matplotlib (`pip install -r requirements.txt`), ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog, Yosys and the SKY130 PDK under `$PDK_ROOT` (default /opt/pdk).
+`make convert` simulates the drawn core as extracted, with input_mux and vi_converter from their schematics, as the sign-off benches do. At tt `make convert VIN=1.0` prints COUNT = CONVERT_COUNT and DONE = 1, the count that the conversion bench reads at 1.0 V. It also takes `WSEL=01` or `WSEL=10` for the 32 and 64 us windows. It needs numpy, scipy, pytest, matplotlib and klayout (`pip install -r requirements.txt`), ngspice 45 with XSPICE and d_cosim, xschem, Magic, Icarus Verilog, Yosys, `signoff` and the SKY130 PDK under `$PDK_ROOT` (default /opt/pdk).
 
-The project is signed off by `signoff`, a tool the project needs but does not contain. `signoff run signoff/converter.toml` runs every bench at every corner and holds each figure to the specification; only a last line of SIGNOFF PASS is signed off. Until every part is built it ends in SIGNOFF OPEN, which means that everything that failed is on the pending list. While designing, one bench runs at one corner with `signoff sim signoff/converter.toml BENCH --corner tt`, and the block benches with `signoff sim benches/blocks/blocks.toml BENCH --corner tt`.
+The project is signed off by `signoff`, a tool the project needs but does not contain. `signoff run signoff/converter.toml` runs every bench at every corner on the extracted core and holds each figure to the specification, and `signoff run signoff/core.toml` checks the drawn core. Only a last line of SIGNOFF PASS is signed off. Until every part is built the converter ends in SIGNOFF OPEN, which means that everything that failed is on the pending list. While designing, one bench runs at one corner with `signoff sim signoff/converter.toml BENCH --corner tt`, the block benches with `signoff sim benches/blocks/blocks.toml BENCH --corner tt`, and `signoff extract signoff/core.toml CELL` checks and extracts one drawn cell in seconds.
 
 CI (`.ci/run`) installs the packages, runs `make all`, `make test`, then `signoff run` on each configuration in signoff/, prints signoff/pending and its own wall time.
 
@@ -81,9 +82,9 @@ CI (`.ci/run`) installs the packages, runs `make all`, `make test`, then `signof
 
 ## How it works
 
-The input mux passes VIN (or VFORCE in test mode) to VG through transmission gates, and holds VG at VSS in power-down. The V-I converter sets I = (VG - VGS)/R with a long nfet_01v8_lvt input device over a 12.6 kohm res_high_po resistor, and a self-cascoded pfet_01v8_lvt mirror delivers I to NB, the diode of the tail mirror. The tail mirror copies I into both tails of the oscillator, from about 15 uA at 0.7 V to 50 uA at 1.3 V (tt).
+The input mux passes VIN (or VFORCE in test mode) to VG through transmission gates, and holds VG at VSS in power-down. The V-I converter sets I = (VG - VGS)/R with a long nfet_01v8_lvt input device (W=40 L=4) over a 12.6 kohm res_high_po resistor, and a self-cascoded pfet_01v8_lvt mirror delivers I to NB, the diode of the tail mirror. The tail mirror copies I into both tails of the oscillator, from about 12.5 uA at 0.7 V to 46 uA at 1.3 V (tt, vi_converter block bench).
 
-The oscillator is a source-coupled NMOS pair with a 1.1 pF cap_mim_m3_1 between its sources. Each drain is pulled up by a 41 kohm resistor and clamped by a diode-connected nfet_01v8_lvt whose body sits on its source, so the swing is one lvt VGS, about 0.55 V, with no body effect. Each half period the tails move the capacitor by twice the swing, so f = I/(4 C dV). The pair runs deeper in weak inversion than the clamps, so the balanced state, with both sides conducting, is unstable (loop gain 1.5 to 2.9 over the three corners, from benches/blocks/osc_sizing.sp with the schematic's devices and ideal tails).
+The oscillator is a source-coupled NMOS pair with its timing capacitor between the sources, two cap_mim_m3_1 halves of 23 x 11 um with swapped plates (about 1.05 pF). Each drain is pulled up by a 26 kohm resistor and clamped by a diode-connected nfet_01v8_lvt whose body sits on its source, so the swing is one lvt VGS, about 0.55 V, with no body effect. Each half period the tails move the capacitor by twice the swing, so f = I/(4 C dV). The pair runs deeper in weak inversion than the clamps, so the balanced state, with both sides conducting, is unstable (loop gain 1.65 to 7.7 over 15 to 60 uA at the three corners, from benches/blocks/osc_sizing.sp with the schematic's devices and ideal tails). The load resistors were 41 kohm until the core was drawn. The extracted drain load then made the transfer convex at ff_hot, and the shorter resistors fixed that (doc/notes/osc_core-extracted-drain-load.md).
 
 In power-down side 1 of the core (S1 and D1) is held at VDDA and side 2 (S2 and D2) at VSS, so the capacitor stores VDDA and no device conducts. When EN rises, side 2 is lifted by its pair device while S1 and D1 stay held, and a delayed enable releases them about 40 ns later. The tails then discharge S1, and that ramp is the first half-cycle. The startup plot shows it:
 
@@ -95,21 +96,40 @@ The conversion control (rtl/conv_ctrl.sv) synchronises EN, TM and WSEL, waits 8 
 
 ![transfer](doc/img/transfer.png)
 
-The two plots are drawn by `python3 tools/plot.py build/signoff/converter/spec doc/img` from the transfer and startup runs of the CI run named above (schematic).
+The two plots are drawn by `python3 tools/plot.py build/signoff/converter/spec doc/img` from the transfer and startup runs of the CI run named above (extracted core).
+
+## Layout
+
+The drawn core is one cell, core, that holds osc_core, tail_mirror and shaper and the wires between them inside a p+ guard ring on VSS. Each block is drawn by its own short Magic script in layout/ with the kit's device generators and carries its own taps, so it passes DRC and LVS alone. `make layout` builds the GDS into build/layout and the extracted netlists into build/extracted.
+
+![core layout](doc/img/core_layout.png)
+
+The tail mirror's twelve W=5 L=2 units sit in two rows, D A B B A D over D B A A B D (diode, tail 1, tail 2), with a dummy on its own diffusion at each row end and every dummy terminal on VSS. In osc_core the pair devices are mirror images side by side, and each clamp sits in its own p-well, tied to its source, inside one deep n-well on VDDA. The two MIM halves have swapped plates, so S1 and S2 see the same bottom-plate load, and no other metal 3 or 4 runs over them. D1 and D2 run 1.0 um apart to the shaper, and every port is labelled on a wire of the core's top cell. The picture is drawn by `python3 tools/layout_png.py build/layout/core.gds doc/img/core_layout.png`.
+
+Magic extracts each clamp's p-well to deep n-well junction at a third of the kit's pw2dn value, so layout/well_junction.py adds the rest to Magic's netlist of the core: 25.99 fF at D1 and at D2 (55.66 um2 and 30.42 um per well, tt, zero bias). That netlist is the core that every converter bench simulates. Signoff reads each capacitor as a number, so the tt value stands at every corner, while the kit moves cj by about 21% at ss and ff. Magic also puts about 50 fF across the timing capacitor, most likely the plate overlap counted twice. It stays in the netlist, which costs about 4.5% of frequency everywhere (doc/notes/core-extracted-timing-cap.md).
+
+`signoff run signoff/core.toml` checks DRC in both decks, LVS and extraction of the three blocks and the core, and holds two rows of its own on the core alone: its area (core_area, at most 7500 um2) and its settling from EN with 30 uA into NB (core_settle, at most 500 ns, benches/core.sp). The settle row is there because signoff's spec check of an analog configuration needs at least one row that a bench measures.
+
+## Crossings and mismatch
+
+`make crossings` runs the vi_converter, shaper and osc_core block benches and the whole-circuit transfer and startup benches at ss_cold and eight crossings (slow and cold at 1.98 V, fast and hot at 1.62 V, fast devices with high passives, slow devices with low passives, and sf and fs at -20 and 85 C), on the extracted blocks and core. It writes doc/crossings.md. In its run of 2026-12-25 every row held at every crossing. The least margins there were f_ratio 2.633 (fast devices with high passives) and 2.642 (sf, 85 C), INL 2.30% (fast and hot at 1.62 V) and input Vds 303 mV (slow devices with low passives).
+
+`make wake-mismatch` runs the startup and restart benches over 30 fixed-seed mismatch samples at ss_cold and ff_hot on the extracted core. In its run of 2026-12-25 the worst settle from EN was 215.0 ns (ss_cold, 204.6 to 215.0 ns, ff_hot 108.8 to 115.7 ns), the worst restart_settle 365.3 ns (ss_cold, 351.9 to 365.3 ns, ff_hot 129.6 to 133.9 ns), and the highest node over VDDA 55.7 mV.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | the five analog leaves |
-| spice/ | the hand-written upper levels, vco and converter |
+| spice/ | the hand-written upper levels, core, vco and converter |
+| layout/ | the Magic scripts of the three drawn blocks and the core, and the well junction script |
 | rtl/ | conv_ctrl and its build rules |
-| benches/ | the sign-off benches; benches/blocks/ has the block benches |
+| benches/ | the sign-off benches; benches/blocks/ has the block benches, benches/crossings/ the crossings |
 | measure/ | measurements on waveforms and the benches' post-processing |
 | tests/ | pytest tests of the measurements; tests/cases/ holds their inputs |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | the design review table, design notes and plots |
-| tools/ | `make convert` and the plots |
+| signoff/ | the locked limits, the two configurations and the pending list |
+| doc/ | the design review table, the crossings report, design notes and plots |
+| tools/ | `make convert`, `make crossings`, the plots and the layout picture |
 
 ## References
 
