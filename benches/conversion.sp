@@ -4,15 +4,17 @@
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd_digital}
-vin vin_src 0 pwl(0 0.7 19.7u 0.7 19.8u 1.0 39.7u 1.0 39.8u 1.3)
+vin vin_src 0 pwl(0 0.7 21.7u 0.7 21.8u 1.0 43.7u 1.0 43.8u 1.3)
 rin vin_src vin 10k
 vforce vforce_src 0 1.0
 rforce vforce_src vforce 1k
 vrefclk refclk_src 0 pulse(0 {vdd_digital} 100n 1n 1n 124n 250n)
 rrefclk refclk_src refclk 50
-ven en_src 0 pwl(0 0 0.1u 0 0.101u {vdd_digital} 19.6u {vdd_digital} 19.601u 0
-+ 20.1u 0 20.101u {vdd_digital} 39.6u {vdd_digital} 39.601u 0
-+ 40.1u 0 40.101u {vdd_digital} 59.6u {vdd_digital} 59.601u 0)
+* EN stays high 21.5 us: at 0.7 V and ss_cold the window opens 2.5 us after EN and DONE
+* follows its close by about 1 us
+ven en_src 0 pwl(0 0 0.1u 0 0.101u {vdd_digital} 21.6u {vdd_digital} 21.601u 0
++ 22.1u 0 22.101u {vdd_digital} 43.6u {vdd_digital} 43.601u 0
++ 44.1u 0 44.101u {vdd_digital} 65.6u {vdd_digital} 65.601u 0)
 ren en_src en 50
 rtm tm 0 50
 rwsel1 wsel1 0 50
@@ -39,7 +41,7 @@ cdone done 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.2n 59.7u
+tran 0.2n 65.7u
 wrdata conversion.txt v(en) v(xdut.window) v(xdut.clkosc) v(done) v(vddd)
 + v(count11) v(count10) v(count9) v(count8) v(count7) v(count6)
 + v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)

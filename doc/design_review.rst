@@ -36,12 +36,12 @@ The plan was read against the specification before any circuit was drawn, by wor
      - The settle budget left out the slew of a large PMOS mirror gate: 240 to 445 ns at ss_cold.
      - puts settle at risk
      - The mirror gate is 1.5 to 1.9 pF by the vi_converter block bench, under the 2 pF budget, and wakes in about 50 ns.
-     - startup at every corner; outside CI, `signoff sim signoff/converter.toml startup --at vstart=0.7` settled in 125, 181 and 93 ns at tt, ss_cold and ff_hot (schematic)
+     - startup at every corner; outside CI, `signoff sim signoff/converter.toml startup --at vstart=0.7` settled in 257, 393 and 173 ns at tt, ss_cold and ff_hot (extracted core)
    * - R6
      - With 0 V on the timing capacitor the tails wake into the balanced state, and the first transition waits on numerical residue.
      - puts settle at risk at every corner
      - In power-down side 1 of the core (S1, D1) sits at VDDA and side 2 (S2, D2) at VSS, so C1 stores VDDA with no current anywhere. At wake S1 is held until a delayed enable (END), so the first half-cycle is the tails discharging S1.
-     - startup at every corner; outside CI, 30 mismatch samples of startup at tt (`--samples 30`) settled in 80.7 to 85.6 ns (schematic)
+     - startup at every corner; outside CI, `make wake-mismatch` ran startup over 30 mismatch samples at ss_cold and ff_hot and settled in 204.6 to 215.0 ns and 108.8 to 115.7 ns (extracted core)
    * - R7
      - The supply split added to exactly 4.0% with every term of one sign, and left out the input device.
      - puts supply_shift at risk
