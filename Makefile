@@ -43,7 +43,7 @@ build/layout/%.gds: layout/%.tcl
 build/layout/core.gds: $(BLOCKS:%=build/layout/%.gds)
 
 # a cell with the clamps, as extracted, with the wells' junction capacitance that Magic leaves out
-build/extracted/%_wells.spice: build/layout/%.gds layout/well_junction.py netlist
+build/extracted/%_wells.spice: build/layout/%.gds layout/well_junction.py $(NETLISTS) build/core.spice
 	signoff extract signoff/core.toml $*
 	$(PYTHON) layout/well_junction.py $< build/extracted/$*.spice $@
 
@@ -62,8 +62,8 @@ crossings: all
 
 # outside CI: startup and restart over 30 fixed-seed mismatch samples at the slow and fast corners
 wake-mismatch: all
-	signoff sim signoff/converter.toml startup restart --corner ss_cold,ff_hot --samples 30 --out build/wake_mismatch \
-		| tee build/wake_mismatch.log
+	set -o pipefail; signoff sim signoff/converter.toml startup restart --corner ss_cold,ff_hot --samples 30 \
+		--out build/wake_mismatch | tee build/wake_mismatch.log
 
 convert: all
 	@mkdir -p $(HOME)/.xschem

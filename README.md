@@ -27,9 +27,9 @@ The figures below come from the CI run of `signoff run signoff/converter.toml` o
 | active_current (1.3 V input) | at most 450 uA | 205 | | | extracted core, power |
 | powerdown_current | at most 1 uA | 0.0008 | 0.00009 | 0.119 | extracted core, power |
 | test_pin (16 f(TP) against f(CLKOSC)) | at most 0.5% | 0.0004 | | | extracted core, testmode |
-| conversion_typical, conversion (COUNT error) | at most 2 LSB | 0.27 | CONV_SS_ERR | 0.79 | extracted core, conversion |
-| count_rises (smallest COUNT step) | at least 1 LSB | 129 | CONV_SS_RISE | 183 | extracted core, conversion |
-| window_after_settle | at least 0 ns | 887 | CONV_SS_MARGIN | 886 | extracted core, conversion |
+| conversion_typical, conversion (COUNT error) | at most 2 LSB | 0.27 | 0.28 | 0.79 | extracted core, conversion |
+| count_rises (smallest COUNT step) | at least 1 LSB | 129 | 95 | 183 | extracted core, conversion |
+| window_after_settle | at least 0 ns | 887 | 1097 | 886 | extracted core, conversion |
 | model_agreement | at most 3% | not built | not built | not built | model |
 | logic_bench, logic_reset | 0 failures, 0 unknowns | not built | | | Icarus |
 | flow_violations and slacks | 0, and no negative slack | not built | | | OpenROAD |
@@ -42,18 +42,18 @@ The conversion bench reads these counts for 16 us windows (extracted core, same 
 
 | Input | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 0.7 V | 136 | CONV_SS_07 | 224 |
-| 1.0 V | 265 | CONV_SS_10 | 407 |
-| 1.3 V | 404 | CONV_SS_13 | 618 |
+| 0.7 V | 136 | 85 | 224 |
+| 1.0 V | 265 | 180 | 407 |
+| 1.3 V | 404 | 281 | 618 |
 
-Every row above holds at least 5% inside its limit at every corner, and at the eight crossings of doc/crossings.md, where the least margins are f_ratio 2.633 and INL 2.30%. The drawn core's own configuration, `signoff run signoff/core.toml`, ends in SIGNOFF PASS in the same CI run: zero DRC errors in both decks, LVS match and extraction of the three blocks and the core, core_area 6905 um2, and core_settle 146, 182 and 122 ns at tt, ss_cold and ff_hot (extracted core, benches/core.sp). Both planted faults were caught in that run: the clamps drawn without their deep n-well fail LVS of osc_core (core configuration), and the enable delay without its MOS capacitor fails wake_overshoot (converter configuration). Everything still open is listed in signoff/pending, which CI prints. CI took CI_WALL s of wall time on an 8-core machine in its last run, most of it in the simulations, which signoff runs side by side.
+Every transistor row above holds at least 5% inside its limit at every corner, and at the eight crossings of doc/crossings.md, where the least margins are f_ratio 2.633 and INL 2.30%. The drawn core's own configuration, `signoff run signoff/core.toml`, ends in SIGNOFF PASS in the same CI run: zero DRC errors in both decks, LVS match and extraction of the three blocks and the core, core_area 6905 um2, and core_settle 146, 182 and 122 ns at tt, ss_cold and ff_hot (extracted core, benches/core.sp). Both planted faults were caught in that run: the clamps drawn without their deep n-well fail LVS of osc_core (core configuration), and the enable delay without its MOS capacitor fails wake_overshoot (converter configuration). Everything still open is listed in signoff/pending, which CI prints. CI took 514 s of wall time on an 8-core machine in its last run, most of it in the simulations, which signoff runs side by side.
 
 ## Getting started
 
 Two commands run the main job and the tests on a fresh machine with the tools below:
 
 ```
-make convert VIN=1.0      # netlists the leaves, builds the logic, simulates one 16 us conversion at tt, prints COUNT and DONE
+make convert VIN=1.0      # netlists the leaves, draws and extracts the core, builds the logic, simulates one 16 us conversion at tt
 make test                 # the measurement tests (pytest)
 ```
 
