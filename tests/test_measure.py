@@ -232,22 +232,17 @@ def write_known_wake(path, prefix):
           [time, np.array(clock), enable, supply, s1, low, low, low])
 
 
-def test_startup_post_on_a_known_wake(tmp_path):
-    write_known_wake(tmp_path / "startup.txt", "xvco.")
-    code, figures, errors = run_post("measure.post.startup", tmp_path)
+@pytest.mark.parametrize("module, table, prefix, period_name, period", [
+    ("measure.post.startup", "startup.txt", "xvco.", "final_period_ns", 50.0),
+    ("measure.post.core", "core.txt", "", "f_mhz", 20.0),
+])
+def test_wake_posts_on_a_known_wake(tmp_path, module, table, prefix, period_name, period):
+    write_known_wake(tmp_path / table, prefix)
+    code, figures, errors = run_post(module, tmp_path)
     assert code == 0, errors
     # the first period inside the band ends at 450 ns
     assert figures["settle_ns"] == pytest.approx(450 - 50.5, abs=0.2)
-    assert figures["final_period_ns"] == pytest.approx(50.0, rel=1e-6)
-    assert figures["wake_overshoot_mv"] == pytest.approx(50.0, rel=1e-6)
-
-
-def test_core_post_on_a_known_wake(tmp_path):
-    write_known_wake(tmp_path / "core.txt", "")
-    code, figures, errors = run_post("measure.post.core", tmp_path)
-    assert code == 0, errors
-    assert figures["settle_ns"] == pytest.approx(450 - 50.5, abs=0.2)
-    assert figures["f_mhz"] == pytest.approx(20.0, rel=1e-6)
+    assert figures[period_name] == pytest.approx(period, rel=1e-6)
     assert figures["wake_overshoot_mv"] == pytest.approx(50.0, rel=1e-6)
 
 
