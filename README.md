@@ -46,7 +46,7 @@ The conversion bench reads these counts for 16 us windows (extracted core, same 
 | 1.0 V | 265 | 180 | 407 |
 | 1.3 V | 404 | 281 | 618 |
 
-Every transistor row above holds at least 5% inside its limit at every corner, and at the eight crossings of doc/crossings.md, where the least margins are f_ratio 2.633 and INL 2.30%. The drawn core's own configuration, `signoff run signoff/core.toml`, ends in SIGNOFF PASS in the same CI run: zero DRC errors in both decks, LVS match and extraction of the three blocks and the core, core_area 6905 um2, and core_settle 146, 182 and 122 ns at tt, ss_cold and ff_hot (extracted core, benches/core.sp). Both planted faults were caught in that run: the clamps drawn without their deep n-well fail LVS of osc_core (core configuration), and the enable delay without its MOS capacitor fails wake_overshoot (converter configuration). Everything still open is listed in signoff/pending, which CI prints. CI took 514 s of wall time on an 8-core machine in its last run, most of it in the simulations, which signoff runs side by side.
+Every transistor row above holds at least 5% inside its limit at every corner, and at the eight crossings of doc/crossings.md, where the least margins are f_ratio 2.633 and INL 2.30%. The drawn core's own configuration, `signoff run signoff/core.toml`, ends in SIGNOFF PASS in the same CI run: zero DRC errors in both decks, LVS match and extraction of the three blocks and the core, core_area 6905 um2, and core_settle 146, 182 and 122 ns at tt, ss_cold and ff_hot (extracted core, benches/core.sp). Both planted faults were caught in that run: the clamps drawn without their deep n-well fail LVS of osc_core (core configuration), and the enable delay without its MOS capacitor fails wake_overshoot (converter configuration). Everything still open is listed in signoff/pending, which CI prints. CI took 534 s of wall time on an 8-core machine in its last run, most of it in the simulations, which signoff runs side by side.
 
 ## Getting started
 
