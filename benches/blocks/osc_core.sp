@@ -10,7 +10,9 @@ xosc vdda 0 enx s1 s2 d1 d2 osc_core
 cd1 d1 0 5f
 cd2 d2 0 5f
 
-* estimated wire loads: drains about 40 um to the pair gates and the shaper, sources about 30 um to the tails
+* the schematic's wire estimates (drains about 40 um to the pair gates and the shaper, sources about
+* 30 um to the tails), kept on the ports. The extracted osc_core carries its own wiring too, so this
+* bench loads the block somewhat more than the drawn core does.
 cwd1 d1 0 10f
 cwd2 d2 0 10f
 cws1 s1 0 8f

@@ -25,7 +25,7 @@ XB4 nb nb 0 0 sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=1
 
 Xdut vdda 0 en d1 d2 nb clkosc shaper
 
-* load: counter input, plus 15 fF estimated wire load to the logic
+* load: counter input, the 10 fF wire to the logic that vco carries, and 5 fF more of estimated wiring
 Xload clkosc 0 0 vload vload yload sky130_fd_sc_hd__inv_1
 Cwire clkosc 0 15f
 Cyload yload 0 2f
