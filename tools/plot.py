@@ -1,8 +1,8 @@
-"""Plots of the main curves from a finished run: transfer and wake-up.
+"""Plots of the main curves from a finished run: transfer, wake-up and supply.
 
 Usage: python3 tools/plot.py RUNS OUT
-RUNS holds transfer/<corner>/ and startup/<corner>/ as signoff leaves them (for example
-build/signoff/converter/spec); the PNG files go to OUT.
+RUNS holds transfer/<corner>/, startup/<corner>/ and supply/<corner>/ as signoff leaves
+them (for example build/signoff/converter/spec); the PNG files go to OUT.
 """
 
 import sys
@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure.edges import frequency, rising_edges  # noqa: E402
+from measure.post import supply as supply_bench  # noqa: E402
 from measure.post.transfer import LEVELS, WINDOW  # noqa: E402
 from measure.waves import read_table  # noqa: E402
 
@@ -62,6 +63,28 @@ def startup(runs, out):
     figure.savefig(out / "startup.png")
 
 
+def supply(runs, out):
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=110)
+    for corner in CORNERS:
+        volts, shifts = [], []
+        middle = None
+        for level in supply_bench.SUPPLIES:
+            table = read_table(runs / "supply" / corner / f"supply_{level}")
+            edges = rising_edges(table["time"], table["v(clkosc)"], *supply_bench.WINDOW)
+            volts.append(float(level))
+            shifts.append(frequency(edges))
+            if level == "1.80":
+                middle = shifts[-1]
+        axes.plot(volts, [(value / middle - 1) * 100 for value in shifts], "o-", label=corner)
+    axes.set_xlabel("VDDA (V)")
+    axes.set_ylabel("f(1.0 V input) shift from 1.80 V (%)")
+    axes.set_title("Supply, extracted core")
+    axes.grid(alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(out / "supply.png")
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit(__doc__)
@@ -69,6 +92,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     transfer(runs, out)
     startup(runs, out)
+    supply(runs, out)
 
 
 if __name__ == "__main__":
