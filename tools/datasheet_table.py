@@ -1,0 +1,83 @@
+"""Markdown table of every specification row from a finished signoff run, for doc/datasheet.md.
+
+Usage: python3 tools/datasheet_table.py VALUES_CSV RUN_NAME
+VALUES_CSV is the values.csv that signoff leaves in its spec folder, RUN_NAME names the run in the
+table (for example "CI, 2026-12-25").
+"""
+
+import csv
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+
+# where each bench's figures come from
+SOURCES = {
+    "model": "model",
+    "logic": "RTL",
+    "flow": "routed logic",
+}
+TRANSISTORS = "extracted core"
+
+
+def rows():
+    limits = tomllib.loads((ROOT / "signoff/converter.limits.toml").read_text())
+    project = tomllib.loads((ROOT / "signoff/converter.toml").read_text())
+    return limits["spec"] + project.get("spec", [])
+
+
+def values(path):
+    table = defaultdict(dict)
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            if record["value"] == "":
+                continue
+            table[record["row"]][record["where"]] = float(record["value"])
+    return table
+
+
+def number(value):
+    if value is None:
+        return ""
+    if value != 0 and (abs(value) < 0.01 or abs(value) >= 1e5):
+        return f"{value:.2g}"
+    return f"{value:.4g}"
+
+
+def limit(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return " and ".join(parts)
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit(__doc__)
+    measured = values(sys.argv[1])
+    run = sys.argv[2]
+    print("| Row | Limit | Unit | Min | Typical (tt) | Max | Source | Bench, run |")
+    print("|---|---|---|---|---|---|---|---|")
+    for row in rows():
+        bench = row["figure"].split(".")[0]
+        found = measured.get(row["name"], {})
+        if "samples" in row:
+            statistic = next(iter(found.values()), None)
+            cells = ["", number(statistic), ""]
+        else:
+            present = [found[corner] for corner in CORNERS if corner in found]
+            cells = [number(min(present)) if present else "not measured",
+                     number(found.get("tt")),
+                     number(max(present)) if present else ""]
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        print(f"| {name} | {limit(row)} | {row.get('unit', '')} | {' | '.join(cells)} | "
+              f"{SOURCES.get(bench, TRANSISTORS)} | {bench}, {run} |")
+
+
+if __name__ == "__main__":
+    main()
