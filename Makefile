@@ -14,7 +14,7 @@ BLOCKS := osc_core tail_mirror shaper
 LAYOUTS := $(BLOCKS:%=build/layout/%.gds) build/layout/core.gds \
 	build/extracted/core_wells.spice build/extracted/osc_core_wells.spice
 
-.PHONY: all netlist layout clean test convert crossings wake-mismatch
+.PHONY: all netlist layout clean test convert crossings wake-mismatch flow
 
 all: netlist rtl layout
 
@@ -64,6 +64,13 @@ crossings: all
 wake-mismatch: all
 	set -o pipefail; signoff sim signoff/converter.toml startup restart --corner ss_cold,ff_hot --samples 30 \
 		--out build/wake_mismatch | tee build/wake_mismatch.log
+
+# outside CI: conv_ctrl through the stock OpenROAD flow into build/flow, and a picture of its routed layout
+FLOW_GDS := build/flow/orfs/results/sky130hd/conv_ctrl/base/6_final.gds
+
+flow:
+	$(PYTHON) flow/run.py --out build/flow
+	$(PYTHON) tools/layout_png.py $(FLOW_GDS) doc/img/conv_ctrl_layout.png 640 640
 
 convert: all
 	@mkdir -p $(HOME)/.xschem
