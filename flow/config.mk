@@ -16,9 +16,10 @@ export ABC_CLOCK_PERIOD_IN_PS = 20000
 # The supply is 1.62 to 1.98 V over -20 to 85 C. The slow view is ss at
 # 1.60 V and -40 C, below the lowest supply and temperature, and slower
 # than ss at 1.60 V and 100 C (temperature inversion at low supply). The
-# fast view is ff at 1.95 V and -40 C, the highest supply the kit has
-# (30 mV short of 1.98 V, left to the derate), and its flip-flops switch
-# 3 to 6% sooner than at 100 C, which is what hold depends on.
+# fast view is ff at 1.95 V and -40 C. No view goes higher than 1.95 V, so
+# the last 30 mV up to 1.98 V is left to the 5% derate. Its flip-flops
+# switch 3 to 6% sooner than those of ff at 1.95 V and 100 C, and hold
+# depends on them most.
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
@@ -27,11 +28,9 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.60
 
 # Repair
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
-export TNS_END_PERCENT = 100
 
 export NUM_CORES = 2

@@ -12,7 +12,9 @@ create_clock -name CLKOSC -period $oscillator_period [get_ports CLKOSC]
 
 # The oscillator is free-running and unrelated to REFCLK. Every single bit
 # that crosses passes two flip-flops, and the count is copied into COUNT only
-# once the returned gate reads low, so no path between the domains is timed.
+# once the returned gate reads low, when the counter has stopped. TP's gate is
+# the synchronised TM, which the tester holds. So no path between the domains
+# is timed.
 set_clock_groups -asynchronous -group REFCLK -group CLKOSC
 
 # Derate
