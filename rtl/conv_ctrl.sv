@@ -109,6 +109,14 @@ module conv_ctrl (
 
     assign gate = gate_sync[1];
 
+    // A restart waits on the gate or its first stage, so that a window which
+    // the first stage has just taken is not missed when the gate is still low.
+    // The OR can glitch low only as the first stage falls, once it has taken
+    // the low window, so a false low there is harmless.
+    logic gate_held;
+
+    assign gate_held = gate_sync[0] | gate_sync[1];
+
     // The edge that sees the gate rise already closes one counted period, so
     // the counter restarts at 1 to count every period of the gate.
     always_ff @(posedge CLKOSC or negedge osc_reset_n) begin
@@ -135,21 +143,26 @@ module conv_ctrl (
 
     logic [1:0] ready_return;
     logic [1:0] ack_return;
+    logic [1:0] held_return;
     logic       ready;
     logic       ack;
+    logic       held;
 
     always_ff @(posedge REFCLK or negedge ref_reset_n) begin
         if (!ref_reset_n) begin
             ready_return <= 2'b00;
             ack_return   <= 2'b00;
+            held_return  <= 2'b00;
         end else begin
             ready_return <= {ready_return[0], osc_ready};
             ack_return   <= {ack_return[0], gate};
+            held_return  <= {held_return[0], gate_held};
         end
     end
 
     assign ready = ready_return[1];
     assign ack   = ack_return[1];
+    assign held  = held_return[1];
 
     // Window sequencer
 
@@ -175,10 +188,11 @@ module conv_ctrl (
             COUNT     <= '0;
             DONE      <= 1'b0;
         end else if (mode_changed) begin
-            state  <= RESTART;
-            timer  <= '0;
-            WINDOW <= 1'b0;
-            DONE   <= 1'b0;
+            state     <= RESTART;
+            timer     <= '0;
+            mode_used <= mode_sync;
+            WINDOW    <= 1'b0;
+            DONE      <= 1'b0;
         end else begin
             case (state)
                 WAKE: begin
@@ -223,13 +237,19 @@ module conv_ctrl (
 
                 FINISH: ;
 
-                // The acknowledgement wait is bounded like the drain, so a
-                // stopped oscillator cannot hold DONE low for ever.
+                // The first two samples of the held gate may predate the
+                // window's fall, so they are skipped. The wait is bounded like
+                // the drain, and since a gate still high would carry the old
+                // count into the next window, the timeout gives COUNT 0.
                 RESTART: begin
                     timer <= timer + 9'd1;
-                    if (!ack || timer == 9'(ACK_TIMEOUT - 1)) begin
+                    if (!held && timer >= 9'd2) begin
                         state <= WAKE;
                         timer <= '0;
+                    end else if (timer == 9'(ACK_TIMEOUT - 1)) begin
+                        state <= FINISH;
+                        COUNT <= '0;
+                        DONE  <= 1'b1;
                     end
                 end
 
