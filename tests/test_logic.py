@@ -119,6 +119,5 @@ def test_bench_without_frequencies_fails(tmp_path):
 
 def test_runner_needs_its_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    run = runner()
-    with pytest.raises(run.BenchError):
-        run.main()
+    with pytest.raises(ValueError, match="SIGNOFF_DIR"):
+        runner().main()

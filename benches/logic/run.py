@@ -1,6 +1,5 @@
 """Logic bench: the Icarus bench and reset test of conv_ctrl, clocked at the model's frequencies."""
 
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -9,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from measure.logic import check_frequencies, read_bench_log, read_reset_log  # noqa: E402
+from measure.post.common import run_folder  # noqa: E402
 
 INPUTS = [0.7, 1.0, 1.3]
 RTL = ROOT / "rtl" / "conv_ctrl.sv"
@@ -49,9 +49,7 @@ def model_frequencies(folder):
 
 
 def main():
-    if not os.environ.get("SIGNOFF_DIR"):
-        raise BenchError("SIGNOFF_DIR is not set")
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder = run_folder()
 
     bench = compile_bench("conv_ctrl_tb", folder)
     reset = compile_bench("conv_ctrl_reset_tb", folder)
