@@ -1,0 +1,176 @@
+"""The model's arithmetic on inputs with known answers, and its refusal of broken block results."""
+
+import numpy as np
+import pytest
+
+import model
+from model import figures, oscillator
+from model.figures import FigureError
+from model.ngspice import SimulationError, check_log, read_table, vector
+
+
+# frequency and counts
+
+def test_period_of_known_oscillator():
+    # 4 * 1 pF * 0.3 V / 30 uA = 40 ns of ramps, plus two 5 ns switchings
+    assert oscillator.period(30e-6, 1e-12, 0.3, 5e-9) == pytest.approx(50e-9, rel=1e-9)
+    assert oscillator.frequency(30e-6, 1e-12, 0.3, 5e-9) == pytest.approx(20e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("current, capacitance, swing, delay", [
+    (-30e-6, 1e-12, 0.3, 5e-9), (30e-6, -1e-12, 0.3, 5e-9), (30e-6, 1e-12, -0.3, 5e-9),
+    (30e-6, 1e-12, 0.3, -5e-9), (0.0, 1e-12, 0.3, 5e-9)])
+def test_period_refuses_a_sign_slip(current, capacitance, swing, delay):
+    with pytest.raises(ValueError):
+        oscillator.period(current, capacitance, swing, delay)
+
+
+def test_counts_floor_and_hold_at_full_scale():
+    assert list(oscillator.count([10e6, 20.05e6, 70e6], 16e-6)) == [160, 320, 1120]
+    assert int(oscillator.count(70e6, 64e-6)) == 4095
+
+
+def test_error_and_shift_percent():
+    assert oscillator.error_percent(10.3e6, 10e6) == pytest.approx(3.0)
+    assert oscillator.error_percent(9.7e6, 10e6) == pytest.approx(3.0)
+    # worst spread whichever order the supplies come in
+    assert oscillator.shift_percent([9.9, 10.0, 10.2], 10.0) == pytest.approx(3.0)
+    assert oscillator.shift_percent([10.2, 10.0, 9.9], 10.0) == pytest.approx(3.0)
+
+
+def test_resolution_of_a_quantization_limited_count():
+    # 1024 counts of span and no noise but quantization: 10 bits plus log2(sqrt(12))
+    assert oscillator.resolution_bits(1024, 0.0) == pytest.approx(10 + np.log2(np.sqrt(12)), abs=1e-9)
+    # noise of 1 count rms: 1024 / sqrt(1 + 1/12)
+    assert oscillator.resolution_bits(1024, 1.0) == pytest.approx(np.log2(1024 / np.sqrt(13 / 12)), abs=1e-9)
+    with pytest.raises(ValueError):
+        oscillator.resolution_bits(-1024, 1.0)
+
+
+# noise
+
+def test_windowed_power_of_white_noise():
+    # the integral of S * sinc^2(f T) over all f is S / (2 T)
+    freq = np.geomspace(1, 1e12, 50)
+    power = oscillator.windowed_power(freq, np.full(freq.size, 1e-20), 1e-6, 1.0)
+    assert power == pytest.approx(1e-20 / 2e-6, rel=0.02)
+
+
+def test_count_noise_from_white_tail_current():
+    # mean current over T has variance S/(2T); the count moves by f*T times its share of I
+    freq = np.geomspace(1, 1e12, 50)
+    current_noise = (freq, np.full(freq.size, 1e-22))
+    silent_trip = (freq, np.full(freq.size, 1e-40))
+    f, window, current = 20e6, 64e-6, 30e-6
+    expected = f * window * np.sqrt(1e-22 / (2 * window)) / current
+    found = oscillator.count_noise(f, window, current, 1e-12, current_noise, silent_trip, 10.0)
+    assert found == pytest.approx(expected, rel=0.03)
+
+
+def test_noise_spectrum_must_be_a_density():
+    with pytest.raises(ValueError):
+        oscillator.band_power([1e3, 1e2], [1.0, 1.0], 1e2, 1e3)
+    with pytest.raises(ValueError):
+        oscillator.band_power([1e2, 1e3], [1.0, -1.0], 1e2, 1e3)
+    with pytest.raises(ValueError):
+        oscillator.band_power([1e2, 1e3], [1.0, 1.0], 10, 1e3)
+
+
+# block figures
+
+def fold_sweep():
+    share = np.arange(0.5, 1.06, 0.004)
+    swing = 0.3 - 5 * (share - 0.8) ** 2
+    source2 = np.full(share.size, 0.6)
+    nb = np.full(share.size, 40e-6)
+    return share, swing + source2, source2, np.full(share.size, 1.2), np.full(share.size, 1.7), nb
+
+
+def test_fold_of_known_parabola():
+    result = figures.fold(*fold_sweep())
+    assert result.share == pytest.approx(0.8, abs=1e-6)
+    assert result.swing == pytest.approx(0.3, abs=1e-6)
+    assert result.current == pytest.approx(32e-6, rel=1e-5)
+    assert result.follower == pytest.approx(0.9, abs=1e-3)
+    # half the swing again at 0.8 + sqrt(0.03)
+    assert result.start_share == pytest.approx(0.8 + np.sqrt(0.03), abs=2e-3)
+    assert result.clamp_swing == pytest.approx(0.5)
+
+
+def test_fold_with_sources_swapped_fails():
+    share, source1, source2, drain1, drain2, nb = fold_sweep()
+    with pytest.raises(FigureError):
+        figures.fold(share, source2, source1, drain1, drain2, nb)
+
+
+def test_fold_cut_before_its_peak_fails():
+    share, source1, source2, drain1, drain2, nb = (values[:60] for values in fold_sweep())
+    with pytest.raises(FigureError):
+        figures.fold(share, source1, source2, drain1, drain2, nb)
+
+
+def test_capacitance_from_probe_response():
+    frequency, capacitance = 10e6, 1.1e-12
+    response = 1 / (2j * np.pi * frequency * capacitance)
+    assert figures.capacitance([frequency], [response], [0.0]) == pytest.approx(capacitance, rel=1e-9)
+    # the probe read the wrong way round gives a negative capacitance, which fails
+    with pytest.raises(FigureError):
+        figures.capacitance([frequency], [0.0], [response])
+
+
+def test_tail_current_at_the_source_level():
+    hold = np.array([0.4, 0.5, 0.6, 0.7])
+    assert figures.tail_current(hold, hold * 1e-4, hold * 2e-4, 0.55) == pytest.approx(0.55 * 1.5e-4)
+    with pytest.raises(FigureError):
+        figures.tail_current(hold, hold * 1e-4, hold * 2e-4, 0.8)
+
+
+def test_switching_delay_of_known_pulse():
+    time = np.linspace(0, 20e-9, 2001)
+    # a triangle peaking at 0.3 V at 10 ns over 5 ns each side: above 0.2 V from 8.333 to 11.667 ns
+    voltage = np.clip(0.3 - np.abs(time - 10e-9) / 5e-9 * 0.3, 0, None)
+    assert figures.switching_delay(time, voltage, 0 * time, 0.2) == pytest.approx(10e-9 / 3, rel=1e-3)
+    with pytest.raises(FigureError):
+        figures.switching_delay(time, voltage, 0 * time, 0.35)
+
+
+# broken block results
+
+def test_table_with_complex_vector(tmp_path):
+    path = tmp_path / "probe"
+    path.write_text("frequency v(s1) v(s1)\n1e7 0.5 -2.0\n")
+    table = read_table(path)
+    assert table["v(s1)"][0] == 0.5 - 2.0j
+
+
+@pytest.mark.parametrize("text", ["", "time v(s1)\n", "time v(s1)\n1e-9 abc\n", "time v(s1)\n1e-9\n",
+                                  "time v(s1)\n1e-9 nan\n"])
+def test_garbled_table_fails(tmp_path, text):
+    path = tmp_path / "table"
+    path.write_text(text)
+    with pytest.raises(SimulationError):
+        read_table(path)
+
+
+def test_missing_table_and_vector_fail(tmp_path):
+    with pytest.raises(SimulationError):
+        read_table(tmp_path / "none")
+    with pytest.raises(SimulationError):
+        vector({"time": np.zeros(2)}, "v(s1)")
+
+
+@pytest.mark.parametrize("text, code", [
+    ("Error: unknown subckt\nSimulation executed from .control section", 0),
+    ("doAnalyses: TRAN:  Timestep too small\nSimulation executed from .control section", 0),
+    ("all good", 0),
+    ("Simulation executed from .control section", 1)])
+def test_failed_simulation_log_fails(text, code):
+    with pytest.raises(SimulationError):
+        check_log(text, "deck.log", code)
+
+
+def test_model_needs_the_run_environment(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(SimulationError):
+        model.frequencies([1.0], tmp_path)
