@@ -26,7 +26,7 @@ The plan was read against the specification before any circuit was drawn, by wor
      - The clamp's corner shift was left out of the frequency plan. A pfet_01v8_lvt clamp spreads f by 3.9 times over corners.
      - breaks f_high at ss_cold
      - The clamp is an nfet_01v8_lvt with its body on its source (own p-well), L=1, so the swing is one lvt VGS with no body effect.
-     - transfer at every corner; count_64us_high from the model (model not built yet)
+     - transfer at every corner; the model bench's model_count_64us_high at every corner (`signoff run signoff/converter.toml`, model bench)
    * - R4
      - "VGS above 0.3 V at ff_hot" ignores body effect, so a design at that edge gives f_ratio near 2.2.
      - puts f_ratio at risk
@@ -50,18 +50,18 @@ The plan was read against the specification before any circuit was drawn, by wor
    * - R8
      - A restart by TM or WSEL left DONE high over the old COUNT and summed two windows; TM and WSEL were not synchronised.
      - breaks the tester procedure
-     - A restart drops DONE at once, waits for the acknowledgement to read low, and the counter clears on the rising edge of its synchronised gate. TM and WSEL pass two flip-flops.
-     - benches/blocks/conv_ctrl.sp (WSEL restart, outside CI); the logic bench is not built yet
+     - A restart drops DONE at once, takes the new mode, and waits until the gate and its first synchroniser stage both read low (two REFCLK samples skipped); a stalled oscillator ends it by time-out with COUNT 0 and DONE, never by reopening over a high gate (doc/notes/conv_ctrl-restart-over-high-gate.md). The counter clears on the rising edge of its synchronised gate. TM and WSEL pass two flip-flops.
+     - logic bench in CI (row logic_bench): tm_change_mid_window_2mhz, wsel_change_mid_window_2mhz, both change_after_done cases, wsel_change_stalled_clock and wsel_change_at_open_slowed_clock; benches/blocks/conv_ctrl.sp (WSEL restart, outside CI)
    * - R9
      - The window opened on a timer alone, before a slow oscillator had settled, and a dead oscillator still got a window.
      - puts window_after_settle at risk
      - The window opens at the later of three REFCLK cycles and a ready flag after 8 oscillator cycles. A ready timeout gives DONE with COUNT at 0.
-     - conversion at 0.7 V at every corner (wake_margin_ns); the dead-oscillator case waits for the logic bench
+     - conversion at 0.7 V at every corner (wake_margin_ns); logic bench in CI: dead_oscillator, slow_oscillator_500khz and slow_oscillator_1500khz
    * - R10
      - The acknowledgement timeout copied a counter that was still counting.
      - minor
      - A timeout sets COUNT to 0, and COUNT is copied only once the acknowledgement reads low.
-     - logic bench, not built yet
+     - logic bench in CI: oscillator_stops_in_window, slowed_to_250khz_in_window and slowed_to_600khz_in_window (COUNT 0 or the window's true edges, never a running count)
    * - R11
      - The CPU line missed the conversion bench, 3.5 to 5 minutes a corner.
      - minor
