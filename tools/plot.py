@@ -1,9 +1,12 @@
-"""Plots of the main curves from a finished run: transfer, wake-up and supply.
+"""Plots of the main curves from a finished run: transfer, wake-up, supply, and the model's
+counts and jitter estimate.
 
 Usage: python3 tools/plot.py RUNS OUT
-RUNS holds transfer/<corner>/, startup/<corner>/ and supply/<corner>/ as signoff leaves
-them (for example build/signoff/converter/spec); the PNG files go to OUT.
+RUNS holds transfer/<corner>/, startup/<corner>/, supply/<corner>/ and model/<corner>/ as
+signoff leaves them (for example build/signoff/converter/spec); the PNG files go to OUT.
 """
+
+import csv
 
 import sys
 from pathlib import Path
@@ -85,6 +88,48 @@ def supply(runs, out):
     figure.savefig(out / "supply.png")
 
 
+def read_csv(path):
+    with open(path) as source:
+        rows = list(csv.DictReader(source))
+    if not rows:
+        raise SystemExit(f"{path}: no rows")
+    return {name: [float(row[name]) for row in rows] for name in rows[0]}
+
+
+def counts(runs, out):
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=110)
+    styles = {"ss_cold": ":", "tt": "-", "ff_hot": "--"}
+    colours = {"count_16us": "C0", "count_32us": "C1", "count_64us": "C2"}
+    for corner in CORNERS:
+        table = read_csv(runs / "model" / corner / "model_transfer.csv")
+        for name, colour in colours.items():
+            label = f"{name[6:]} window" if corner == "tt" else None
+            axes.plot(table["vin_v"], table[name], styles[corner], color=colour, label=label)
+    axes.axhline(4095, color="k", linewidth=0.6)
+    axes.set_xlabel("VIN (V)")
+    axes.set_ylabel("COUNT")
+    axes.set_title("Count per window, model (dotted ss_cold, dashed ff_hot)", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "counts.png")
+
+
+def jitter(runs, out):
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=110)
+    for corner in CORNERS:
+        table = read_csv(runs / "model" / corner / "model_noise_estimate.csv")
+        axes.plot(table["vin_v"], table["period_jitter_ps_estimate"], "o-", label=corner)
+    axes.set_xlabel("VIN (V)")
+    axes.set_ylabel("period jitter, rms (ps)")
+    axes.set_title("ESTIMATE: model's period jitter from .noise", fontsize=9)
+    axes.set_ylim(bottom=0)
+    axes.grid(alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(out / "jitter_estimate.png")
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit(__doc__)
@@ -93,6 +138,8 @@ def main():
     transfer(runs, out)
     startup(runs, out)
     supply(runs, out)
+    counts(runs, out)
+    jitter(runs, out)
 
 
 if __name__ == "__main__":
