@@ -17,7 +17,7 @@ from .ngspice import SimulationError, Simulator
 ROOT = Path(__file__).resolve().parents[1]
 
 SEVEN = np.round(np.arange(0.7, 1.3001, 0.1), 2)
-FINE = np.round(np.arange(0.7, 1.3001, 0.01), 2)
+FINE = np.round(np.arange(0.7, 1.3001, 0.02), 2)  # 31 inputs, 20 mV apart
 MIDSCALE = 1.0
 SUPPLIES = (1.62, 1.80, 1.98)
 NOISE_INPUTS = (0.7, 1.0, 1.3)
