@@ -21,6 +21,8 @@ SOURCES = {
     "flow": "routed logic",
 }
 TRANSISTORS = "extracted core"
+# benches with no corners, whose figure signoff files under tt
+NO_CORNERS = {"logic", "flow"}
 
 
 def rows():
@@ -71,9 +73,14 @@ def main():
             cells = ["", number(statistic), ""]
         else:
             present = [found[corner] for corner in CORNERS if corner in found]
-            cells = [number(min(present)) if present else "not measured",
-                     number(found.get("tt")),
-                     number(max(present)) if present else ""]
+            if len(present) == 1 and "tt" in found:
+                # a row stated at the typical corner, or a bench that runs once with no corners
+                once = " (one run)" if bench in NO_CORNERS else " (tt only)"
+                cells = ["", number(found["tt"]) + once, ""]
+            else:
+                cells = [number(min(present)) if present else "not measured",
+                         number(found.get("tt")),
+                         number(max(present)) if present else ""]
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         print(f"| {name} | {limit(row)} | {row.get('unit', '')} | {' | '.join(cells)} | "
               f"{SOURCES.get(bench, TRANSISTORS)} | {bench}, {run} |")

@@ -14,7 +14,7 @@ seafoam-count is a voltage-to-count converter for a duty-cycled sensor hub on SK
 
 ## Results
 
-The figures below come from the CI run of `signoff run signoff/converter.toml` on 2026-12-25 (its build/signoff/converter/spec/values.csv and the benches' logs). In every bench the core (osc_core, tail_mirror and shaper with their wiring) is the extracted layout with the clamp wells' junction added, and input_mux, vi_converter and the logic's first gate are simulated from their schematics, so each figure below is from the extracted core. Signoff's own table calls them "on the schematic" because some of the cells are schematics. Corners: tt is 1.8 V and 27 C. ss_cold is slow process, 1.62 V and -20 C with high resistors and capacitors. ff_hot is fast process, 1.98 V and 85 C with low resistors and capacitors. Rows that the specification states at the typical corner run at tt only.
+The figures below come from the CI run of `signoff run signoff/converter.toml` on 2026-12-25 at the commit "Conversion bench first with a 25-minute time-out, model second, model's fine sweep 20 mV apart" (its build/signoff/converter/spec/values.csv and the benches' logs). In every transistor bench the core (osc_core, tail_mirror and shaper with their wiring) is the extracted layout with the clamp wells' junction added, and input_mux, vi_converter and the logic's first gate are simulated from their schematics, so each figure below is from the extracted core. Signoff's own table calls them "on the schematic" because some of the cells are schematics. Corners: tt is 1.8 V and 27 C. ss_cold is slow process, 1.62 V and -20 C with high resistors and capacitors. ff_hot is fast process, 1.98 V and 85 C with low resistors and capacitors. Rows that the specification states at the typical corner run at tt only.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source and bench |
 |---|---|---|---|---|---|
@@ -30,11 +30,13 @@ The figures below come from the CI run of `signoff run signoff/converter.toml` o
 | conversion_typical, conversion (COUNT error) | at most 2 LSB | 0.27 | 0.28 | 0.79 | extracted core, conversion |
 | count_rises (smallest COUNT step) | at least 1 LSB | 129 | 95 | 183 | extracted core, conversion |
 | window_after_settle | at least 0 ns | 887 | 1097 | 886 | extracted core, conversion |
-| model_agreement | at most 3% | not built | not built | not built | model |
-| logic_bench, logic_reset | 0 failures, 0 unknowns | not built | | | Icarus |
-| flow_violations and slacks | 0, and no negative slack | not built | | | OpenROAD |
+| model_agreement (model against transistors at 1.0 V) | at most 3% | 0.21 | 0.47 | 2.55 | model against extracted core, model |
+| logic_bench, logic_reset | 0 failures, 0 unknowns | 0 of 26 cases, 0 bits (one run) | | | RTL in Icarus, logic |
+| flow_violations | 0 | 0 (one run) | | | routed logic, flow |
+| flow setup and hold slack, slow corner | no negative slack | 12.42 and 0.280 ns (one run) | | | routed logic, flow |
+| flow setup and hold slack, fast corner | no negative slack | 14.76 and 0.141 ns (one run) | | | routed logic, flow |
 | mismatch_spread (stretch) | 3 sigma within 5% | 3.4% (30 samples) | | | extracted core, midscale |
-| resolution (stretch) | at least 9 bits | not built | | | model |
+| resolution (stretch) | at least 9 bits | 11.35 | 11.08 | 11.59 | model, from its noise estimate |
 | wake_overshoot (project row) | at most 100 mV | 50.9 | 46.3 | 54.6 | extracted core, startup |
 | restart_settle (project row) | at most 500 ns | 232 | 359 | 132 | extracted core, restart |
 
@@ -46,7 +48,19 @@ The conversion bench reads these counts for 16 us windows (extracted core, same 
 | 1.0 V | 265 | 180 | 407 |
 | 1.3 V | 404 | 281 | 618 |
 
-Every transistor row above holds at least 5% inside its limit at every corner, and at the eight crossings of doc/crossings.md, where the least margins are f_ratio 2.633 and INL 2.30%. The drawn core's own configuration, `signoff run signoff/core.toml`, ends in SIGNOFF PASS in the same CI run: zero DRC errors in both decks, LVS match and extraction of the three blocks and the core, core_area 6905 um2, and core_settle 146, 182 and 122 ns at tt, ss_cold and ff_hot (extracted core, benches/core.sp). Both planted faults were caught in that run: the clamps drawn without their deep n-well fail LVS of osc_core (core configuration), and the enable delay without its MOS capacitor fails wake_overshoot (converter configuration). Everything still open is listed in signoff/pending, which CI prints. CI took 534 s of wall time on an 8-core machine in its last run, most of it in the simulations, which signoff runs side by side.
+Every transistor row above holds at least 5% inside its limit at every corner, and at the eight crossings of doc/crossings.md, where the least margins are f_ratio 2.633 and INL 2.30%. The drawn core's own configuration, `signoff run signoff/core.toml`, ends in SIGNOFF PASS in the same CI run: zero DRC errors in both decks, LVS match and extraction of the three blocks and the core, core_area 6905 um2, and core_settle 146, 182 and 122 ns at tt, ss_cold and ff_hot (extracted core, benches/core.sp). All four planted faults were caught in that run: the clamps drawn without their deep n-well fail LVS of osc_core (core configuration); in the converter configuration the enable delay without its MOS capacitor fails wake_overshoot, the degeneration resistor entered at L=170 in place of L=110 fails f_high, and a counter that wraps at 4095 fails logic_bench. `signoff run signoff/converter.toml` ends in SIGNOFF PASS in that run: every row is met at every corner and every fault is caught. What is still open is listed in signoff/pending, which CI prints: only the trim, which the specification leaves to later work and which no row of the sign-off measures, so signoff does not judge it. CI took 1454 s of wall time on an 8-core machine in that run, most of it in the simulations, which signoff runs side by side; the conversion bench alone takes 13 to 15 minutes a corner there.
+
+The model's own figures, printed by the model bench in the same run under names that say they are the model's and held to no limit:
+
+| Model figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| frequency at 1.3 V, model / transistors (MHz) | 24.44 / 25.25 | 17.46 / 17.57 | 35.04 / 38.61 |
+| INL over seven points and over 31 points (% of span) | 0.23, 0.28 | 0.89, 1.24 | 0.52, 0.65 |
+| supply sensitivity at 1.0 V (%) | 1.30 | 1.67 | 0.96 |
+| COUNT over 64 us at 1.3 V | 1564 | 1117 | 2242 |
+| period jitter at 1.0 V, ESTIMATE (ps rms) | 55.9 | 72.7 | 43.6 |
+
+The model agrees with the transistors at midscale, reads low at the top of the range at ff_hot, and gives a lower INL than the transistors at every corner, so the transistor rows are the ones held to the specification. The jitter and the resolution row are estimates from `.noise`, as the model section says.
 
 ## Getting started
 
@@ -59,7 +73,7 @@ make test                 # the measurement tests (pytest)
 
 `make convert` simulates the drawn core as extracted, with input_mux and vi_converter from their schematics, as the sign-off benches do. At tt `make convert VIN=1.0` prints COUNT = 265 and DONE = 1, the count that the conversion bench reads at 1.0 V. It also takes `WSEL=01` or `WSEL=10` for the 32 and 64 us windows. It needs numpy, scipy, pytest, matplotlib and klayout (`pip install -r requirements.txt`), ngspice 45 with XSPICE and d_cosim, xschem, Magic, Icarus Verilog, Yosys, `signoff` and the SKY130 PDK under `$PDK_ROOT` (default /opt/pdk).
 
-The project is signed off by `signoff`, a tool the project needs but does not contain. `signoff run signoff/converter.toml` runs every bench at every corner on the extracted core and holds each figure to the specification, and `signoff run signoff/core.toml` checks the drawn core. Only a last line of SIGNOFF PASS is signed off. Until every part is built the converter ends in SIGNOFF OPEN, which means that everything that failed is on the pending list. While designing, one bench runs at one corner with `signoff sim signoff/converter.toml BENCH --corner tt`, the block benches with `signoff sim benches/blocks/blocks.toml BENCH --corner tt`, and `signoff extract signoff/core.toml CELL` checks and extracts one drawn cell in seconds.
+The project is signed off by `signoff`, a tool the project needs but does not contain. `signoff run signoff/converter.toml` runs every bench at every corner on the extracted core and holds each figure to the specification, and `signoff run signoff/core.toml` checks the drawn core. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that everything that failed is on the pending list; the trim on that list is the project's own row, which signoff does not judge. While designing, one bench runs at one corner with `signoff sim signoff/converter.toml BENCH --corner tt`, the block benches with `signoff sim benches/blocks/blocks.toml BENCH --corner tt`, and `signoff extract signoff/core.toml CELL` checks and extracts one drawn cell in seconds.
 
 CI (`.ci/run`) installs the packages, runs `make all`, `make test`, then `signoff run` on each configuration in signoff/, prints signoff/pending and its own wall time.
 
@@ -96,7 +110,19 @@ The conversion control (rtl/conv_ctrl.sv) synchronises EN, TM and WSEL, waits 8 
 
 ![transfer](doc/img/transfer.png)
 
-The two plots are drawn by `python3 tools/plot.py build/signoff/converter/spec doc/img` from the transfer and startup runs of the CI run named above (extracted core).
+The plots are drawn by `python3 tools/plot.py build/signoff/converter/spec doc/img` from the transfer and startup runs of the CI run named above (extracted core); the same command draws the supply, count and jitter-estimate plots of doc/datasheet.md.
+
+## Model, logic bench and flow
+
+The model (model/) computes f = 1/(4 C dVeff / I + 2 t_d), the two ramps of the timing capacitor and two switchings, with every term from a short block simulation of the same netlists at the same corner and supply: the tail current I with the oscillator's sources and drains held on one level, the fold of the capacitor voltage dVeff from a sweep of the current forced across it, C from an AC probe between S1 and S2, and the switching delay t_d from one transient per input starting half way up a ramp. It gives the frequency at any input, INL over the seven points and 31 points 20 mV apart, the supply sensitivity, the counts per window and, from `.noise` runs of the tail current and of the capacitor voltage at its fold, an estimate of the period jitter and of the count noise. That noise is only an estimate: ngspice has no periodic noise analysis and its devices make no noise in transient. `python3 -m model.bench` is the model bench; it also simulates the whole circuit at 1.0 V with the midscale bench's deck and prints the model's error against it (model_agreement). tests/test_model.py checks the model's arithmetic on known answers and its refusal of missing or garbled block results.
+
+The logic bench (benches/logic/) runs conv_ctrl in Icarus with the oscillator at the model's frequencies for 0.7, 1.0 and 1.3 V at tt, and checks COUNT against the frequency times the window in 26 cases: the three windows at three inputs, saturation at 4095, a dead oscillator and one that stops or slows inside the window, slow oscillators, TM and WSEL changed inside the window and after DONE with a slow or stalled clock, EN glitches, and TP in and out of test mode. A separate test checks every output for unknown bits after reset. A failing case is printed as a miss and counted in logic_bench.
+
+The flow (flow/run.py, flow/config.mk, flow/constraint.sdc) takes conv_ctrl through the kit's stock OpenROAD flow on sky130_fd_sc_hd with REFCLK at 250 ns and CLKOSC at 20 ns (30% over the 38.6 MHz that the oscillator reaches at ff_hot), the two clocks asynchronous, and times the routed design at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate. Both corners are timed on one nominal parasitic extraction. `make flow` runs it outside CI; the picture below is of the routed conv_ctrl of the CI run named above (299 cells, 90.7 x 90.7 um), drawn by `python3 tools/layout_png.py` from that run's 6_final.gds.
+
+![conv_ctrl routed](doc/img/conv_ctrl_layout.png)
+
+The model's curves, counts per window at the three corners and the jitter estimate, are in doc/datasheet.md with the tester procedure.
 
 ## Layout
 
@@ -124,12 +150,14 @@ Magic extracts each clamp's p-well to deep n-well junction at a third of the kit
 | spice/ | the hand-written upper levels, core, vco and converter |
 | layout/ | the Magic scripts of the three drawn blocks and the core, and the well junction script |
 | rtl/ | conv_ctrl and its build rules |
-| benches/ | the sign-off benches; benches/blocks/ has the block benches, benches/crossings/ the crossings |
+| model/ | the Python model and its bench |
+| flow/ | the OpenROAD flow script, its configuration and constraints |
+| benches/ | the sign-off benches; benches/blocks/ has the block benches, benches/crossings/ the crossings, benches/logic/ the Icarus logic bench |
 | measure/ | measurements on waveforms and the benches' post-processing |
-| tests/ | pytest tests of the measurements; tests/cases/ holds their inputs |
+| tests/ | pytest tests of the measurements and the model; tests/cases/ holds their inputs, tests/faults/ the planted faults |
 | signoff/ | the locked limits, the two configurations and the pending list |
-| doc/ | the design review table, the crossings report, design notes and plots |
-| tools/ | `make convert`, `make crossings`, the plots and the layout picture |
+| doc/ | the datasheet, the design review table, the crossings report, design notes and plots |
+| tools/ | `make convert`, `make crossings`, the plots, the datasheet table and the layout pictures |
 
 ## References
 
