@@ -7,7 +7,6 @@ signoff leaves them (for example build/signoff/converter/spec); the PNG files go
 """
 
 import csv
-
 import sys
 from pathlib import Path
 
