@@ -4,8 +4,10 @@
 // or 256 REFCLK cycles, set by WSEL. The window is timed in the REFCLK domain,
 // crosses into the CLKOSC domain to gate a saturating 12-bit counter, and the
 // gate returns as an acknowledgement before the count is copied to COUNT and
-// DONE rises. EN low resets everything, and timeouts make sure DONE always
-// rises, with COUNT at 0 when the oscillator did not answer.
+// DONE rises. With a trim gain loaded and TM low, the raw count is first
+// corrected to millivolts (TRIM_OFFSET + TRIM_GAIN x count scaled to 64 us).
+// EN low resets everything, and timeouts make sure DONE always rises, with
+// COUNT at 0 when the oscillator did not answer.
 
 `timescale 1ns / 1ps
 
@@ -15,6 +17,8 @@ module conv_ctrl (
     input  logic        TM,
     input  logic [1:0]  WSEL,
     input  logic        CLKOSC,
+    input  logic [15:0] TRIM_GAIN,
+    input  logic [11:0] TRIM_OFFSET,
     output logic [11:0] COUNT,
     output logic        DONE,
     output logic        TP,
@@ -26,6 +30,7 @@ module conv_ctrl (
     localparam logic [2:0] DRAIN   = 3'd2;
     localparam logic [2:0] FINISH  = 3'd3;
     localparam logic [2:0] RESTART = 3'd4;
+    localparam logic [2:0] CORRECT = 3'd5;
 
     localparam int WAKE_CYCLES     = 3;
     localparam int READY_TIMEOUT   = 32;
@@ -164,11 +169,49 @@ module conv_ctrl (
     assign ack   = ack_return[1];
     assign held  = held_return[1];
 
+    // Trim correction
+
+    // The codes are static pins that the host changes only while EN is low.
+    // They are still latched when the window opens, with TM and WSEL, so
+    // that one COUNT never mixes old and new codes.
+    logic [2:0]  mode_used;
+    logic [15:0] gain_used;
+    logic [11:0] offset_used;
+    logic [11:0] raw_count;
+
+    // 16 x 14 bits plus the rounding half fits 30 bits, and the corrected sum
+    // fits 16 bits signed before it is held to 0..4095
+    function automatic logic [11:0] trimmed(input logic [11:0] raw, input logic [1:0] wsel,
+                                            input logic [15:0] gain, input logic [11:0] offset);
+        logic [13:0]        scaled;
+        logic [29:0]        product;
+        logic signed [15:0] sum;
+        case (wsel)
+            2'b00:   scaled = {raw, 2'b00};
+            2'b01:   scaled = {1'b0, raw, 1'b0};
+            default: scaled = {2'b00, raw};
+        endcase
+        product = 30'(gain) * 30'(scaled) + 30'd32768;
+        sum     = $signed({2'b00, product[29:16]}) + $signed({{4{offset[11]}}, offset});
+        if (sum < 0)
+            return 12'd0;
+        else if (sum > 16'sd4095)
+            return 12'hfff;
+        else
+            return sum[11:0];
+    endfunction
+
+    // a timeout's 0 and an over-range 4095 pass as they are
+    logic        trim_on;
+    logic [11:0] count_trimmed;
+
+    assign trim_on       = gain_used != 16'd0 && !mode_used[2] && raw_count != 12'd0 && raw_count != 12'hfff;
+    assign count_trimmed = trim_on ? trimmed(raw_count, mode_used[1:0], gain_used, offset_used) : raw_count;
+
     // Window sequencer
 
     logic [2:0] state;
     logic [8:0] timer;
-    logic [2:0] mode_used;
     logic       ack_seen;
     logic [8:0] window_cycles;
     logic       mode_changed;
@@ -180,13 +223,16 @@ module conv_ctrl (
 
     always_ff @(posedge REFCLK or negedge ref_reset_n) begin
         if (!ref_reset_n) begin
-            state     <= WAKE;
-            timer     <= '0;
-            mode_used <= '0;
-            ack_seen  <= 1'b0;
-            WINDOW    <= 1'b0;
-            COUNT     <= '0;
-            DONE      <= 1'b0;
+            state       <= WAKE;
+            timer       <= '0;
+            mode_used   <= '0;
+            gain_used   <= '0;
+            offset_used <= '0;
+            raw_count   <= '0;
+            ack_seen    <= 1'b0;
+            WINDOW      <= 1'b0;
+            COUNT       <= '0;
+            DONE        <= 1'b0;
         end else if (mode_changed) begin
             state     <= RESTART;
             timer     <= '0;
@@ -200,9 +246,11 @@ module conv_ctrl (
                     ack_seen  <= 1'b0;
                     timer     <= timer + 9'd1;
                     if (timer >= 9'(WAKE_CYCLES - 1) && ready) begin
-                        state  <= OPEN;
-                        timer  <= '0;
-                        WINDOW <= 1'b1;
+                        state       <= OPEN;
+                        timer       <= '0;
+                        WINDOW      <= 1'b1;
+                        gain_used   <= TRIM_GAIN;
+                        offset_used <= TRIM_OFFSET;
                     end else if (timer == 9'(READY_TIMEOUT - 1)) begin
                         state <= FINISH;
                         COUNT <= '0;
@@ -225,14 +273,19 @@ module conv_ctrl (
                 DRAIN: begin
                     timer <= timer + 9'd1;
                     if (!ack) begin
-                        state <= FINISH;
-                        COUNT <= ack_seen ? osc_count : '0;
-                        DONE  <= 1'b1;
+                        state     <= CORRECT;
+                        raw_count <= ack_seen ? osc_count : '0;
                     end else if (timer == 9'(ACK_TIMEOUT - 1)) begin
                         state <= FINISH;
                         COUNT <= '0;
                         DONE  <= 1'b1;
                     end
+                end
+
+                CORRECT: begin
+                    state <= FINISH;
+                    COUNT <= count_trimmed;
+                    DONE  <= 1'b1;
                 end
 
                 FINISH: ;
