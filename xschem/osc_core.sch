@@ -31,7 +31,7 @@ C {lab_pin.sym} 720 430 0 0 {name=l7 lab=S2}
 C {lab_pin.sym} 720 400 0 0 {name=l8 lab=VSS}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 600 0 0 {name=C1A model=cap_mim_m3_1 W=23 L=11 MF=1 spiceprefix=X}
-T {timing cap in two halves, about 1.1 pF: 29 MHz at 50 uA and tt} 540 570 0 0 0.2 0.2 {}
+T {timing cap in two halves, about 1.05 pF in all: 25 MHz at 46 uA (1.3 V input) and tt, extracted core} 540 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=C1B model=cap_mim_m3_1 W=23 L=11 MF=1 spiceprefix=X}
 T {plates swapped against C1A, so S1 and S2 see the same bottom-plate load} 840 570 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 570 0 0 {name=l85 lab=S2}
@@ -54,7 +54,7 @@ C {lab_pin.sym} 720 130 0 0 {name=l17 lab=D2}
 C {lab_pin.sym} 720 100 0 0 {name=l18 lab=D2}
 
 C {sky130_fd_pr/res_high_po_0p69.sym} 200 220 0 0 {name=R1 L=56 model=res_high_po_0p69 spiceprefix=X mult=1}
-T {about 41 kohm: pulls the off side to T1, carries a small share at balance} 100 260 0 0 0.2 0.2 {}
+T {about 28 kohm as one 56 um instance, 30.6 kohm as the eight 7 um segments drawn: pulls the off side to T1, carries a small share at balance} 100 260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 190 0 0 {name=l19 lab=T1}
 C {lab_pin.sym} 200 250 0 0 {name=l20 lab=D1}
 C {lab_pin.sym} 180 220 0 0 {name=l21 lab=VSS}

@@ -96,7 +96,7 @@ C {lab_pin.sym} 3980 0 0 0 {name=l57 lab=SKEW_OUT}
 C {lab_pin.sym} 4020 30 0 0 {name=l58 lab=CLKOSC}
 C {lab_pin.sym} 4020 -30 0 0 {name=l59 lab=VDDA}
 C {lab_pin.sym} 4020 0 0 0 {name=l60 lab=VDDA}
-T {output buffer for the inv_1 input plus 5 fF wire. L=0.18 cuts its power-down leakage 40x} 4050 -20 0 0 0.2 0.2 {}
+T {output buffer for the logic's first gate (a clkbuf_1 input) plus 5 fF wire. L=0.18 cuts its power-down leakage 40x} 4050 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 150 0 0 {name=M13 W=0.75 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3980 150 0 0 {name=l61 lab=SKEW_OUT}
 C {lab_pin.sym} 4020 120 0 0 {name=l62 lab=CLKOSC}

@@ -85,7 +85,7 @@ C {sky130_fd_pr/res_high_po_2p85.sym} 620 740 0 0 {name=R1 L=110 model=res_high_
 C {lab_pin.sym} 620 710 0 0 {name=l49 lab=input_source}
 C {lab_pin.sym} 620 770 0 0 {name=l50 lab=VSS}
 C {lab_pin.sym} 600 740 0 0 {name=l51 lab=VSS}
-T {about 12.6 kohm for 50 uA at 1.3 V. The 2.85 um width keeps its mismatch near 0.2%} 680 690 0 0 0.2 0.2 {}
+T {about 12.6 kohm for 46 uA at 1.3 V and tt. The 2.85 um width keeps its mismatch near 0.2%} 680 690 0 0 0.2 0.2 {}
 C {capa.sym} 1900 100 0 0 {name=CW1 m=1 value=20f}
 C {lab_pin.sym} 1900 70 0 0 {name=lw1 lab=mirror_gate}
 C {lab_pin.sym} 1900 130 0 0 {name=lw2 lab=VSS}
