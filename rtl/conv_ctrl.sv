@@ -169,50 +169,59 @@ module conv_ctrl (
     assign ack   = ack_return[1];
     assign held  = held_return[1];
 
-    // Trim correction
+    // Conversion state
 
-    // The codes are static pins that the host changes only while EN is low.
-    // They are still latched when the window opens, with TM and WSEL, so
+    // The trim codes are static pins that the host changes only while EN is
+    // low. They are still latched when the window opens, with TM and WSEL, so
     // that one COUNT never mixes old and new codes.
+    logic [2:0]  state;
+    logic [8:0]  timer;
+    logic        ack_seen;
     logic [2:0]  mode_used;
     logic [15:0] gain_used;
     logic [11:0] offset_used;
     logic [11:0] raw_count;
 
-    // 16 x 14 bits plus the rounding half fits 30 bits, and the corrected sum
-    // fits 16 bits signed before it is held to 0..4095
-    function automatic logic [11:0] trimmed(input logic [11:0] raw, input logic [1:0] wsel,
-                                            input logic [15:0] gain, input logic [11:0] offset);
-        logic [13:0]        scaled;
-        logic [29:0]        product;
-        logic signed [15:0] sum;
-        case (wsel)
-            2'b00:   scaled = {raw, 2'b00};
-            2'b01:   scaled = {1'b0, raw, 1'b0};
-            default: scaled = {2'b00, raw};
-        endcase
-        product = 30'(gain) * 30'(scaled) + 30'd32768;
-        sum     = $signed({2'b00, product[29:16]}) + $signed({{4{offset[11]}}, offset});
-        if (sum < 0)
-            return 12'd0;
-        else if (sum > 16'sd4095)
-            return 12'hfff;
-        else
-            return sum[11:0];
-    endfunction
+    // Trim correction
+
+    // A shift-and-add multiply forms TRIM_GAIN x the count scaled to 64 us,
+    // one multiplier bit a REFCLK cycle, low bit first, so that the logic
+    // stays small and DONE comes 14 cycles (3.5 us) later when trimmed.
+    // {product_high, multiplier} shifts right each step and ends as the
+    // 30-bit product.
+    localparam int PRODUCT_STEPS = 14;
+
+    logic [15:0] product_high;
+    logic [13:0] multiplier;
+    logic [16:0] partial;
+    logic [11:0] raw_next;
+    logic [13:0] raw_scaled;
+
+    assign raw_next = ack_seen ? osc_count : '0;
+
+    assign raw_scaled = (mode_used[1:0] == 2'b00) ? {raw_next, 2'b00} :
+                        (mode_used[1:0] == 2'b01) ? {1'b0, raw_next, 1'b0} : {2'b00, raw_next};
+
+    assign partial = {1'b0, product_high} + (multiplier[0] ? {1'b0, gain_used} : 17'd0);
+
+    // rounding half, shift, sign-extended offset, then held to 0..4095
+    logic [14:0]        rounded;
+    logic signed [16:0] corrected;
+    logic [11:0]        count_trimmed;
+
+    assign rounded   = 15'(({1'b0, product_high, multiplier} + 31'd32768) >> 16);
+    assign corrected = $signed({2'b00, rounded}) + $signed({{5{offset_used[11]}}, offset_used});
+
+    assign count_trimmed = (corrected < 0)         ? 12'd0 :
+                           (corrected > 17'sd4095) ? 12'hfff : corrected[11:0];
 
     // a timeout's 0 and an over-range 4095 pass as they are
-    logic        trim_on;
-    logic [11:0] count_trimmed;
+    logic trim_on;
 
-    assign trim_on       = gain_used != 16'd0 && !mode_used[2] && raw_count != 12'd0 && raw_count != 12'hfff;
-    assign count_trimmed = trim_on ? trimmed(raw_count, mode_used[1:0], gain_used, offset_used) : raw_count;
+    assign trim_on = gain_used != 16'd0 && !mode_used[2] && raw_count != 12'd0 && raw_count != 12'hfff;
 
     // Window sequencer
 
-    logic [2:0] state;
-    logic [8:0] timer;
-    logic       ack_seen;
     logic [8:0] window_cycles;
     logic       mode_changed;
 
@@ -223,16 +232,18 @@ module conv_ctrl (
 
     always_ff @(posedge REFCLK or negedge ref_reset_n) begin
         if (!ref_reset_n) begin
-            state       <= WAKE;
-            timer       <= '0;
-            mode_used   <= '0;
-            gain_used   <= '0;
-            offset_used <= '0;
-            raw_count   <= '0;
-            ack_seen    <= 1'b0;
-            WINDOW      <= 1'b0;
-            COUNT       <= '0;
-            DONE        <= 1'b0;
+            state        <= WAKE;
+            timer        <= '0;
+            mode_used    <= '0;
+            gain_used    <= '0;
+            offset_used  <= '0;
+            raw_count    <= '0;
+            product_high <= '0;
+            multiplier   <= '0;
+            ack_seen     <= 1'b0;
+            WINDOW       <= 1'b0;
+            COUNT        <= '0;
+            DONE         <= 1'b0;
         end else if (mode_changed) begin
             state     <= RESTART;
             timer     <= '0;
@@ -273,8 +284,11 @@ module conv_ctrl (
                 DRAIN: begin
                     timer <= timer + 9'd1;
                     if (!ack) begin
-                        state     <= CORRECT;
-                        raw_count <= ack_seen ? osc_count : '0;
+                        state        <= CORRECT;
+                        timer        <= '0;
+                        raw_count    <= raw_next;
+                        product_high <= '0;
+                        multiplier   <= raw_scaled;
                     end else if (timer == 9'(ACK_TIMEOUT - 1)) begin
                         state <= FINISH;
                         COUNT <= '0;
@@ -282,10 +296,17 @@ module conv_ctrl (
                     end
                 end
 
+                // an untrimmed count skips the multiply
                 CORRECT: begin
-                    state <= FINISH;
-                    COUNT <= count_trimmed;
-                    DONE  <= 1'b1;
+                    if (!trim_on || timer == 9'(PRODUCT_STEPS)) begin
+                        state <= FINISH;
+                        COUNT <= trim_on ? count_trimmed : raw_count;
+                        DONE  <= 1'b1;
+                    end else begin
+                        timer        <= timer + 9'd1;
+                        product_high <= partial[16:1];
+                        multiplier   <= {partial[0], multiplier[13:1]};
+                    end
                 end
 
                 FINISH: ;

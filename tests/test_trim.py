@@ -88,6 +88,26 @@ def test_screen_rejects_each_range(field, value):
         trim.screen(figures["N_A"], figures["N_B"], figures["gain"], figures["offset"])
 
 
+def test_ranges_hold_the_corners_at_the_testers_conditions():
+    # tester's counts of the trim bench at tt, ss and ff (27 C, 1.8 V)
+    for n_a, n_b in [(677, 1480), (503, 1116), (933, 2034)]:
+        trim.screen(n_a, n_b, *trim.codes(n_a, n_b))
+
+
+def test_a_part_a_fifth_slower_than_the_slowest_corner_is_rejected():
+    with pytest.raises(TrimRejected, match="N_A"):
+        trim.screen(402, 893, *trim.codes(402, 893))
+
+
+@pytest.mark.parametrize("count, passes", [(1000, True), (1018, True), (982, True), (1019, False), (981, False)])
+def test_screen_reading(count, passes):
+    if passes:
+        assert trim.screen_reading(count) == count - 1000
+    else:
+        with pytest.raises(TrimRejected, match="more than"):
+            trim.screen_reading(count)
+
+
 # reading
 
 def test_reading_of_a_known_count():
@@ -181,6 +201,13 @@ def test_command_line_rejects_with_reason(words, reason):
     assert result.stdout == ""
 
 
+def test_command_line_screen():
+    assert run("screen", "1010").returncode == 0
+    result = run("screen", "1030")
+    assert result.returncode == 1
+    assert "+30 mV" in result.stderr
+
+
 def test_command_line_usage():
     assert run("codes", "700").returncode == 2
 
@@ -190,14 +217,32 @@ def test_command_line_usage():
 HARNESS = """
 `timescale 1ns / 1ps
 module trim_harness;
-    conv_ctrl dut (.REFCLK(1'b0), .EN(1'b0), .TM(1'b0), .WSEL(2'b00), .CLKOSC(1'b0),
-                   .TRIM_GAIN(16'd0), .TRIM_OFFSET(12'd0), .COUNT(), .DONE(), .TP(), .WINDOW());
-    integer file, raw, wsel, gain, offset, got;
+    logic        refclk = 1'b0, clkosc = 1'b0, en = 1'b0;
+    logic [1:0]  wsel;
+    logic [15:0] gain;
+    logic [11:0] offset, count;
+    logic        done;
+    real         half_period;
+    integer      file, hz, window, code_gain, code_offset;
+
+    conv_ctrl dut (.REFCLK(refclk), .EN(en), .TM(1'b0), .WSEL(wsel), .CLKOSC(clkosc),
+                   .TRIM_GAIN(gain), .TRIM_OFFSET(offset), .COUNT(count), .DONE(done), .TP(), .WINDOW());
+
+    always #125 refclk = ~refclk;
+    always #(half_period) clkosc = ~clkosc;
+
     initial begin
+        half_period = 25.0;
         file = $fopen("vectors.txt", "r");
-        while ($fscanf(file, "%d %d %d %d\\n", raw, wsel, gain, offset) == 4) begin
-            got = dut.trimmed(raw[11:0], wsel[1:0], gain[15:0], offset[11:0]);
-            $display("%0d %0d %0d %0d %0d", raw, wsel, gain, offset, got);
+        while ($fscanf(file, "%d %d %d %d\\n", hz, window, code_gain, code_offset) == 4) begin
+            half_period = 0.5e9 / hz;
+            wsel   = window[1:0];
+            gain   = code_gain[15:0];
+            offset = code_offset[11:0];
+            #1000 en = 1'b1;
+            wait (done === 1'b1);
+            $display("%0d %0d %0d %0d %0d", dut.raw_count, window, code_gain, code_offset, count);
+            #100 en = 1'b0;
         end
         $finish;
     end
@@ -207,12 +252,13 @@ endmodule
 
 def test_reading_matches_the_rtl(tmp_path):
     generator = random.Random(11)
-    vectors = [(1085, 2, 35826, 447), (271, 0, 35826, 447), (542, 1, 35826, 447),
-               (10, 2, 35826, -2048 & 0xfff), (4000, 0, 65535, 2047), (1, 2, 1, 0)]
-    for _ in range(400):
-        vectors.append((generator.randint(1, 4094), generator.randint(0, 2),
+    vectors = [(17e6, 2, 35826, 447), (17e6, 0, 35826, 447), (17e6, 1, 35826, 447),
+               (3e6, 2, 35826, -2048 & 0xfff), (70e6, 2, 35826, 447), (60e6, 0, 65535, 2047), (5e6, 2, 1, 0)]
+    for _ in range(60):
+        vectors.append((generator.uniform(4e6, 45e6), generator.randint(0, 2),
                         generator.randint(1, 65535), generator.randint(0, 4095)))
-    (tmp_path / "vectors.txt").write_text("".join(f"{a} {b} {c} {d}\n" for a, b, c, d in vectors))
+    (tmp_path / "vectors.txt").write_text("".join(f"{round(hz)} {wsel} {gain} {offset}\n"
+                                                  for hz, wsel, gain, offset in vectors))
     (tmp_path / "harness.sv").write_text(HARNESS)
 
     image = tmp_path / "harness.vvp"
@@ -224,7 +270,10 @@ def test_reading_matches_the_rtl(tmp_path):
     assert len(rows) == len(vectors)
 
     windows = {0: 16, 1: 32, 2: 64}
+    raws = set()
     for row in rows:
         raw, wsel, gain, offset, got = (int(field) for field in row)
         signed_offset = offset - 4096 if offset >= 2048 else offset
         assert got == trim.reading(raw, windows[wsel], gain, signed_offset), row
+        raws.add(raw)
+    assert 4095 in raws and min(raws) < 200
