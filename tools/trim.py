@@ -3,6 +3,7 @@
 Usage:
   python3 tools/trim.py codes N_A N_B
   python3 tools/trim.py read RAW WINDOW_US TRIM_GAIN TRIM_OFFSET
+  python3 tools/trim.py screen COUNT     (normal conversion of 1.000 V on VIN, codes loaded, 64 us)
 """
 
 import math
@@ -19,13 +20,19 @@ GAIN_CODES = (1, 2**16 - 1)
 OFFSET_CODES = (-2**11, 2**11 - 1)
 FIELD_VOLTS_MV = 1000
 
-# Tester ranges at 27 C and 1.8 V, 64 us window.
+# Tester ranges at 27 C and 1.8 V, 64 us window: the trim bench's figures at the tester's
+# conditions for the tt, ss and ff corners (N_A 503 to 934, N_B 1116 to 2035, 0.409 to 0.733 mV
+# a count, 399 to 411 mV), widened by 10% on the counts and the gain, of which 3.4% is the
+# three-sigma mismatch, and by 50 mV on the offset.
 TESTER_RANGES = {
-    "N_A": (300, 1500),
-    "N_B": (700, 3000),
-    "gain": (0.30, 0.90),
-    "offset": (250, 550),
+    "N_A": (450, 1030),
+    "N_B": (1000, 2240),
+    "gain": (0.37, 0.81),
+    "offset": (350, 460),
 }
+
+# the trimmed-error limit, 3% of the 600 mV span
+SCREEN_LIMIT_MV = 18
 
 
 class TrimRejected(ValueError):
@@ -111,6 +118,15 @@ def field_offset(raw, window_us, gain_code, offset_code):
     return _whole("updated offset", offset, *OFFSET_CODES)
 
 
+def screen_reading(count):
+    """Reject a part whose trimmed reading of 1.000 V misses it by more than the limit."""
+    _whole("COUNT", count, 0, FULL_SCALE)
+    error = count - FIELD_VOLTS_MV
+    if abs(error) > SCREEN_LIMIT_MV:
+        raise TrimRejected(f"COUNT {count} at 1.000 V is {error:+d} mV off, more than {SCREEN_LIMIT_MV} mV")
+    return error
+
+
 def _integers(words):
     try:
         return [int(word, 10) for word in words]
@@ -131,6 +147,9 @@ def main(argv):
         value = reading(raw, window_us, gain_code, offset_code)
         unit = "mV" if gain_code and raw not in (0, FULL_SCALE) else "raw count"
         print(f"COUNT = {value} ({unit})")
+    elif len(argv) == 2 and argv[0] == "screen":
+        (count,) = _integers(argv[1:])
+        print(f"pass: {screen_reading(count):+d} mV at 1.000 V")
     else:
         print(__doc__.strip(), file=sys.stderr)
         return 2
