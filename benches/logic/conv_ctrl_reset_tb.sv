@@ -8,14 +8,17 @@ module conv_ctrl_reset_tb;
     localparam real OSC_PERIOD    = 50.0;
 
     // Two instances power up side by side: one with both clocks held low,
-    // one with both running. TM and WSEL are left unknown until the first
-    // conversion, as an undriven pin would be.
+    // one with both running. TM, WSEL and the trim codes are left unknown
+    // until the first conversion, as an undriven pin would be. The running
+    // instance never gets trim codes.
 
     logic        refclk_stopped = 1'b0;
     logic        osc_stopped    = 1'b0;
     logic        en_stopped;
     logic        tm_stopped;
     logic [1:0]  wsel_stopped;
+    logic [15:0] gain_stopped;
+    logic [11:0] offset_stopped;
     logic [11:0] count_stopped;
     logic        done_stopped, tp_stopped, window_stopped;
 
@@ -24,31 +27,37 @@ module conv_ctrl_reset_tb;
     logic        en_running;
     logic        tm_running;
     logic [1:0]  wsel_running;
+    logic [15:0] gain_running;
+    logic [11:0] offset_running;
     logic [11:0] count_running;
     logic        done_running, tp_running, window_running;
 
     conv_ctrl stopped (
-        .REFCLK (refclk_stopped),
-        .EN     (en_stopped),
-        .TM     (tm_stopped),
-        .WSEL   (wsel_stopped),
-        .CLKOSC (osc_stopped),
-        .COUNT  (count_stopped),
-        .DONE   (done_stopped),
-        .TP     (tp_stopped),
-        .WINDOW (window_stopped)
+        .REFCLK      (refclk_stopped),
+        .EN          (en_stopped),
+        .TM          (tm_stopped),
+        .WSEL        (wsel_stopped),
+        .CLKOSC      (osc_stopped),
+        .TRIM_GAIN   (gain_stopped),
+        .TRIM_OFFSET (offset_stopped),
+        .COUNT       (count_stopped),
+        .DONE        (done_stopped),
+        .TP          (tp_stopped),
+        .WINDOW      (window_stopped)
     );
 
     conv_ctrl running (
-        .REFCLK (refclk_running),
-        .EN     (en_running),
-        .TM     (tm_running),
-        .WSEL   (wsel_running),
-        .CLKOSC (osc_running),
-        .COUNT  (count_running),
-        .DONE   (done_running),
-        .TP     (tp_running),
-        .WINDOW (window_running)
+        .REFCLK      (refclk_running),
+        .EN          (en_running),
+        .TM          (tm_running),
+        .WSEL        (wsel_running),
+        .CLKOSC      (osc_running),
+        .TRIM_GAIN   (gain_running),
+        .TRIM_OFFSET (offset_running),
+        .COUNT       (count_running),
+        .DONE        (done_running),
+        .TP          (tp_running),
+        .WINDOW      (window_running)
     );
 
     // Clocks
@@ -142,8 +151,10 @@ module conv_ctrl_reset_tb;
         // the stopped instance runs one conversion to DONE, its clocks stop low, then EN falls
         run_stopped = 1;
         clear_of_stopped;
-        tm_stopped   = 1'b1;
-        wsel_stopped = 2'b00;
+        tm_stopped     = 1'b1;
+        wsel_stopped   = 2'b00;
+        gain_stopped   = 16'd36700;
+        offset_stopped = 12'd395;
         clear_of_stopped;
         en_stopped = 1'b1;
         wait (done_stopped === 1'b1);

@@ -20,11 +20,22 @@ module conv_ctrl_tb;
     // flip-flops and one register, so within three REFCLK periods.
     localparam real RESTART_LIMIT = 3.0 * REFCLK_PERIOD;
 
+    // The correction may delay DONE by at most 5 us against the latest DONE
+    // of the untrimmed conversions, which run first.
+    localparam real TRIM_DONE_ALLOWANCE = 5000.0;
+    realtime        raw_done_delay = -1.0;
+
+    // codes of a typical part: 0.56 mV a 64 us count, 395 mV
+    localparam logic [15:0] PART_GAIN   = 16'd36700;
+    localparam logic [11:0] PART_OFFSET = 12'd395;
+
     logic        REFCLK = 1'b0;
     logic        EN;
     logic        TM = 1'b0;
     logic [1:0]  WSEL = 2'b00;
     logic        CLKOSC;
+    logic [15:0] TRIM_GAIN   = 16'd0;
+    logic [11:0] TRIM_OFFSET = 12'd0;
     logic [11:0] COUNT;
     logic        DONE;
     logic        TP;
@@ -34,15 +45,17 @@ module conv_ctrl_tb;
     real f_low, f_mid, f_high;
 
     conv_ctrl dut (
-        .REFCLK (REFCLK),
-        .EN     (EN),
-        .TM     (TM),
-        .WSEL   (WSEL),
-        .CLKOSC (CLKOSC),
-        .COUNT  (COUNT),
-        .DONE   (DONE),
-        .TP     (TP),
-        .WINDOW (WINDOW)
+        .REFCLK      (REFCLK),
+        .EN          (EN),
+        .TM          (TM),
+        .WSEL        (WSEL),
+        .CLKOSC      (CLKOSC),
+        .TRIM_GAIN   (TRIM_GAIN),
+        .TRIM_OFFSET (TRIM_OFFSET),
+        .COUNT       (COUNT),
+        .DONE        (DONE),
+        .TP          (TP),
+        .WINDOW      (WINDOW)
     );
 
     always #(REFCLK_PERIOD / 2.0) REFCLK = ~REFCLK;
@@ -195,6 +208,11 @@ module conv_ctrl_tb;
         t_change = $realtime;
     endtask
 
+    task automatic load_codes(input logic [15:0] gain, input logic [11:0] offset);
+        TRIM_GAIN   = gain;
+        TRIM_OFFSET = offset;
+    endtask
+
     task automatic wait_cycles(input int cycles);
         repeat (cycles) @(posedge REFCLK);
     endtask
@@ -286,6 +304,73 @@ module conv_ctrl_tb;
         if (done_rises != 1) miss($sformatf("DONE rose %0d times", done_rises));
     endtask
 
+    // Trim checks
+
+    // the raw count scaled to 64 us, times the gain in 2^-16 mV, rounded, plus the signed offset
+    function automatic int trimmed_count(input int raw, input logic [1:0] wsel,
+                                         input logic [15:0] gain, input logic [11:0] offset);
+        longint millivolts;
+        int     offset_mv;
+        if (raw <= 0) return 0;
+        if (raw >= 4095) return 4095;
+        offset_mv  = offset[11] ? int'(offset) - 4096 : int'(offset);
+        millivolts = offset_mv + (longint'(gain) * raw * (256 / window_cycles(wsel)) + 32768) / 65536;
+        if (millivolts < 0) return 0;
+        if (millivolts > 4095) return 4095;
+        return int'(millivolts);
+    endfunction
+
+    task automatic expect_trimmed_done(input logic [1:0] wsel);
+        bit seen;
+        wait_done(done_limit(wsel) + $rtoi(TRIM_DONE_ALLOWANCE / REFCLK_PERIOD), seen);
+        if (!seen) miss("no DONE");
+    endtask
+
+    // A trimmed COUNT must be the correction of one of the raw counts that
+    // f times the window allows. Where a known answer is given, worked by hand
+    // for the lowest and highest of those raw counts, trimmed_count must agree
+    // with it first, which guards the bench against its own slips.
+    task automatic check_trimmed(input real hz, input logic [1:0] wsel, input logic [15:0] gain,
+                                 input logic [11:0] offset, input int known_first, input int known_last);
+        real predicted;
+        int  first, last, lowest, highest;
+        bit  matched;
+        predicted = hz * window_cycles(wsel) * REFCLK_PERIOD * 1e-9;
+        first   = int'($ceil(predicted - COUNT_TOLERANCE));
+        last    = int'($floor(predicted + COUNT_TOLERANCE));
+        first   = (first < 0) ? 0 : (first > 4095) ? 4095 : first;
+        last    = (last < 0) ? 0 : (last > 4095) ? 4095 : last;
+        lowest  = trimmed_count(first, wsel, gain, offset);
+        highest = trimmed_count(last, wsel, gain, offset);
+        matched = 1'b0;
+        for (int raw = first; raw <= last; raw++)
+            if (COUNT === 12'(trimmed_count(raw, wsel, gain, offset))) matched = 1'b1;
+
+        if (known_first >= 0 && (lowest != known_first || highest != known_last))
+            miss($sformatf("bench formula gives %0d to %0d, known answer %0d to %0d",
+                           lowest, highest, known_first, known_last));
+        else if ($isunknown(COUNT))
+            miss($sformatf("COUNT %b", COUNT));
+        else if (!matched)
+            miss($sformatf("COUNT %0d, raw %0d to %0d gives %0d to %0d", COUNT, first, last, lowest, highest));
+        else
+            case_note = $sformatf("COUNT %0d, raw %0d to %0d gives %0d to %0d", COUNT, first, last, lowest, highest);
+    endtask
+
+    task automatic check_trim_delay;
+        realtime delay;
+        delay = t_done_rise - t_window_fall;
+        if (done_rises == 0 || window_falls == 0)
+            return;
+        if (raw_done_delay < 0.0)
+            miss("no untrimmed DONE to compare with");
+        else if (delay > raw_done_delay + TRIM_DONE_ALLOWANCE)
+            miss($sformatf("DONE %0.2f us after the window, untrimmed %0.2f us",
+                           delay * 1e-3, raw_done_delay * 1e-3));
+        else
+            case_note = {case_note, $sformatf(", DONE %0.2f us after the window", delay * 1e-3)};
+    endtask
+
     // Cases
 
     task automatic conversion(input string name, input real hz, input logic [1:0] wsel);
@@ -297,6 +382,8 @@ module conv_ctrl_tb;
         check_window(wsel);
         check_count(hz, wsel);
         check_tp_idle;
+        if (done_rises != 0 && window_falls != 0 && t_done_rise - t_window_fall > raw_done_delay)
+            raw_done_delay = t_done_rise - t_window_fall;
         wait_cycles(4);
         check_one_done;
         end_case;
@@ -313,9 +400,10 @@ module conv_ctrl_tb;
         end_case;
     endtask
 
-    task automatic dead_oscillator;
-        begin_case("dead_oscillator");
+    task automatic dead_oscillator(input string name, input logic [15:0] gain, input logic [11:0] offset);
+        begin_case(name);
         power_down;
+        load_codes(gain, offset);
         wake(1'b0, 2'b00, 0.0);
         wait_cycles(2 + 32 + 8);
         if (DONE !== 1'b1) miss("no DONE");
@@ -326,10 +414,11 @@ module conv_ctrl_tb;
         end_case;
     endtask
 
-    task automatic oscillator_stops;
+    task automatic oscillator_stops(input string name, input logic [15:0] gain, input logic [11:0] offset);
         bit seen;
-        begin_case("oscillator_stops_in_window");
+        begin_case(name);
         power_down;
+        load_codes(gain, offset);
         wake(1'b0, 2'b00, f_mid);
         wait_window(40, seen);
         if (!seen) miss("WINDOW never opened");
@@ -549,6 +638,102 @@ module conv_ctrl_tb;
         end_case;
     endtask
 
+    // Trim cases
+
+    task automatic trimmed_conversion(input string name, input real hz, input logic [1:0] wsel,
+                                      input logic [15:0] gain, input logic [11:0] offset,
+                                      input int known_first, input int known_last);
+        begin_case(name);
+        power_down;
+        load_codes(gain, offset);
+        wake(1'b0, wsel, hz);
+        expect_trimmed_done(wsel);
+        check_open;
+        check_window(wsel);
+        check_trimmed(hz, wsel, gain, offset, known_first, known_last);
+        check_trim_delay;
+        check_tp_idle;
+        wait_cycles(4);
+        check_one_done;
+        end_case;
+    endtask
+
+    // codes loaded but not applied, with a gain of 0 or in test mode
+    task automatic untrimmed_conversion(input string name, input real hz, input logic tm, input logic [1:0] wsel,
+                                        input logic [15:0] gain, input logic [11:0] offset);
+        begin_case(name);
+        power_down;
+        load_codes(gain, offset);
+        wake(tm, wsel, hz);
+        expect_trimmed_done(wsel);
+        check_open;
+        check_window(wsel);
+        check_count(hz, wsel);
+        wait_cycles(4);
+        check_one_done;
+
+        // TP runs on until EN falls, so test mode ends here and not in the next case
+        if (tm) power_down;
+        end_case;
+    endtask
+
+    // The oscillator stops as the window opens, so the gate never rises and
+    // the drain hands a raw count of 0 to the correction.
+    task automatic trim_no_edges_in_window;
+        bit seen;
+        begin_case("trim_no_edges_in_window");
+        power_down;
+        load_codes(PART_GAIN, PART_OFFSET);
+        wake(1'b0, 2'b00, f_mid);
+        wait_window(40, seen);
+        set_oscillator(0.0);
+        if (!seen) miss("WINDOW never opened");
+        expect_trimmed_done(2'b00);
+        check_window(2'b00);
+        if (COUNT !== 12'd0) miss($sformatf("COUNT %0d, not 0", COUNT));
+        case_note = $sformatf("COUNT 0 after %0d edges in the window", last_window_edges);
+        check_trim_delay;
+        end_case;
+    endtask
+
+    // The host writes other codes inside the window (first a gain of 0), again
+    // in the drain and again after DONE. COUNT must come from the codes that
+    // were there when the window opened, and hold once DONE is high.
+    task automatic trim_codes_changed;
+        bit          seen;
+        logic [11:0] count_at_done;
+        begin_case("trim_codes_changed_in_window");
+        power_down;
+        load_codes(PART_GAIN, PART_OFFSET);
+        wake(1'b0, 2'b00, f_mid);
+        wait_window(40, seen);
+        if (!seen) miss("WINDOW never opened");
+
+        wait_cycles(16);
+        at_clear_time;
+        load_codes(16'd0, 12'h7ff);
+        wait_cycles(16);
+        at_clear_time;
+        load_codes(16'hffff, 12'h800);
+
+        for (int cycle = 0; WINDOW && cycle < 80; cycle++) @(posedge REFCLK);
+        #(CLEAR_DELAY);
+        load_codes(16'd12345, 12'd100);
+
+        expect_trimmed_done(2'b00);
+        check_window(2'b00);
+        check_trimmed(f_mid, 2'b00, PART_GAIN, PART_OFFSET, -1, -1);
+        check_trim_delay;
+
+        count_at_done = COUNT;
+        at_clear_time;
+        load_codes(16'd0, 12'd0);
+        wait_cycles(4);
+        if (COUNT !== count_at_done) miss($sformatf("COUNT went from %0d to %0d after DONE", count_at_done, COUNT));
+        check_one_done;
+        end_case;
+    endtask
+
     // Run
 
     initial begin
@@ -572,8 +757,8 @@ module conv_ctrl_tb;
         conversion("window_64us_1v3", f_high, 2'b11);
         saturation;
 
-        dead_oscillator;
-        oscillator_stops;
+        dead_oscillator("dead_oscillator", 16'd0, 12'd0);
+        oscillator_stops("oscillator_stops_in_window", 16'd0, 12'd0);
         slow_oscillator("slow_oscillator_500khz", 0.5e6);
         slow_oscillator("slow_oscillator_1500khz", 1.5e6);
         slowed_oscillator("slowed_to_250khz_in_window", 0.25e6);
@@ -591,6 +776,41 @@ module conv_ctrl_tb;
 
         tp_test_mode;
         tp_normal_mode;
+
+        untrimmed_conversion("trim_gain_zero", f_mid, 1'b0, 2'b00, 16'd0, PART_OFFSET);
+        untrimmed_conversion("trim_test_mode", f_mid, 1'b1, 2'b10, PART_GAIN, PART_OFFSET);
+
+        trimmed_conversion("trim_16us_0v7", f_low, 2'b00, PART_GAIN, PART_OFFSET, -1, -1);
+        trimmed_conversion("trim_16us_1v0", f_mid, 2'b00, PART_GAIN, PART_OFFSET, -1, -1);
+        trimmed_conversion("trim_16us_1v3", f_high, 2'b00, PART_GAIN, PART_OFFSET, -1, -1);
+        trimmed_conversion("trim_32us_0v7", f_low, 2'b01, PART_GAIN, PART_OFFSET, -1, -1);
+        trimmed_conversion("trim_32us_1v0", f_mid, 2'b01, PART_GAIN, PART_OFFSET, -1, -1);
+        trimmed_conversion("trim_32us_1v3", f_high, 2'b01, PART_GAIN, PART_OFFSET, -1, -1);
+        trimmed_conversion("trim_64us_0v7", f_low, 2'b10, PART_GAIN, PART_OFFSET, -1, -1);
+        trimmed_conversion("trim_64us_1v0", f_mid, 2'b10, PART_GAIN, PART_OFFSET, -1, -1);
+        trimmed_conversion("trim_64us_1v3", f_high, 2'b11, PART_GAIN, PART_OFFSET, -1, -1);
+
+        // Known answers
+        // 16.2 MHz over 16 us is 259.2, so raw 259 or 260. For 259:
+        // 36700 x 4 x 259 = 38021200, plus 32768, over 65536 is 580.6, so 580 and 395 + 580 = 975.
+        // For 260: 38200768 / 65536 is 582.9, so 977.
+        trimmed_conversion("trim_known_answer_16us", 16.2e6, 2'b00, PART_GAIN, PART_OFFSET, 975, 977);
+        // 10.3 MHz over 32 us is 329.6, so raw 329 or 330, with -200 mV (code 0xf38). For 329:
+        // 36700 x 2 x 329 = 24148600, plus 32768, over 65536 is 368.98, so 368 and -200 + 368 = 168.
+        // For 330: 24254768 / 65536 is 370.1, so 170.
+        trimmed_conversion("trim_negative_offset_32us", 10.3e6, 2'b01, PART_GAIN, 12'hf38, 168, 170);
+
+        // Held at the ends: about 304 - 2048 mV, and 2560 + 2047 mV
+        trimmed_conversion("trim_held_at_0", 8.5e6, 2'b00, PART_GAIN, 12'h800, 0, 0);
+        trimmed_conversion("trim_held_at_4095", 40e6, 2'b00, 16'hffff, 12'h7ff, 4095, 4095);
+
+        // raw counts of 4095 and 0 pass uncorrected
+        trimmed_conversion("trim_raw_saturated", 70e6, 2'b10, PART_GAIN, PART_OFFSET, 4095, 4095);
+        dead_oscillator("trim_dead_oscillator", PART_GAIN, PART_OFFSET);
+        oscillator_stops("trim_oscillator_stops", PART_GAIN, PART_OFFSET);
+        trim_no_edges_in_window;
+
+        trim_codes_changed;
 
         $display("TOTAL %0d cases, %0d failed", cases_run, cases_failed);
         $finish(0);
