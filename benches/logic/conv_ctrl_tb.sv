@@ -382,8 +382,11 @@ module conv_ctrl_tb;
         check_window(wsel);
         check_count(hz, wsel);
         check_tp_idle;
-        if (done_rises != 0 && window_falls != 0 && t_done_rise - t_window_fall > raw_done_delay)
-            raw_done_delay = t_done_rise - t_window_fall;
+        if (done_rises != 0 && window_falls != 0) begin
+            if (t_done_rise - t_window_fall > raw_done_delay) raw_done_delay = t_done_rise - t_window_fall;
+            if (case_miss == "")
+                case_note = {case_note, $sformatf(", DONE %0.2f us after the window", (t_done_rise - t_window_fall) * 1e-3)};
+        end
         wait_cycles(4);
         check_one_done;
         end_case;
