@@ -5,3 +5,5 @@
 The files in `flow/` are short reports written by hand in the form that OpenROAD gives them. `drc_two.rpt` holds two detailed-routing violations, and `route_two.log` and `route_clean.log` end with router totals of 2 and 0 after an earlier total of 41. `timing_corner.log` is one corner's timing session, with a worst setup slack of 12.4096 ns, a worst hold slack of -0.0312 ns, 3 slew, capacitance and fanout violations and 3 antenna nets. The remaining files are broken on purpose: a stray line, a record cut short, an infinite slack and a missing count.
 
 The `logic_*.log` files are written by hand in the format of the Icarus logic bench and reset test. `logic_bench.log` has five cases of which two failed, and `logic_reset.log` has four checks with 15 unknown bits in all. The `_cut` files stop before their total, and `logic_bench_garbled.log` has a case line without its colon.
+
+The `trim_*` files are inputs of the trim bench's tests. `trim_icarus.log` is written by hand in the format of the trim testbench, four conversions with their counts; the `_cut`, `_garbled` and `_no_done` files are broken on purpose (no total, a count that is not a number, a conversion without DONE). `trim_ngspice.log` is cut from the log of a trim bench run at ss_cold, the deck at the tester's 27 C and 1.8 V, so that the check of each run's temperature and supplies has a real log to read. `trim_clock_garbled.txt` and `trim_clock_wrong_vector.txt` are clock tables broken on purpose.
