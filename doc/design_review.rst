@@ -70,7 +70,7 @@ The plan was read against the specification before any circuit was drawn, by wor
    * - S1
      - A precharged capacitor hides a balanced state that the clamp sizing makes stable: with pair gm below the load conductance at balance, a core that starts from 0 V across C1, or whose force pin rises from 0 V with EN high, stays balanced.
      - breaks settle in the field
-     - The loop gain at balance was 1.0 to 1.09 in the first sizing (doc/notes/osc_core-balance-gain.md). With the 26 kohm loads of the drawn core it is 1.65 to 7.7 over 15 to 60 uA at the three corners (benches/blocks/osc_sizing.sp with `--at rl=38.1`, ideal tails).
+     - The loop gain at balance was 1.0 to 1.09 in the first sizing (doc/notes/osc_core-balance-gain.md). With the shorter loads of the drawn core (about 28 kohm) it is 1.65 to 7.7 over 15 to 60 uA at the three corners (benches/blocks/osc_sizing.sp with `--at rl=38.1`, ideal tails).
      - restart at every corner (project row restart_settle), at 0.7, 1.0 and 1.3 V
    * - S2
      - The stored state drives one plate far above VDDA at every wake: with S1 at VDDA, the lift of S2 pushes S1 towards 3 V.
@@ -100,7 +100,7 @@ A reading of the layout plan against the netlisted leaves and the sign-off tool'
    * - L1
      - Each clamp's isolated p-well loads its drain through the p-well to deep n-well junction, about 35 fF at zero bias by the kit's pw2dn diode, while Magic extracts only 0.12 fF/um2 of overlap. The missing part never reaches sign-off, at the top of the transfer curve where linearity and f_ratio are thinnest.
      - puts linearity and f_ratio at risk
-     - The p-wells are cut to the clamp diffusion plus one tap row (55.66 um2 and 30.42 um each). layout/well_junction.py adds the missing 25.99 fF at tt and zero bias to D1 and to D2 of Magic's netlist, and that netlist is the core that the converter configuration signs off. The added load made the transfer convex at ff_hot, which the 26 kohm loads fixed (doc/notes/osc_core-extracted-drain-load.md).
+     - The p-wells are cut to the clamp diffusion plus one tap row (55.66 um2 and 30.42 um each). layout/well_junction.py adds the missing 25.99 fF at tt and zero bias to D1 and to D2 of Magic's netlist, and that netlist is the core that the converter configuration signs off. The added load made the transfer convex at ff_hot, which the shorter loads (about 28 kohm) fixed (doc/notes/osc_core-extracted-drain-load.md).
      - transfer on the extracted core at every corner in CI; `make layout` prints the added capacitance
    * - L2
      - Taps drawn only in the core cell leave each block's wells floating when it is checked alone (nwell.4, LU.2, LU.3, floating bodies in LVS).
@@ -123,3 +123,45 @@ A reading of the layout plan against the netlisted leaves and the sign-off tool'
      - Every port is labelled on a wire that runs there. D1 and D2 run 1.0 um apart in osc_core and the core, and the extraction gives 29.9 and 31.2 fF of wiring on them.
      - extracted core figures in every bench
 
+
+Review of the trim plan
+-----------------------
+
+A reading of the trim plan against the design as built, with the CI run's figures, added T1 to T5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - The bow budget took the trimmed error as 0.75 of the INL, but against a seven-point best fit the line through the Chebyshev nodes leaves 0.9 of it for a pure quadratic, and more for the odd part that ff_hot has at the top. At ff_hot the 16 us error came to about 18.5 mV against 18 mV.
+     - puts the trimmed-error rows at risk at ff_hot
+     - The trim points are fixed at 780 and 1230 mV, the pair that leaves the least worst bow over the transfer bench's frequencies at the three corners and the eight crossings: 13.0 mV at most (ss_cold_low_rc) and 12.7 mV at ff_hot, against 14.4 mV for the Chebyshev nodes (doc/notes/trim-points.md).
+     - trim bench at every corner (rows trimmed_error and trimmed_error_16us); `tools/trim_points.py` on the transfer runs at the corners and crossings, outside CI
+   * - T2
+     - The rows trim each corner at its own temperature and supply, which the tester never does. A part trimmed at 27 C and 1.8 V reads tens of mV off at 85 C and at -20 C, and no row shows it.
+     - the user's accuracy over temperature is unseen
+     - The rows keep the trim at the corner's own conditions, which is the accuracy of the trim itself and of a two-point retrim in the field. The trim bench also trims at 27 C and 1.8 V with the corner's process and prints the error read at the corner's conditions (trim_drift_mv), which stands unmet in signoff/pending with its figures. The datasheet states both, and the error after a one-point update of the offset.
+     - trim bench at every corner (trim_drift_mv, field_error_mv); signoff/pending
+   * - T3
+     - Icarus counts ideal clocks from fixed start phases, so each conversion shows one quantization error, possibly near zero, and a part that misses by one count could pass.
+     - puts the trimmed-error rows' honesty at risk
+     - Every conversion of the trim bench runs at eight start phases of CLKOSC against REFCLK, and the codes of every pairing of the N_A and N_B values seen over the phases are used. The worst error is kept.
+     - trim bench
+   * - T4
+     - Rejection checked only that the codes fit their fields, so a part a fifth slower than the slowest corner would be trimmed and shipped with its bow never checked.
+     - lets bad parts through
+     - tools/trim.py rejects a part whose N_A, N_B, gain or offset is outside the tester's ranges (N_A 450 to 1030, N_B 1000 to 2240, 0.37 to 0.81 mV a count, 350 to 460 mV), which are the trim bench's figures at 27 C and 1.8 V for the tt, ss and ff corners with 10% (50 mV on the offset) of margin. A normal conversion of 1.000 V with the codes loaded must then read within 18 mV.
+     - tests/test_trim.py (each rejection, and a part a fifth slower than the slowest corner); tester procedure in doc/datasheet.md
+   * - T5
+     - Trim pins that feed the product with no latch let one COUNT mix old and new codes, and a gain briefly at 0 sends a raw count as millivolts.
+     - breaks a conversion
+     - conv_ctrl latches both codes when the window opens, with TM and WSEL, and the host changes them only while EN is low.
+     - logic bench in CI: trim_codes_changed_in_window (codes changed twice in the window, once in the drain and once after DONE)
+
+The correction adds the sign-extended offset after the shift, as ``TRIM_OFFSET + ((TRIM_GAIN * N64 + 2^15) >> 16)``, in the RTL and in tools/trim.py alike. Since real offsets are always positive, only the logic bench exercises the sign extension (trim_negative_offset_32us and trim_held_at_0).

@@ -19,6 +19,7 @@ SOURCES = {
     "model": "model",
     "logic": "RTL",
     "flow": "routed logic",
+    "trim": "extracted core and RTL",
 }
 TRANSISTORS = "extracted core"
 # benches with no corners, whose figure signoff files under tt

@@ -1,6 +1,6 @@
 # seafoam-count
 
-seafoam-count is a voltage-to-count converter for a duty-cycled sensor hub on SKY130. When EN rises it wakes, turns a sensor voltage of 0.7 to 1.3 V into a frequency, counts that frequency over a window of 16, 32 or 64 us timed by a 4 MHz reference clock, reports a 12-bit count with DONE, and sleeps again when EN falls. The oscillator stores its first half-cycle as charge on its timing capacitor while it is powered down, so its period is within 1% of final 110 to 210 ns after EN. A test mode takes the input from a force pin and brings the oscillator divided by 16 out on TP.
+seafoam-count is a voltage-to-count converter for a duty-cycled sensor hub on SKY130. When EN rises it wakes, turns a sensor voltage of 0.7 to 1.3 V into a frequency, counts that frequency over a window of 16, 32 or 64 us timed by a 4 MHz reference clock, reports a 12-bit count with DONE, and sleeps again when EN falls. The oscillator stores its first half-cycle as charge on its timing capacitor while it is powered down, so its period is within 1% of final 110 to 210 ns after EN. A test mode takes the input from a force pin and brings the oscillator divided by 16 out on TP. A two-point trim, found on the tester from two test-mode counts and loaded on the TRIM_GAIN and TRIM_OFFSET pins, turns the count into the input in millivolts.
 
 ```
                                           +------------------------- core (drawn) --------------------------+
@@ -8,7 +8,7 @@ seafoam-count is a voltage-to-count converter for a duty-cycled sensor hub on SK
              [input_mux]--VG--[vi_converter]--NB-->[tail_mirror]==S1,S2==[osc_core]--D1,D2--[shaper]--CLKOSC--+
  VFORCE --1k-+    EN, TM                  |                               (MIM timing cap)                  |  |
                   analog blocks on VDDA   +-----------------------------------------------------------------+  |
- REFCLK, EN, TM, WSEL[1:0] ----------------------------------------------> [conv_ctrl] <----------------------+
+ REFCLK, EN, TM, WSEL[1:0], TRIM_GAIN[15:0], TRIM_OFFSET[11:0] ---------> [conv_ctrl] <----------------------+
                                                         COUNT[11:0], DONE, TP on VDDD
 ```
 
@@ -90,7 +90,9 @@ CI (`.ci/run`) installs the packages, runs `make all`, `make test`, then `signof
 | EN | digital in | | high wakes the analog and starts a conversion, low is power-down and reset |
 | TM | digital in | | test mode |
 | WSEL[1:0] | digital in | 00: 16 us, 01: 32 us, 1x: 64 us | window length |
-| COUNT[11:0] | digital out | 20 fF | count of the last window, saturates at 4095, 0 in power-down and after a timeout |
+| TRIM_GAIN[15:0] | digital in, static | 0 to 65535 | trim gain in mV per 64 us count, 2^-16 mV a step; 0 leaves COUNT raw |
+| TRIM_OFFSET[11:0] | digital in, static | -2048 to 2047 | trim offset in mV, two's complement |
+| COUNT[11:0] | digital out | 20 fF | count of the last window, or the input in mV when trimmed; saturates at 4095, 0 in power-down and after a timeout |
 | DONE | digital out | 20 fF | COUNT is valid |
 | TP | digital out | 1 pF | CLKOSC divided by 16 when TM is high, low otherwise |
 
@@ -98,7 +100,7 @@ CI (`.ci/run`) installs the packages, runs `make all`, `make test`, then `signof
 
 The input mux passes VIN (or VFORCE in test mode) to VG through transmission gates, and holds VG at VSS in power-down. The V-I converter sets I = (VG - VGS)/R with a long nfet_01v8_lvt input device (W=40 L=4) over a 12.6 kohm res_high_po resistor, and a self-cascoded pfet_01v8_lvt mirror delivers I to NB, the diode of the tail mirror. The tail mirror copies I into both tails of the oscillator, from about 12.5 uA at 0.7 V to 46 uA at 1.3 V (tt, vi_converter block bench).
 
-The oscillator is a source-coupled NMOS pair with its timing capacitor between the sources, two cap_mim_m3_1 halves of 23 x 11 um with swapped plates (about 1.05 pF). Each drain is pulled up by a 26 kohm resistor and clamped by a diode-connected nfet_01v8_lvt whose body sits on its source, so the swing is one lvt VGS, about 0.55 V, with no body effect. Each half period the tails move the capacitor by twice the swing, so f = I/(4 C dV). The pair runs deeper in weak inversion than the clamps, so the balanced state, with both sides conducting, is unstable (loop gain 1.65 to 7.7 over 15 to 60 uA at the three corners, from benches/blocks/osc_sizing.sp with the schematic's devices and ideal tails). The load resistors were 41 kohm until the core was drawn. The extracted drain load then made the transfer convex at ff_hot, and the shorter resistors fixed that (doc/notes/osc_core-extracted-drain-load.md).
+The oscillator is a source-coupled NMOS pair with its timing capacitor between the sources, two cap_mim_m3_1 halves of 23 x 11 um with swapped plates (about 1.05 pF). Each drain is pulled up by a res_high_po load of about 28 kohm (30.6 kohm as the eight segments drawn) and clamped by a diode-connected nfet_01v8_lvt whose body sits on its source, so the swing is one lvt VGS, about 0.55 V, with no body effect. Each half period the tails move the capacitor by twice the swing, so f = I/(4 C dV). The pair runs deeper in weak inversion than the clamps, so the balanced state, with both sides conducting, is unstable (loop gain 1.65 to 7.7 over 15 to 60 uA at the three corners, from benches/blocks/osc_sizing.sp with the schematic's devices and ideal tails). The load resistors were 41 kohm until the core was drawn. The extracted drain load then made the transfer convex at ff_hot, and the shorter resistors fixed that (doc/notes/osc_core-extracted-drain-load.md).
 
 In power-down side 1 of the core (S1 and D1) is held at VDDA and side 2 (S2 and D2) at VSS, so the capacitor stores VDDA and no device conducts. When EN rises, side 2 is lifted by its pair device while S1 and D1 stay held, and a delayed enable releases them about 40 ns later. The tails then discharge S1, and that ramp is the first half-cycle. The startup plot shows it:
 
@@ -106,7 +108,7 @@ In power-down side 1 of the core (S1 and D1) is held at VDDA and side 2 (S2 and 
 
 The shaper compares D1 and D2 with a small NMOS pair whose tail is a quarter of the oscillator's, so it switches at the crossing of the drains, and a skewed inverter and a buffer give CLKOSC at full logic levels.
 
-The conversion control (rtl/conv_ctrl.sv) synchronises EN, TM and WSEL, waits 8 oscillator cycles for a ready flag, opens the window at the later of that flag and three REFCLK cycles, gates a saturating 12-bit counter in the oscillator domain, and copies the count into COUNT once the gate has come back low. Timeouts give DONE with COUNT at 0 when the oscillator does not answer. In ngspice the logic runs through d_cosim with Icarus, behind a sky130_fd_sc_hd__clkbuf_1 in transistors that loads the shaper as the logic's first gate does.
+The conversion control (rtl/conv_ctrl.sv) synchronises EN, TM and WSEL, waits 8 oscillator cycles for a ready flag, opens the window at the later of that flag and three REFCLK cycles, gates a saturating 12-bit counter in the oscillator domain, and copies the count into COUNT once the gate has come back low. Timeouts give DONE with COUNT at 0 when the oscillator does not answer. With a trim gain loaded and TM low, it first corrects the count to millivolts, COUNT = TRIM_OFFSET + ((TRIM_GAIN x N64 + 2^15) >> 16) with N64 the count scaled to 64 us, by a shift-and-add multiply of 14 REFCLK cycles, so a trimmed DONE comes 3.5 us after a raw one. The codes are latched when the window opens. In ngspice the logic runs through d_cosim with Icarus, behind a sky130_fd_sc_hd__clkbuf_1 in transistors that loads the shaper as the logic's first gate does.
 
 ![transfer](doc/img/transfer.png)
 
@@ -116,13 +118,15 @@ The plots are drawn by `python3 tools/plot.py build/signoff/converter/spec doc/i
 
 The model (model/) computes f = 1/(4 C dVeff / I + 2 t_d), the two ramps of the timing capacitor and two switchings, with every term from a short block simulation of the same netlists at the same corner and supply: the tail current I with the oscillator's sources and drains held on one level, the fold of the capacitor voltage dVeff from a sweep of the current forced across it, C from an AC probe between S1 and S2, and the switching delay t_d from one transient per input starting half way up a ramp. It gives the frequency at any input, INL over the seven points and 31 points 20 mV apart, the supply sensitivity, the counts per window and, from `.noise` runs of the tail current and of the capacitor voltage at its fold, an estimate of the period jitter and of the count noise. That noise is only an estimate: ngspice has no periodic noise analysis and its devices make no noise in transient. `python3 -m model.bench` is the model bench; it also simulates the whole circuit at 1.0 V with the midscale bench's deck and prints the model's error against it (model_agreement). tests/test_model.py checks the model's arithmetic on known answers and its refusal of missing or garbled block results.
 
-The logic bench (benches/logic/) runs conv_ctrl in Icarus with the oscillator at the model's frequencies for 0.7, 1.0 and 1.3 V at tt, and checks COUNT against the frequency times the window in 26 cases: the three windows at three inputs, saturation at 4095, a dead oscillator and one that stops or slows inside the window, slow oscillators, TM and WSEL changed inside the window and after DONE with a slow or stalled clock, EN glitches, and TP in and out of test mode. A separate test checks every output for unknown bits after reset. A failing case is printed as a miss and counted in logic_bench.
+The logic bench (benches/logic/) runs conv_ctrl in Icarus with the oscillator at the model's frequencies for 0.7, 1.0 and 1.3 V at tt, and checks COUNT against the frequency times the window in 46 cases: the three windows at three inputs, saturation at 4095, a dead oscillator and one that stops or slows inside the window, slow oscillators, TM and WSEL changed inside the window and after DONE with a slow or stalled clock, EN glitches, and TP in and out of test mode. Twenty of them load trim codes: the gain at 0 and test mode give the raw count, the three windows at three inputs and two worked answers give the expected millivolts, a negative offset, results held at 0 and 4095, a raw 0 and 4095 passed through, and codes changed inside the window, where COUNT must use the codes latched at its opening. A trimmed DONE may come at most 5 us after an untrimmed one. A separate test checks every output for unknown bits after reset. A failing case is printed as a miss and counted in logic_bench.
 
-The flow (flow/run.py, flow/config.mk, flow/constraint.sdc) takes conv_ctrl through the kit's stock OpenROAD flow on sky130_fd_sc_hd with REFCLK at 250 ns and CLKOSC at 20 ns (30% over the 38.6 MHz that the oscillator reaches at ff_hot), the two clocks asynchronous, and times the routed design at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate. Both corners are timed on one nominal parasitic extraction. `make flow` runs it outside CI; the picture below is of the routed conv_ctrl of the CI run named above (299 cells, 90.7 x 90.7 um), drawn by `python3 tools/layout_png.py` from that run's 6_final.gds.
+The flow (flow/run.py, flow/config.mk, flow/constraint.sdc) takes conv_ctrl through the kit's stock OpenROAD flow on sky130_fd_sc_hd with REFCLK at 250 ns and CLKOSC at 20 ns (30% over the 38.6 MHz that the oscillator reaches at ff_hot), the two clocks asynchronous, and times the routed design at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate. Both corners are timed on one nominal parasitic extraction. `make flow` runs it outside CI; the picture below is of the routed conv_ctrl with the trim (792 cells, 145.8 x 145.8 um), drawn by `python3 tools/layout_png.py` from the 6_final.gds of a `signoff sim signoff/converter.toml flow` run of 2026-12-25 outside CI. The trim's shift-and-add multiply took the logic from 299 to 792 cells, where a one-cycle multiply had taken it to 1374.
 
 ![conv_ctrl routed](doc/img/conv_ctrl_layout.png)
 
-The model's curves, counts per window at the three corners and the jitter estimate, are in doc/datasheet.md with the tester procedure.
+The trim bench (benches/trim/) takes the vco's frequencies from short transients of the transistors: in test mode at the trim points, 0.780 and 1.230 V, at the corner's own temperature and supply and at the tester's 27 C and 1.8 V, and in normal mode at the seven inputs. conv_ctrl then counts and corrects them in Icarus, every conversion at eight start phases of the oscillator against REFCLK. The codes come from tools/trim.py, the one place that holds the tester's arithmetic, for every pairing of the N_A and N_B values seen over the phases, and the worst error is kept. It prints the trimmed error at 64 and 16 us for a trim at the corner's own conditions (rows trimmed_error and trimmed_error_16us), the error of the tester's 27 C trim read at the corner (trim_drift_mv, held to no row and listed in signoff/pending), the error after a one-point update of the offset at 1.000 V (field_error_mv), and the count of trimmed COUNTs that differ from tools/trim.py's reading of the same raw count (row trim_arithmetic). The trim points were chosen from the transfer runs at the corners and crossings (doc/notes/trim-points.md).
+
+The model's curves, counts per window at the three corners and the jitter estimate, are in doc/datasheet.md with the tester procedure and the trim.
 
 ## Layout
 
@@ -152,12 +156,12 @@ Magic extracts each clamp's p-well to deep n-well junction at a third of the kit
 | rtl/ | conv_ctrl and its build rules |
 | model/ | the Python model and its bench |
 | flow/ | the OpenROAD flow script, its configuration and constraints |
-| benches/ | the sign-off benches; benches/blocks/ has the block benches, benches/crossings/ the crossings, benches/logic/ the Icarus logic bench |
+| benches/ | the sign-off benches; benches/blocks/ has the block benches, benches/crossings/ the crossings, benches/logic/ the Icarus logic bench, benches/trim/ the trim bench |
 | measure/ | measurements on waveforms and the benches' post-processing |
 | tests/ | pytest tests of the measurements and the model; tests/cases/ holds their inputs, tests/faults/ the planted faults |
-| signoff/ | the locked limits, the two configurations and the pending list |
+| signoff/ | the locked limits, the two configurations and the pending list (frontend.limits.toml is the locked file of the input chain, which is not drawn yet, so no configuration includes it) |
 | doc/ | the datasheet, the design review table, the crossings report, design notes and plots |
-| tools/ | `make convert`, `make crossings`, the plots, the datasheet table and the layout pictures |
+| tools/ | `make convert`, `make crossings`, the tester's trim arithmetic (trim.py) and the trim-point study (trim_points.py), the plots, the datasheet table and the layout pictures |
 
 ## References
 

@@ -6,7 +6,7 @@ The first CI run on the extracted core failed the conversion bench at ss_cold fo
 
 ## Cause
 
-With the 26 kohm loads, the narrower V-I input device and the extracted core, the oscillator runs at 5.3 MHz at 0.7 V and ss_cold, where the schematic ran at 5.9 MHz. The ready flag waits 8 oscillator cycles, so the window opened 2.5 us after EN, and the acknowledgement after the window needs two oscillator cycles and two REFCLK cycles. DONE would have risen about 19.6 us after EN, just after the bench had read COUNT. The logic did what it should: a host waits for DONE.
+With the 56 um loads, the narrower V-I input device and the extracted core, the oscillator runs at 5.3 MHz at 0.7 V and ss_cold, where the schematic ran at 5.9 MHz. The ready flag waits 8 oscillator cycles, so the window opened 2.5 us after EN, and the acknowledgement after the window needs two oscillator cycles and two REFCLK cycles. DONE would have risen about 19.6 us after EN, just after the bench had read COUNT. The logic did what it should: a host waits for DONE.
 
 ## Fix
 

@@ -10,4 +10,4 @@ When a side turns off, its clamp stops conducting about 0.3 V below T, and the l
 
 ## Fix
 
-The loads are now 56 um of res_high_po_0p69 (about 26 kohm) in place of 88 um, which halves the drain time constant. That makes the swing follow current a little more at low input and costs some f_ratio, so the V-I input device went from W=80 to W=40 (VGS about 25 mV higher, so the current at 0.7 V input is a smaller share of the current at 1.3 V). C1 went from two 23 x 11.5 um halves to 23 x 11 um to win back the frequency at ss_cold. On the extracted core the transfer bench now gives f_ratio 2.75, INL 2.32% and 38.6 MHz at ff_hot, f_high 17.6 MHz at ss_cold and INL 1.14% at tt (same command at each corner). The lower load resistance slows the escape from the balanced state: restart_settle at ss_cold is 359 ns on the extracted core.
+The loads are now 56 um of res_high_po_0p69 (about 28 kohm as one instance, 30.6 kohm as the eight segments drawn) in place of 88 um, which halves the drain time constant. That makes the swing follow current a little more at low input and costs some f_ratio, so the V-I input device went from W=80 to W=40 (VGS about 25 mV higher, so the current at 0.7 V input is a smaller share of the current at 1.3 V). C1 went from two 23 x 11.5 um halves to 23 x 11 um to win back the frequency at ss_cold. On the extracted core the transfer bench now gives f_ratio 2.75, INL 2.32% and 38.6 MHz at ff_hot, f_high 17.6 MHz at ss_cold and INL 1.14% at tt (same command at each corner). The lower load resistance slows the escape from the balanced state: restart_settle at ss_cold is 359 ns on the extracted core.
