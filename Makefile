@@ -52,6 +52,8 @@ clean:
 
 VIN ?= 1.0
 WSEL ?= 00
+TRIM_GAIN ?= 0
+TRIM_OFFSET ?= 0
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -74,4 +76,4 @@ flow:
 
 convert: all
 	@mkdir -p $(HOME)/.xschem
-	$(PYTHON) tools/convert.py $(VIN) $(WSEL)
+	$(PYTHON) tools/convert.py $(VIN) $(WSEL) --trim-gain=$(TRIM_GAIN) --trim-offset=$(TRIM_OFFSET)

@@ -39,11 +39,18 @@ ccount1 count1 0 20f
 ccount0 count0 0 20f
 cdone done 0 20f
 
+* The simulated oscillator runs fast by about the square of the maximum step (at 1.3 V and tt,
+* +0.11% at 0.2 ns and +0.68% at 0.5 ns against 0.05 ns). A longer step moves the counts, so it
+* stays at 0.2 ns. KLU and the short save list leave every count and frequency as they were.
+.options klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.2n 65.7u
+save v(en) v(xdut.window) v(xdut.clkosc) v(done) v(vddd)
++ v(count11) v(count10) v(count9) v(count8) v(count7) v(count6)
++ v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
+tran 0.2n 65.7u 0 0.2n
 wrdata conversion.txt v(en) v(xdut.window) v(xdut.clkosc) v(done) v(vddd)
 + v(count11) v(count10) v(count9) v(count8) v(count7) v(count6)
 + v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
