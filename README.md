@@ -71,9 +71,9 @@ make convert VIN=1.0      # netlists the leaves, draws and extracts the core, bu
 make test                 # the measurement tests (pytest)
 ```
 
-`make convert` simulates the drawn core as extracted, with input_mux and vi_converter from their schematics, as the sign-off benches do. At tt `make convert VIN=1.0` prints COUNT = 265 and DONE = 1, the count that the conversion bench reads at 1.0 V. It also takes `WSEL=01` or `WSEL=10` for the 32 and 64 us windows. It needs numpy, scipy, pytest, matplotlib and klayout (`pip install -r requirements.txt`), ngspice 45 with XSPICE and d_cosim, xschem, Magic, Icarus Verilog, Yosys, `signoff` and the SKY130 PDK under `$PDK_ROOT` (default /opt/pdk).
+`make convert` simulates the drawn core as extracted, with input_mux and vi_converter from their schematics, as the sign-off benches do. At tt `make convert VIN=1.0` prints COUNT = 265 and DONE = 1, the count that the conversion bench reads at 1.0 V. It also takes `WSEL=01` or `WSEL=10` for the 32 and 64 us windows, and `TRIM_GAIN=` and `TRIM_OFFSET=` for the trim codes, in which case it prints COUNT in mV (for example `make convert VIN=1.0 TRIM_GAIN=36700 TRIM_OFFSET=395` printed COUNT = 989 in a run of 2026-12-25). It refuses a code, WSEL or VIN that it cannot use before it simulates anything, and prints the simulated time as it goes; one 16 us conversion takes about 2.5 minutes. It needs numpy, scipy, pytest, matplotlib and klayout (`pip install -r requirements.txt`), ngspice 45 with XSPICE and d_cosim, xschem, Magic, Icarus Verilog, Yosys, `signoff` and the SKY130 PDK under `$PDK_ROOT` (default /opt/pdk).
 
-The project is signed off by `signoff`, a tool the project needs but does not contain. `signoff run signoff/converter.toml` runs every bench at every corner on the extracted core and holds each figure to the specification, and `signoff run signoff/core.toml` checks the drawn core. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that everything that failed is on the pending list; the trim on that list is the project's own row, which signoff does not judge. While designing, one bench runs at one corner with `signoff sim signoff/converter.toml BENCH --corner tt`, the block benches with `signoff sim benches/blocks/blocks.toml BENCH --corner tt`, and `signoff extract signoff/core.toml CELL` checks and extracts one drawn cell in seconds.
+The project is signed off by `signoff`, a tool the project needs but does not contain. `signoff run signoff/converter.toml` runs every bench at every corner on the extracted core and holds each figure to the specification, and `signoff run signoff/core.toml` checks the drawn core. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that everything that failed is on the pending list. The rows on that list now, the drift after the tester's trim and the conversion bench's time, are the project's own, which signoff does not judge. While designing, one bench runs at one corner with `signoff sim signoff/converter.toml BENCH --corner tt`, the block benches with `signoff sim benches/blocks/blocks.toml BENCH --corner tt`, and `signoff extract signoff/core.toml CELL` checks and extracts one drawn cell in seconds.
 
 CI (`.ci/run`) installs the packages, runs `make all`, `make test`, then `signoff run` on each configuration in signoff/, prints signoff/pending and its own wall time.
 
