@@ -14,7 +14,7 @@ seafoam-count is a voltage-to-count converter for a duty-cycled sensor hub on SK
 
 ## Results
 
-The figures below come from the CI run of `signoff run signoff/converter.toml` on 2026-12-25 at the commit "Conversion bench first with a 25-minute time-out, model second, model's fine sweep 20 mV apart" (its build/signoff/converter/spec/values.csv and the benches' logs). In every transistor bench the core (osc_core, tail_mirror and shaper with their wiring) is the extracted layout with the clamp wells' junction added, and input_mux, vi_converter and the logic's first gate are simulated from their schematics, so each figure below is from the extracted core. Signoff's own table calls them "on the schematic" because some of the cells are schematics. Corners: tt is 1.8 V and 27 C. ss_cold is slow process, 1.62 V and -20 C with high resistors and capacitors. ff_hot is fast process, 1.98 V and 85 C with low resistors and capacitors. Rows that the specification states at the typical corner run at tt only.
+The figures below come from the CI run of `signoff run signoff/converter.toml` on 2026-12-25, in a fresh clone at commit 4ba51eb, "README: make convert's trim codes and checks, the project's pending rows" (its build/signoff/converter/spec/values.csv and the benches' logs). In every transistor bench the core (osc_core, tail_mirror and shaper with their wiring) is the extracted layout with the clamp wells' junction added, and input_mux, vi_converter and the logic's first gate are simulated from their schematics, so each figure below is from the extracted core. Signoff's own table calls them "on the schematic" because some of the cells are schematics. Corners: tt is 1.8 V and 27 C. ss_cold is slow process, 1.62 V and -20 C with high resistors and capacitors. ff_hot is fast process, 1.98 V and 85 C with low resistors and capacitors. Rows that the specification states at the typical corner run at tt only.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source and bench |
 |---|---|---|---|---|---|
@@ -31,14 +31,19 @@ The figures below come from the CI run of `signoff run signoff/converter.toml` o
 | count_rises (smallest COUNT step) | at least 1 LSB | 129 | 95 | 183 | extracted core, conversion |
 | window_after_settle | at least 0 ns | 887 | 1097 | 886 | extracted core, conversion |
 | model_agreement (model against transistors at 1.0 V) | at most 3% | 0.21 | 0.47 | 2.55 | model against extracted core, model |
-| logic_bench, logic_reset | 0 failures, 0 unknowns | 0 of 26 cases, 0 bits (one run) | | | RTL in Icarus, logic |
+| logic_bench, logic_reset | 0 failures, 0 unknowns | 0 of 46 cases, 0 bits (one run) | | | RTL in Icarus, logic |
 | flow_violations | 0 | 0 (one run) | | | routed logic, flow |
-| flow setup and hold slack, slow corner | no negative slack | 12.42 and 0.280 ns (one run) | | | routed logic, flow |
-| flow setup and hold slack, fast corner | no negative slack | 14.76 and 0.141 ns (one run) | | | routed logic, flow |
+| flow setup and hold slack, slow corner | no negative slack | 12.42 and 0.255 ns (one run) | | | routed logic, flow |
+| flow setup and hold slack, fast corner | no negative slack | 14.76 and 0.136 ns (one run) | | | routed logic, flow |
 | mismatch_spread (stretch) | 3 sigma within 5% | 3.4% (30 samples) | | | extracted core, midscale |
 | resolution (stretch) | at least 9 bits | 11.35 | 11.08 | 11.59 | model, from its noise estimate |
 | wake_overshoot (project row) | at most 100 mV | 50.9 | 46.3 | 54.6 | extracted core, startup |
 | restart_settle (project row) | at most 500 ns | 232 | 359 | 132 | extracted core, restart |
+| trimmed_error (project row, 64 us, trimmed at the corner) | at most 3% of span | 1.17 | 1.67 | 2.17 | extracted core and RTL, trim |
+| trimmed_error_16us (project row, same codes) | at most 3% of span | 1.33 | 2.00 | 2.33 | extracted core and RTL, trim |
+| trim_arithmetic (project row, RTL against tools/trim.py) | 0 | 0 | 0 | 0 | RTL, trim |
+| trim_drift_mv (tester's 27 C trim read at the corner, no row) | goal 18 mV, pending | 7 | 65 | 109 | extracted core and RTL, trim |
+| field_error_mv (after a one-point offset update, no row) | | 13 | 22 | 46 | extracted core and RTL, trim |
 
 The conversion bench reads these counts for 16 us windows (extracted core, same run):
 
@@ -48,7 +53,7 @@ The conversion bench reads these counts for 16 us windows (extracted core, same 
 | 1.0 V | 265 | 180 | 407 |
 | 1.3 V | 404 | 281 | 618 |
 
-Every transistor row above holds at least 5% inside its limit at every corner, and at the eight crossings of doc/crossings.md, where the least margins are f_ratio 2.633 and INL 2.30%. The drawn core's own configuration, `signoff run signoff/core.toml`, ends in SIGNOFF PASS in the same CI run: zero DRC errors in both decks, LVS match and extraction of the three blocks and the core, core_area 6905 um2, and core_settle 146, 182 and 122 ns at tt, ss_cold and ff_hot (extracted core, benches/core.sp). All four planted faults were caught in that run: the clamps drawn without their deep n-well fail LVS of osc_core (core configuration); in the converter configuration the enable delay without its MOS capacitor fails wake_overshoot, the degeneration resistor entered at L=170 in place of L=110 fails f_high, and a counter that wraps at 4095 fails logic_bench. `signoff run signoff/converter.toml` ends in SIGNOFF PASS in that run: every row is met at every corner and every fault is caught. What is still open is listed in signoff/pending, which CI prints: only the trim, which the specification leaves to later work and which no row of the sign-off measures, so signoff does not judge it. CI took 1454 s of wall time on an 8-core machine in that run, most of it in the simulations, which signoff runs side by side; the conversion bench alone takes 13 to 15 minutes a corner there.
+Every transistor row above holds at least 5% inside its limit at every corner, and at the eight crossings of doc/crossings.md, where the least margins are f_ratio 2.633 and INL 2.30%. The drawn core's own configuration, `signoff run signoff/core.toml`, ends in SIGNOFF PASS in the same CI run: zero DRC errors in both decks, LVS match and extraction of the three blocks and the core, core_area 6905 um2, and core_settle 146, 182 and 122 ns at tt, ss_cold and ff_hot (extracted core, benches/core.sp). All five planted faults were caught in that run: the clamps drawn without their deep n-well fail LVS of osc_core (core configuration); in the converter configuration the enable delay without its MOS capacitor fails wake_overshoot, the degeneration resistor entered at L=170 in place of L=110 fails f_high, a counter that wraps at 4095 fails logic_bench, and a trim that scales the 16 us count by 2 instead of 4 fails logic_bench. `signoff run signoff/converter.toml` ends in SIGNOFF PASS in that run: every row is met at every corner and every fault is caught. What is still open is listed in signoff/pending, which CI prints: the drift of a part trimmed only on the tester (7, 65 and 109 mV at tt, ss_cold and ff_hot against a goal of 18 mV), and the conversion bench's time, about 9 minutes a corner alone against a budget of 4 (doc/notes/conversion-bench-step.md). Neither has a row of the sign-off, so signoff does not judge them. CI took 1377 s of wall time on an 8-core machine in that run, most of it in the simulations, which signoff runs side by side: the conversion bench took 9 to 12.5 minutes a corner there, the trim bench 3 to 3.5.
 
 The model's own figures, printed by the model bench in the same run under names that say they are the model's and held to no limit:
 
