@@ -13,9 +13,9 @@ from scipy.interpolate import CubicSpline
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure.edges import EdgeError, frequency, rising_edges  # noqa: E402
-from measure.post.transfer import LEVELS, WINDOW  # noqa: E402
-from measure.waves import WaveError, column, read_table  # noqa: E402
+from measure.edges import EdgeError  # noqa: E402
+from measure.post.transfer import LEVELS, frequencies_in  # noqa: E402
+from measure.waves import WaveError  # noqa: E402
 
 INPUTS_MV = np.array([round(float(level) * 1000) for level in LEVELS])
 CANDIDATES_MV = np.arange(700, 1301, 10)
@@ -24,13 +24,7 @@ SPAN_MV = 600.0
 
 def frequencies(folder):
     """The seven settled frequencies of one corner's transfer run, in Hz."""
-    values = []
-    for level in LEVELS:
-        path = folder / f"transfer_{level}"
-        table = read_table(path)
-        edges = rising_edges(column(table, "time", path), column(table, "v(clkosc)", path), *WINDOW)
-        values.append(frequency(edges))
-    values = np.array(values)
+    values = np.array(frequencies_in(folder))
     if np.any(np.diff(values) <= 0):
         raise ValueError(f"{folder}: frequency does not rise with the input")
     return values

@@ -1,19 +1,30 @@
 """Frequency at seven inputs: f_high_mhz, f_ratio, inl_pct, input_vds_mv."""
 
+from pathlib import Path
+
 from ..edges import frequency, rising_edges
 from ..linearity import inl_percent
-from .common import load, main, report
+from ..waves import column, read_table
+from .common import load, main, report, run_folder
 
 LEVELS = ["0.7", "0.8", "0.9", "1.0", "1.1", "1.2", "1.3"]
 WINDOW = (1.0e-6, 2.5e-6)
 
 
-def measure():
-    inputs, frequencies = [], []
+def frequencies_in(folder):
+    """Settled frequency at each level, from the transfer tables in one run folder."""
+    values = []
     for level in LEVELS:
-        time, clock = load(f"transfer_{level}", "time", "v(clkosc)")
-        frequencies.append(frequency(rising_edges(time, clock, *WINDOW)))
-        inputs.append(float(level))
+        path = Path(folder) / f"transfer_{level}"
+        table = read_table(path)
+        edges = rising_edges(column(table, "time", path), column(table, "v(clkosc)", path), *WINDOW)
+        values.append(frequency(edges))
+    return values
+
+
+def measure():
+    inputs = [float(level) for level in LEVELS]
+    frequencies = frequencies_in(run_folder())
 
     time, drain, source = load("transfer_1.3", "time", "v(xvco.xvi.mirror_gate)",
                                "v(xvco.xvi.input_source)")
