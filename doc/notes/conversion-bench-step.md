@@ -15,3 +15,7 @@ Each attempt was held to the same three conversions and to counts that do not mo
 ## Where it stands
 
 The bench keeps the 0.2 ns step with KLU and the short save list, and the budget stays open in signoff/pending. Note that the 0.2 ns step is itself 0.11% fast against 0.05 ns, so a converged simulation would probably read 406 instead of 407 at ff_hot and 1.0 V. Both are within the conversion row's 2 counts. A faster bench needs fewer devices for the same circuit, for example the fingers of the extracted cells folded into one instance each, which the drawn input chain will need anyway.
+
+## Fourth attempt: folded fingers
+
+The extracted netlists that the benches simulate now have each device's fingers folded into one nf instance, with the shorted dummies dropped (doc/notes/extracted-fingers-folded.md). With every analog leaf drawn and folded, the bench took 216 s of wall time and 206 s of CPU at tt, 205 s and 187 s at ss_cold, and 265 s and 247 s at ff_hot (`signoff sim signoff/converter.toml conversion --corner CORNER`, 2026-12-25, the tt run alone, the other two beside other runs). On the same machine the bench at the previous commit, with the core unfolded and the two input leaves from their schematics, took 297 s of wall time and 286 s of CPU at tt, so this machine is about twice as fast as the one that gave the figures above. The counts are 136, 264 and 403 at tt, 85, 180 and 281 at ss_cold and 224, 406 and 617 at ff_hot, one count lower than before at four of the nine points, because the drawn V-I converter and the new wire loads on VG and NB lower the frequency by about 0.15%.
