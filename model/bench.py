@@ -1,7 +1,8 @@
-"""Model bench: block simulations, the model's figures, and the transistors at midscale."""
+"""Model bench: block simulations, the model's figures, and the transistors at 0.7, 1.0 and 1.3 V."""
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,9 +19,9 @@ ROOT = Path(__file__).resolve().parents[1]
 
 SEVEN = np.round(np.arange(0.7, 1.3001, 0.1), 2)
 FINE = np.round(np.arange(0.7, 1.3001, 0.02), 2)  # 31 inputs, 20 mV apart
-MIDSCALE = 1.0
+LOW, MIDSCALE, HIGH = 0.7, 1.0, 1.3
 SUPPLIES = (1.62, 1.80, 1.98)
-NOISE_INPUTS = (0.7, 1.0, 1.3)
+NOISE_INPUTS = (LOW, MIDSCALE, HIGH)
 WINDOW_64US = 64e-6
 WINDOWS = (16e-6, 32e-6, 64e-6)
 
@@ -29,12 +30,30 @@ WINDOWS = (16e-6, 32e-6, 64e-6)
 DRIFT_HZ = 10.0
 
 
-def transistor_midscale(simulator):
-    """The midscale bench's own deck, on the same header and netlist."""
-    lines = (ROOT / "benches" / "midscale.sp").read_text().splitlines()
+def transistor_deck(text, vin, name):
+    """The midscale deck's body with VIN at vin and its table written as NAME.txt."""
+    lines = text.splitlines()
     body = [line.replace("$ROOT", str(ROOT)) for line in lines[1:] if line.strip().lower() != ".end"]
-    simulator.run("midscale", "vco at midscale input, transistors", "\n".join(body))
-    path = simulator.folder / "midscale.txt"
+
+    def found(words):
+        return [index for index, line in enumerate(body)
+                if [word.lower() for word in line.split()[:len(words)]] == words]
+
+    sources = found(["vin", "vin_src", "0"])
+    writes = found(["wrdata", "midscale.txt"])
+    if len(sources) != 1 or len(writes) != 1:
+        raise SimulationError("the midscale deck must have exactly one VIN source and one wrdata midscale.txt")
+    body[sources[0]] = f"vin vin_src 0 {vin:g}"
+    body[writes[0]] = " ".join(["wrdata", f"{name}.txt"] + body[writes[0]].split()[2:])
+    return "\n".join(body)
+
+
+def transistor_frequency(simulator, vin):
+    """Frequency of the whole vco at vin, from the midscale bench's deck on the same netlist."""
+    name = f"transistors_{vin:.2f}"
+    text = (ROOT / "benches" / "midscale.sp").read_text()
+    simulator.run(name, f"vco at {vin:g} V input, transistors", transistor_deck(text, vin, name))
+    path = simulator.folder / f"{name}.txt"
     table = read_table(path)
     edges = rising_edges(column(table, "time", path), column(table, "v(clkosc)", path), *WINDOW)
     return frequency(edges)
@@ -66,17 +85,18 @@ def write_curves(folder, result, noise):
             output.write(f"{vin:.3f},{jitter * 1e12:.4f},{counts:.5f}\n")
 
 
-def run(folder):
-    simulator = Simulator.from_environment(folder)
-    supply = supply_from_environment()
+def transistor_frequencies(simulator):
+    return {vin: transistor_frequency(simulator, vin) for vin in (LOW, MIDSCALE, HIGH)}
 
+
+def model_figures(simulator, supply, folder):
     # transfer at the corner's supply
     main_tag = blocks.tag_of(supply, "sweep")
     result = transfer(simulator, supply, FINE, main_tag, switching_inputs=SEVEN)
     seven = [result.at(vin) for vin in SEVEN]
     middle = result.at(MIDSCALE)
-    high = result.at(1.3)
-    low = result.at(0.7)
+    high = result.at(HIGH)
+    low = result.at(LOW)
     f_mid = result.frequencies[middle]
 
     # midscale across the supply range
@@ -94,13 +114,9 @@ def run(folder):
     jitter = noise[MIDSCALE][1]
     span = (result.frequencies[high] - result.frequencies[low]) * WINDOW_64US
 
-    f_transistor = transistor_midscale(simulator)
     write_curves(folder, result, noise)
-
-    figures = {
-        "f_mid_error_pct": oscillator.error_percent(f_mid, f_transistor),
+    return {
         "resolution_bits": oscillator.resolution_bits(span, count_noise),
-        "transistor_f_mid_mhz": f_transistor / 1e6,
         "model_f_mid_mhz": f_mid / 1e6,
         "model_f_high_mhz": result.frequencies[high] / 1e6,
         "model_f_low_mhz": result.frequencies[low] / 1e6,
@@ -116,6 +132,28 @@ def run(folder):
         "model_count_64us_low": int(oscillator.count(result.frequencies[low], WINDOW_64US)),
         "model_count_noise_estimate": count_noise,
         "model_jitter_ps_estimate": jitter * 1e12,
+    }
+
+
+def run(folder):
+    simulator = Simulator.from_environment(folder)
+    supply = supply_from_environment()
+
+    # The vco runs take a second ngspice beside the block runs, never more, to keep the bench
+    # inside its time at the slow corner.
+    with ThreadPoolExecutor(max_workers=1) as background:
+        vco_runs = background.submit(transistor_frequencies, simulator)
+        model = model_figures(simulator, supply, folder)
+        f_transistor = vco_runs.result()
+
+    figures = {
+        "f_mid_error_pct": oscillator.error_percent(model["model_f_mid_mhz"], f_transistor[MIDSCALE] / 1e6),
+        "f_low_error_pct": oscillator.error_percent(model["model_f_low_mhz"], f_transistor[LOW] / 1e6),
+        "f_high_error_pct": oscillator.error_percent(model["model_f_high_mhz"], f_transistor[HIGH] / 1e6),
+        "transistor_f_mid_mhz": f_transistor[MIDSCALE] / 1e6,
+        "transistor_f_low_mhz": f_transistor[LOW] / 1e6,
+        "transistor_f_high_mhz": f_transistor[HIGH] / 1e6,
+        **model,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -1,7 +1,7 @@
 """Block decks of the model and the figures taken from them.
 
-Every deck instances input_mux, vi_converter and core by name, as the vco does, with VIN
-through 10 kohm and CLKOSC loaded by the logic's first gate. Only the fixture on S1, S2,
+Every deck instances input_mux, vi_converter and core by name, as the vco does, with its wire
+loads, VIN through 10 kohm and CLKOSC loaded by the logic's first gate. Only the fixture on S1, S2,
 D1 and D2 changes from deck to deck."""
 
 from dataclasses import dataclass
@@ -47,6 +47,8 @@ xmux vdda 0 vin vforce en tm vg input_mux
 xvi vdda 0 vg en nb_out vi_converter
 vsense nb_out nb 0
 xcore vdda 0 en nb s1 s2 d1 d2 clkosc core
+cwire_vg vg 0 10f
+cwire_nb nb 0 10f
 cwire clkosc 0 10f
 xfirst clkosc 0 0 vddd vddd clkosc_buf sky130_fd_sc_hd__clkbuf_1
 ctree clkosc_buf 0 10f
@@ -137,12 +139,14 @@ def timing_capacitance(simulator, supply, point, tag):
 def switching_delay(simulator, supply, point, capacitance, tag):
     """Time that S1 - S2 spends past the fold while the pair switches.
 
-    The run starts from the DC state half way up the ramp, so that the drains come into the
-    fold with the lag they have in the oscillator."""
+    The run starts from the DC state half way up the ramp and goes on through three switchings,
+    of which the last two are measured (figures.switching_delay)."""
     name = f"switching_{tag}_{level_name(point.vin)}"
-    stop = 4 * capacitance * point.fold.swing / point.current + 10e-9
+    # three switchings take about 4.5 rises of ramp and three delays of up to half a rise each
+    rise = capacitance * point.fold.swing / point.current
+    stop = 7 * rise + 20e-9
     simulator.run(
-        name, "pair switching from half way up the ramp",
+        name, "pair switching three times from half way up the ramp",
         fixture(supply, point.vin)
         + f"istart s1 s2 pwl(0 {point.fold.start_current:.6e} 0.1n 0)\n" + CONTROL_HEAD + "\n"
         + f"save v(s1) v(s2)\ntran {SWITCH_STEP:g} {stop:.4e} 0 {SWITCH_STEP:g}\n"

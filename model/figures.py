@@ -92,16 +92,43 @@ def capacitance(frequency, voltage1, voltage2):
     return value
 
 
+def excursions(time, voltage, level):
+    """Start and end of every stretch that voltage spends above level, in time order."""
+    starts = crossings(time, voltage, level, rising=True)
+    ends = crossings(time, voltage, level, rising=False)
+    pairs = []
+    for start in starts:
+        later = ends[ends > start]
+        if later.size == 0:
+            break
+        pairs.append((float(start), float(later[0])))
+    return pairs
+
+
 def switching_delay(time, source1, source2, swing):
-    """Time that S1 - S2 spends above the fold level while the pair switches."""
+    """Mean time that S1 - S2 spends past the fold in the run's second and third switchings.
+
+    The run starts below the fold with the drains at rest. In the oscillator the drain that has
+    just turned off is still rising when the next switching comes, which makes that switching
+    faster at high current, so the first switching is skipped: the second and third each come
+    one ramp after the one before, as in the oscillator, and take one direction each."""
     voltage = np.asarray(source1, dtype=float) - np.asarray(source2, dtype=float)
     if voltage[0] >= swing:
         raise FigureError("the switching run starts above the fold")
-    up = crossings(time, voltage, swing, rising=True)
-    if up.size == 0:
-        raise FigureError("S1 - S2 never reaches the fold in the switching run")
-    down = crossings(time, voltage, swing, rising=False)
-    down = down[down > up[0]]
-    if down.size == 0:
-        raise FigureError("S1 - S2 does not come back below the fold in the switching run")
-    return float(down[0] - up[0])
+
+    positive = excursions(time, voltage, swing)
+    if not positive:
+        raise FigureError("S1 - S2 never goes past the fold and back in the switching run")
+    first_end = positive[0][1]
+
+    negative = [stretch for stretch in excursions(time, -voltage, swing) if stretch[0] > first_end]
+    if not negative:
+        raise FigureError("the switching run ends before its second switching is over")
+    second = negative[0]
+
+    positive = [stretch for stretch in positive if stretch[0] > second[1]]
+    if not positive:
+        raise FigureError("the switching run ends before its third switching is over")
+    third = positive[0]
+
+    return float(0.5 * ((second[1] - second[0]) + (third[1] - third[0])))

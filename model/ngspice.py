@@ -23,7 +23,7 @@ INIT_LINES = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
 
 
 class Simulator:
-    """Decks that include the run's header and netlist, run one at a time in one folder."""
+    """Decks that include the run's header and netlist, run in one folder."""
 
     def __init__(self, folder, header, netlist):
         self.folder = Path(folder)
@@ -33,6 +33,11 @@ class Simulator:
             if not path.is_file():
                 raise SimulationError(f"{path}: no such file")
         self.folder.mkdir(parents=True, exist_ok=True)
+
+        self.environment = dict(os.environ)
+        if not self.environment.get("SPICE_USERINIT_DIR"):
+            (self.folder / ".spiceinit").write_text("\n".join(INIT_LINES) + "\n")
+            self.environment["SPICE_USERINIT_DIR"] = str(self.folder)
 
     @classmethod
     def from_environment(cls, folder):
@@ -52,13 +57,8 @@ class Simulator:
             f"{body.strip()}\n"
             ".end\n")
 
-        environment = dict(os.environ)
-        if not environment.get("SPICE_USERINIT_DIR"):
-            (self.folder / ".spiceinit").write_text("\n".join(INIT_LINES) + "\n")
-            environment["SPICE_USERINIT_DIR"] = str(self.folder)
-
         with open(log, "w") as output:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=environment,
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=self.environment,
                                     stdout=output, stderr=subprocess.STDOUT, check=False)
         text = log.read_text(errors="replace")
         check_log(text, log, result.returncode)

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import model
-from model import figures, oscillator
+from model import bench, figures, oscillator
 from model.figures import FigureError
 from model.ngspice import SimulationError, check_log, read_table, vector
 
@@ -125,13 +125,55 @@ def test_tail_current_at_the_source_level():
         figures.tail_current(hold, hold * 1e-4, hold * 2e-4, 0.8)
 
 
-def test_switching_delay_of_known_pulse():
-    time = np.linspace(0, 20e-9, 2001)
-    # a triangle peaking at 0.3 V at 10 ns over 5 ns each side: above 0.2 V from 8.333 to 11.667 ns
-    voltage = np.clip(0.3 - np.abs(time - 10e-9) / 5e-9 * 0.3, 0, None)
-    assert figures.switching_delay(time, voltage, 0 * time, 0.2) == pytest.approx(10e-9 / 3, rel=1e-3)
-    with pytest.raises(FigureError):
+def switching_run():
+    # past 0.2 V for 6 ns (first), -0.2 V for 2 ns (second), 0.2 V for 4 ns (third), -0.2 V for 5 ns
+    corners = [(0, 0.1), (2, 0.2), (5, 0.3), (8, 0.2), (16, -0.2), (17, -0.3), (18, -0.2),
+               (26, 0.2), (28, 0.3), (30, 0.2), (38, -0.2), (40, -0.3), (45, -0.2), (50, 0.0)]
+    time = np.linspace(0, 50e-9, 5001)
+    voltage = np.interp(time, [t * 1e-9 for t, _ in corners], [v for _, v in corners])
+    return time, voltage
+
+
+def test_switching_delay_skips_the_first_switching():
+    time, voltage = switching_run()
+    assert figures.switching_delay(time, voltage, 0 * time, 0.2) == pytest.approx(3e-9, rel=1e-6)
+
+
+def test_excursions_in_time_order():
+    time, voltage = switching_run()
+    assert np.allclose(figures.excursions(time, voltage, 0.2), [(2e-9, 8e-9), (26e-9, 30e-9)])
+    assert np.allclose(figures.excursions(time, -voltage, 0.2), [(16e-9, 18e-9), (38e-9, 45e-9)])
+
+
+def test_switching_delay_refuses_a_short_or_misplaced_run():
+    time, voltage = switching_run()
+    with pytest.raises(FigureError, match="starts above"):
+        figures.switching_delay(time, voltage, 0 * time, 0.05)
+    with pytest.raises(FigureError, match="never goes past"):
         figures.switching_delay(time, voltage, 0 * time, 0.35)
+    with pytest.raises(FigureError, match="third switching"):
+        figures.switching_delay(time[:2700], voltage[:2700], 0 * time[:2700], 0.2)
+    with pytest.raises(FigureError, match="second switching"):
+        figures.switching_delay(time[:1700], voltage[:1700], 0 * time[:1700], 0.2)
+
+
+# transistor runs
+
+def test_transistor_deck_sets_the_input_and_its_table():
+    text = (bench.ROOT / "benches" / "midscale.sp").read_text()
+    deck = bench.transistor_deck(text, 1.3, "transistors_1.30")
+    assert "vin vin_src 0 1.3" in deck.splitlines()
+    assert "wrdata transistors_1.30.txt v(clkosc)" in deck.splitlines()
+    assert "midscale.txt" not in deck and "$ROOT" not in deck and ".end\n" not in deck
+
+
+@pytest.mark.parametrize("text", [
+    "* title\nvin vin_src 0 1.0\n.control\ntran 0.1n 2u\n.endc\n",
+    "* title\nvforce vforce_src 0 1.0\n.control\nwrdata midscale.txt v(clkosc)\n.endc\n",
+    "* title\nvin vin_src 0 1.0\nvin vin_src 0 1.1\nwrdata midscale.txt v(clkosc)\n"])
+def test_transistor_deck_refuses_a_changed_deck(text):
+    with pytest.raises(SimulationError):
+        bench.transistor_deck(text, 1.3, "transistors_1.30")
 
 
 # broken block results
