@@ -11,8 +11,10 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 BLOCKS := osc_core tail_mirror shaper
-LAYOUTS := $(BLOCKS:%=build/layout/%.gds) build/layout/core.gds \
-	build/extracted/core_wells.spice build/extracted/osc_core_wells.spice
+FRONTEND := input_mux vi_converter
+LAYOUTS := $(BLOCKS:%=build/layout/%.gds) build/layout/core.gds $(FRONTEND:%=build/layout/%.gds) \
+	build/extracted/core_wells.spice build/extracted/osc_core_wells.spice \
+	$(FRONTEND:%=build/extracted/%_folded.spice)
 
 .PHONY: all netlist layout clean test convert crossings wake-mismatch flow
 
@@ -42,10 +44,15 @@ build/layout/%.gds: layout/%.tcl
 
 build/layout/core.gds: $(BLOCKS:%=build/layout/%.gds)
 
-# a cell with the clamps, as extracted, with the wells' junction capacitance that Magic leaves out
+# the netlists that the benches simulate: Magic's extraction with each device's fingers folded,
+# and for a cell with the clamps, the wells' junction capacitance that Magic leaves out
 build/extracted/%_wells.spice: build/layout/%.gds layout/well_junction.py $(NETLISTS) build/core.spice
 	signoff extract signoff/core.toml $*
 	$(PYTHON) layout/well_junction.py $< build/extracted/$*.spice $@
+
+build/extracted/%_folded.spice: build/layout/%.gds layout/well_junction.py $(NETLISTS)
+	signoff extract signoff/frontend.toml $*
+	$(PYTHON) layout/well_junction.py --wells 0 $< build/extracted/$*.spice $@
 
 clean:
 	rm -rf build

@@ -15,9 +15,9 @@ sys.path.insert(0, str(ROOT))
 from measure.counts import decode  # noqa: E402
 from measure.waves import WaveError, read_table  # noqa: E402
 
-LEAVES = ["input_mux", "vi_converter"]
-# the drawn core as extracted, with its clamp wells, as the sign-off benches simulate it
-CORE = ROOT / "build" / "extracted" / "core_wells.spice"
+# every analog leaf as drawn and extracted, as the sign-off benches simulate them
+EXTRACTED = [ROOT / "build" / "extracted" / name for name in
+             ("input_mux_folded.spice", "vi_converter_folded.spice", "core_wells.spice")]
 WINDOW_US = {"00": 16, "01": 32, "10": 64, "11": 64}
 GAIN_BITS = 16
 OFFSET_BITS = 12
@@ -89,8 +89,7 @@ def deck(vin, wsel, gain, offset, folder):
         "* convert: one conversion at tt",
         f".lib {kit}/libs.tech/combined/sky130.lib.spice tt",
         f".include {kit}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
-        *[f".include {ROOT}/build/xschem/{leaf}.spice" for leaf in LEAVES],
-        f".include {CORE}",
+        *[f".include {netlist}" for netlist in EXTRACTED],
         f".include {ROOT}/spice/vco.spice",
         f".include {folder}/converter.spice",
         ".param vdd=1.8 vdd_digital=1.8",

@@ -14,7 +14,7 @@ C {ipin.sym} 0 200 0 0 {name=p6 lab=TM}
 C {iopin.sym} 0 240 0 0 {name=p7 lab=VG}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 100 0 0 {name=MNV W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {VIN gate: the NMOS carries the low end, the PMOS the high end; about 1 kohm at ss_cold} 340 40 0 0 0.2 0.2 {}
+T {VIN gate: the NMOS carries the low end, the PMOS the high end; about 2 kohm at tt and up to 5.5 kohm near 0.9 V at ss_cold, which only slows the settling since no DC current flows} 340 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 100 0 0 {name=l1 lab=SELV}
 C {lab_pin.sym} 320 70 0 0 {name=l2 lab=VIN}
 C {lab_pin.sym} 320 130 0 0 {name=l3 lab=VG}
@@ -128,8 +128,3 @@ C {lab_pin.sym} 1080 1150 0 0 {name=l81 lab=SELFB}
 C {lab_pin.sym} 1120 1120 0 0 {name=l82 lab=SELF}
 C {lab_pin.sym} 1120 1180 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 1120 1150 0 0 {name=l84 lab=VSS}
-
-C {capa.sym} 1400 100 0 0 {name=CW1 m=1 value=10f}
-C {lab_pin.sym} 1400 70 0 0 {name=l85 lab=VG}
-C {lab_pin.sym} 1400 130 0 0 {name=l86 lab=VSS}
-T {estimated wire load: VG about 50 um to the input device} 1440 100 0 0 0.2 0.2 {}

@@ -53,17 +53,73 @@ C {lab_pin.sym} 720 70 0 0 {name=l16 lab=T2}
 C {lab_pin.sym} 720 130 0 0 {name=l17 lab=D2}
 C {lab_pin.sym} 720 100 0 0 {name=l18 lab=D2}
 
-C {sky130_fd_pr/res_high_po_0p69.sym} 200 220 0 0 {name=R1 L=56 model=res_high_po_0p69 spiceprefix=X mult=1}
-T {about 28 kohm as one 56 um instance, 30.6 kohm as the eight 7 um segments drawn: pulls the off side to T1, carries a small share at balance} 100 260 0 0 0.2 0.2 {}
-C {lab_pin.sym} 200 190 0 0 {name=l19 lab=T1}
-C {lab_pin.sym} 200 250 0 0 {name=l20 lab=D1}
-C {lab_pin.sym} 180 220 0 0 {name=l21 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 100 1100 0 0 {name=R1a L=7 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 100 1070 0 0 {name=lr1 lab=T1}
+C {lab_pin.sym} 100 1130 0 0 {name=lr2 lab=r1_1}
+C {lab_pin.sym} 80 1100 0 0 {name=lr3 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 180 1100 0 0 {name=R1b L=7 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 180 1070 0 0 {name=lr4 lab=r1_1}
+C {lab_pin.sym} 180 1130 0 0 {name=lr5 lab=r1_2}
+C {lab_pin.sym} 160 1100 0 0 {name=lr6 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 260 1100 0 0 {name=R1c L=7 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 260 1070 0 0 {name=lr7 lab=r1_2}
+C {lab_pin.sym} 260 1130 0 0 {name=lr8 lab=r1_3}
+C {lab_pin.sym} 240 1100 0 0 {name=lr9 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 340 1100 0 0 {name=R1d L=7 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 340 1070 0 0 {name=lr10 lab=r1_3}
+C {lab_pin.sym} 340 1130 0 0 {name=lr11 lab=r1_4}
+C {lab_pin.sym} 320 1100 0 0 {name=lr12 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 420 1100 0 0 {name=R1e L=7 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 420 1070 0 0 {name=lr13 lab=r1_4}
+C {lab_pin.sym} 420 1130 0 0 {name=lr14 lab=r1_5}
+C {lab_pin.sym} 400 1100 0 0 {name=lr15 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 500 1100 0 0 {name=R1f L=7 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 500 1070 0 0 {name=lr16 lab=r1_5}
+C {lab_pin.sym} 500 1130 0 0 {name=lr17 lab=r1_6}
+C {lab_pin.sym} 480 1100 0 0 {name=lr18 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 580 1100 0 0 {name=R1g L=7 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 580 1070 0 0 {name=lr19 lab=r1_6}
+C {lab_pin.sym} 580 1130 0 0 {name=lr20 lab=r1_7}
+C {lab_pin.sym} 560 1100 0 0 {name=lr21 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 660 1100 0 0 {name=R1h L=7 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 660 1070 0 0 {name=lr22 lab=r1_7}
+C {lab_pin.sym} 660 1130 0 0 {name=lr23 lab=D1}
+C {lab_pin.sym} 640 1100 0 0 {name=lr24 lab=VSS}
+T {load, eight 7 um segments in series as drawn: about 30.6 kohm, since each segment carries its heads. Pulls the off side to T1 and carries a small share at balance} 100 1000 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po_0p69.sym} 600 220 0 0 {name=R2 L=56 model=res_high_po_0p69 spiceprefix=X mult=1}
-T {as R1} 620 260 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 190 0 0 {name=l22 lab=T2}
-C {lab_pin.sym} 600 250 0 0 {name=l23 lab=D2}
-C {lab_pin.sym} 580 220 0 0 {name=l24 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 100 1300 0 0 {name=R2a L=7 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 100 1270 0 0 {name=lr25 lab=T2}
+C {lab_pin.sym} 100 1330 0 0 {name=lr26 lab=r2_1}
+C {lab_pin.sym} 80 1300 0 0 {name=lr27 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 180 1300 0 0 {name=R2b L=7 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 180 1270 0 0 {name=lr28 lab=r2_1}
+C {lab_pin.sym} 180 1330 0 0 {name=lr29 lab=r2_2}
+C {lab_pin.sym} 160 1300 0 0 {name=lr30 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 260 1300 0 0 {name=R2c L=7 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 260 1270 0 0 {name=lr31 lab=r2_2}
+C {lab_pin.sym} 260 1330 0 0 {name=lr32 lab=r2_3}
+C {lab_pin.sym} 240 1300 0 0 {name=lr33 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 340 1300 0 0 {name=R2d L=7 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 340 1270 0 0 {name=lr34 lab=r2_3}
+C {lab_pin.sym} 340 1330 0 0 {name=lr35 lab=r2_4}
+C {lab_pin.sym} 320 1300 0 0 {name=lr36 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 420 1300 0 0 {name=R2e L=7 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 420 1270 0 0 {name=lr37 lab=r2_4}
+C {lab_pin.sym} 420 1330 0 0 {name=lr38 lab=r2_5}
+C {lab_pin.sym} 400 1300 0 0 {name=lr39 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 500 1300 0 0 {name=R2f L=7 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 500 1270 0 0 {name=lr40 lab=r2_5}
+C {lab_pin.sym} 500 1330 0 0 {name=lr41 lab=r2_6}
+C {lab_pin.sym} 480 1300 0 0 {name=lr42 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 580 1300 0 0 {name=R2g L=7 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 580 1270 0 0 {name=lr43 lab=r2_6}
+C {lab_pin.sym} 580 1330 0 0 {name=lr44 lab=r2_7}
+C {lab_pin.sym} 560 1300 0 0 {name=lr45 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 660 1300 0 0 {name=R2h L=7 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 660 1270 0 0 {name=lr46 lab=r2_7}
+C {lab_pin.sym} 660 1330 0 0 {name=lr47 lab=D2}
+C {lab_pin.sym} 640 1300 0 0 {name=lr48 lab=VSS}
+T {as R1} 100 1200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 300 -50 0 0 {name=MT1 W=40 L=0.18 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 T {load switch, about 120 ohm, so 2I x Ron stays near 2% of dV; L=0.18 cuts its ff_hot leakage 40 times against L=0.15} 340 -90 0 0 0.2 0.2 {}

@@ -81,15 +81,36 @@ C {lab_pin.sym} 620 570 0 0 {name=l46 lab=mirror_gate}
 C {lab_pin.sym} 620 630 0 0 {name=l47 lab=input_source}
 C {lab_pin.sym} 620 600 0 0 {name=l48 lab=VSS}
 T {moderate inversion. Wider lowers INL, narrower raises the ratio at ff, 85 C} 660 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 620 740 0 0 {name=R1 L=110 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {lab_pin.sym} 620 710 0 0 {name=l49 lab=input_source}
-C {lab_pin.sym} 620 770 0 0 {name=l50 lab=VSS}
-C {lab_pin.sym} 600 740 0 0 {name=l51 lab=VSS}
-T {about 12.6 kohm for 46 uA at 1.3 V and tt. The 2.85 um width keeps its mismatch near 0.2%} 680 690 0 0 0.2 0.2 {}
-C {capa.sym} 1900 100 0 0 {name=CW1 m=1 value=20f}
-C {lab_pin.sym} 1900 70 0 0 {name=lw1 lab=mirror_gate}
-C {lab_pin.sym} 1900 130 0 0 {name=lw2 lab=VSS}
-C {capa.sym} 2050 100 0 0 {name=CW2 m=1 value=8f}
-C {lab_pin.sym} 2050 70 0 0 {name=lw3 lab=input_source}
-C {lab_pin.sym} 2050 130 0 0 {name=lw4 lab=VSS}
-T {estimated wire loads: the mirror gate runs about 80 um over the four PMOS devices, the input source about 30 um to the resistor} 1900 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 620 740 0 0 {name=R1a L=12.68 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 620 710 0 0 {name=lr1 lab=input_source}
+C {lab_pin.sym} 620 770 0 0 {name=lr2 lab=r1_1}
+C {lab_pin.sym} 600 740 0 0 {name=lr3 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 700 740 0 0 {name=R1b L=12.68 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 700 710 0 0 {name=lr4 lab=r1_1}
+C {lab_pin.sym} 700 770 0 0 {name=lr5 lab=r1_2}
+C {lab_pin.sym} 680 740 0 0 {name=lr6 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 780 740 0 0 {name=R1c L=12.68 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 780 710 0 0 {name=lr7 lab=r1_2}
+C {lab_pin.sym} 780 770 0 0 {name=lr8 lab=r1_3}
+C {lab_pin.sym} 760 740 0 0 {name=lr9 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 860 740 0 0 {name=R1d L=12.68 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 860 710 0 0 {name=lr10 lab=r1_3}
+C {lab_pin.sym} 860 770 0 0 {name=lr11 lab=r1_4}
+C {lab_pin.sym} 840 740 0 0 {name=lr12 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 940 740 0 0 {name=R1e L=12.68 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 940 710 0 0 {name=lr13 lab=r1_4}
+C {lab_pin.sym} 940 770 0 0 {name=lr14 lab=r1_5}
+C {lab_pin.sym} 920 740 0 0 {name=lr15 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1020 740 0 0 {name=R1f L=12.68 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 1020 710 0 0 {name=lr16 lab=r1_5}
+C {lab_pin.sym} 1020 770 0 0 {name=lr17 lab=r1_6}
+C {lab_pin.sym} 1000 740 0 0 {name=lr18 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1100 740 0 0 {name=R1g L=12.68 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 1100 710 0 0 {name=lr19 lab=r1_6}
+C {lab_pin.sym} 1100 770 0 0 {name=lr20 lab=r1_7}
+C {lab_pin.sym} 1080 740 0 0 {name=lr21 lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1180 740 0 0 {name=R1h L=12.68 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 1180 710 0 0 {name=lr22 lab=r1_7}
+C {lab_pin.sym} 1180 770 0 0 {name=lr23 lab=VSS}
+C {lab_pin.sym} 1160 740 0 0 {name=lr24 lab=VSS}
+T {about 12.6 kohm for 46 uA at 1.3 V and tt. Each segment carries its own heads, so eight segments of 12.68 um equal one of 110 um. The 2.85 um width keeps its mismatch near 0.2%} 620 800 0 0 0.2 0.2 {}

@@ -16,7 +16,8 @@ Ven en 0 dc {vdd} pulse(0 {vdd} 1u 1n 1n 10u 20u)
 Xdut vdda vss vg en nb_out vi_converter
 Vmeas nb_out nb 0
 
-* tail mirror input, four diode-connected devices
+* NB carries only the tail mirror's input, four diode-connected devices, and its hold switch.
+* Wiring inside the block comes with its extraction.
 Xtail1 nb nb vss vss sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad='5*0.29' as='5*0.29' pd='2*(5+0.29)' ps='2*(5+0.29)'
 Xtail2 nb nb vss vss sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad='5*0.29' as='5*0.29' pd='2*(5+0.29)' ps='2*(5+0.29)'
 Xtail3 nb nb vss vss sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad='5*0.29' as='5*0.29' pd='2*(5+0.29)' ps='2*(5+0.29)'
@@ -73,8 +74,6 @@ echo "inl_input_pct = $&inl_input"
 
 * midscale and supply
 op
-let pmos_cap = 1e12 * (@m.xdut.xmp1.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xdut.xmp2.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xdut.xmc1.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xdut.xmc2.msky130_fd_pr__pfet_01v8_lvt[cgg])
-echo "pmos_gate_pf = $&pmos_cap"
 let i_mid = 1e6 * i(Vmeas)
 echo "i_mid_ua = $&i_mid"
 set i_midscale = $&i_mid
