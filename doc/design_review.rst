@@ -165,3 +165,38 @@ A reading of the trim plan against the design as built, with the CI run's figure
      - logic bench in CI: trim_codes_changed_in_window (codes changed twice in the window, once in the drain and once after DONE)
 
 The correction adds the sign-extended offset after the shift, as ``TRIM_OFFSET + ((TRIM_GAIN * N64 + 2^15) >> 16)``, in the RTL and in tools/trim.py alike. Since real offsets are always positive, only the logic bench exercises the sign extension (trim_negative_offset_32us and trim_held_at_0).
+
+Review of the input-chain layout plan
+-------------------------------------
+
+A reading of the plan to draw input_mux and vi_converter, against the netlisted leaves, the drawn core's scripts and extraction and the sign-off tool's documentation, added I1 to I4. Nothing was simulated for the reading. The figures below come from the runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - I1
+     - The planted resistor fault changed only the schematic and was built with ``make netlist``. Once vi_converter is simulated from its extraction, the unchanged layout is what runs, and the fault is no longer caught.
+     - breaks the faults item of the converter configuration
+     - tests/faults/degeneration_resistor_too_long.patch now enters R1 as ten segments in place of eight in the schematic and in layout/vi_converter.tcl alike (the two dummy segments wired into the string), and builds with ``make all``. In a copy with the patch the V-I block bench at ss_cold gave 32.8 uA at 1.3 V against 39.9 uA, on the extraction.
+     - faults item of ``signoff run signoff/converter.toml`` in CI (f_high)
+   * - I2
+     - Each res_high_po segment carries its own heads while LVS compares only the summed length, so R1 drawn as 8 segments of 110/8 um comes out 7.7% high (13.59 against 12.62 kohm at tt), and osc_core's loads already extract at 30.6 kohm against 27.9 kohm for the schematic's single instance.
+     - puts f_high at risk, and the two views disagree
+     - R1 of vi_converter is eight series instances of 12.68 um in the schematic and the layout: 12.625 kohm against 12.624 kohm for one 110 um instance (ngspice at tt, doc/notes/vi_converter-r1-segments.md). osc_core's R1 and R2 are eight series instances of 7 um in the schematic, as drawn, so the schematic now has the extracted 30.6 kohm that every row was measured with.
+     - lvs of vi_converter (frontend configuration) and osc_core (core configuration); vi_converter block bench on both views
+   * - I3
+     - The V-I block bench summed ``@m.xdut.xmp1...[cgg]``, device names that the extraction renames, so every figure of the deck was lost on the extraction.
+     - breaks the frontend row
+     - benches/blocks/vi_converter.sp takes every figure from probes and node voltages (the mirror gate's capacitance from its AC probe), and the gate-charge sum moved to benches/blocks/vi_converter_gate.sp, which runs only with ``--schematic``.
+     - vi_current_ratio of ``signoff run signoff/frontend.toml`` at every corner in CI
+   * - I4
+     - Magic keeps every finger and dummy: vi_converter extracts as 208 transistors (146 fingers and 62 dummies) against 12 in the schematic, which would slow every transient bench.
+     - breaks the CPU budget
+     - layout/well_junction.py folds the fingers of each device of the extraction into one nf instance with the summed W and junction areas, drops the shorted dummies and keeps Magic's capacitors, for the core, osc_core, vi_converter and input_mux. It never folds with m. On the fully drawn chain the transient benches take less time than before on the schematic leaves, and the conversion bench 3.6 minutes alone at tt against 5.0 (doc/notes/extracted-fingers-folded.md).
+     - bench times in the README; CI wall time printed by .ci/run

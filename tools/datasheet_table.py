@@ -19,9 +19,9 @@ SOURCES = {
     "model": "model",
     "logic": "RTL",
     "flow": "routed logic",
-    "trim": "extracted core and RTL",
+    "trim": "extracted leaves and RTL",
 }
-TRANSISTORS = "extracted core"
+TRANSISTORS = "extracted leaves"
 # benches with no corners, whose figure signoff files under tt
 NO_CORNERS = {"logic", "flow"}
 

@@ -3,11 +3,11 @@
 seafoam-count is a voltage-to-count converter for a duty-cycled sensor hub on SKY130. When EN rises it wakes, turns a sensor voltage of 0.7 to 1.3 V into a frequency, counts that frequency over a window of 16, 32 or 64 us timed by a 4 MHz reference clock, reports a 12-bit count with DONE, and sleeps again when EN falls. The oscillator stores its first half-cycle as charge on its timing capacitor while it is powered down, so its period is within 1% of final 110 to 210 ns after EN. A test mode takes the input from a force pin and brings the oscillator divided by 16 out on TP. A two-point trim, found on the tester from two test-mode counts and loaded on the TRIM_GAIN and TRIM_OFFSET pins, turns the count into the input in millivolts.
 
 ```
-                                          +------------------------- core (drawn) --------------------------+
- VIN ---10k--+                            |                                                                 |
-             [input_mux]--VG--[vi_converter]--NB-->[tail_mirror]==S1,S2==[osc_core]--D1,D2--[shaper]--CLKOSC--+
- VFORCE --1k-+    EN, TM                  |                               (MIM timing cap)                  |  |
-                  analog blocks on VDDA   +-----------------------------------------------------------------+  |
+ VIN ---10k--+   (every analog block below is drawn, and the benches simulate its extraction)
+             [input_mux]--VG--[vi_converter]--NB-->+---------------------- core -----------------------+
+ VFORCE --1k-+    EN, TM                           | [tail_mirror]==S1,S2==[osc_core]--D1,D2--[shaper]--+--CLKOSC
+                  analog blocks on VDDA            |                       (MIM timing cap)             |    |
+                                                   +----------------------------------------------------+    |
  REFCLK, EN, TM, WSEL[1:0], TRIM_GAIN[15:0], TRIM_OFFSET[11:0] ---------> [conv_ctrl] <----------------------+
                                                         COUNT[11:0], DONE, TP on VDDD
 ```
@@ -72,11 +72,11 @@ The model agrees with the transistors at midscale, reads low at the top of the r
 Two commands run the main job and the tests on a fresh machine with the tools below:
 
 ```
-make convert VIN=1.0      # netlists the leaves, draws and extracts the core, builds the logic, simulates one 16 us conversion at tt
+make convert VIN=1.0      # netlists, draws and extracts the leaves, builds the logic, simulates one 16 us conversion at tt
 make test                 # the measurement tests (pytest)
 ```
 
-`make convert` simulates the drawn core as extracted, with input_mux and vi_converter from their schematics, as the sign-off benches do. At tt `make convert VIN=1.0` prints COUNT = 265 and DONE = 1, the count that the conversion bench reads at 1.0 V. It also takes `WSEL=01` or `WSEL=10` for the 32 and 64 us windows, and `TRIM_GAIN=` and `TRIM_OFFSET=` for the trim codes, in which case it prints COUNT in mV (for example `make convert VIN=1.0 TRIM_GAIN=36700 TRIM_OFFSET=395` printed COUNT = 989 in a run of 2026-12-25). It refuses a code, WSEL or VIN that it cannot use before it simulates anything, and prints the simulated time as it goes; one 16 us conversion takes about 2.5 minutes. It needs numpy, scipy, pytest, matplotlib and klayout (`pip install -r requirements.txt`), ngspice 45 with XSPICE and d_cosim, xschem, Magic, Icarus Verilog, Yosys, `signoff` and the SKY130 PDK under `$PDK_ROOT` (default /opt/pdk).
+`make convert` simulates every analog leaf as drawn and extracted, as the sign-off benches do. At tt `make convert VIN=1.0` prints COUNT = 264 and DONE = 1 (run of 2026-12-25), the count that the conversion bench reads at 1.0 V. It also takes `WSEL=01` or `WSEL=10` for the 32 and 64 us windows, and `TRIM_GAIN=` and `TRIM_OFFSET=` for the trim codes, in which case it prints COUNT in mV (for example `make convert VIN=1.0 TRIM_GAIN=36700 TRIM_OFFSET=395` printed COUNT = 989 in a run of 2026-12-25). It refuses a code, WSEL or VIN that it cannot use before it simulates anything, and prints the simulated time as it goes; one 16 us conversion took 66 s of simulation on the machine of that run. It needs numpy, scipy, pytest, matplotlib and klayout (`pip install -r requirements.txt`), ngspice 45 with XSPICE and d_cosim, xschem, Magic, Icarus Verilog, Yosys, `signoff` and the SKY130 PDK under `$PDK_ROOT` (default /opt/pdk).
 
 The project is signed off by `signoff`, a tool the project needs but does not contain. `signoff run signoff/converter.toml` runs every bench at every corner on the extracted core and holds each figure to the specification, and `signoff run signoff/core.toml` checks the drawn core. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that everything that failed is on the pending list. The rows on that list now, the drift after the tester's trim and the conversion bench's time, are the project's own, which signoff does not judge. While designing, one bench runs at one corner with `signoff sim signoff/converter.toml BENCH --corner tt`, the block benches with `signoff sim benches/blocks/blocks.toml BENCH --corner tt`, and `signoff extract signoff/core.toml CELL` checks and extracts one drawn cell in seconds.
 
@@ -121,7 +121,7 @@ The plots are drawn by `python3 tools/plot.py build/signoff/converter/spec doc/i
 
 ## Model, logic bench and flow
 
-The model (model/) computes f = 1/(4 C dVeff / I + 2 t_d), the two ramps of the timing capacitor and two switchings, with every term from a short block simulation of the same netlists at the same corner and supply: the tail current I with the oscillator's sources and drains held on one level, the fold of the capacitor voltage dVeff from a sweep of the current forced across it, C from an AC probe between S1 and S2, and the switching delay t_d from one transient per input starting half way up a ramp. It gives the frequency at any input, INL over the seven points and 31 points 20 mV apart, the supply sensitivity, the counts per window and, from `.noise` runs of the tail current and of the capacitor voltage at its fold, an estimate of the period jitter and of the count noise. That noise is only an estimate: ngspice has no periodic noise analysis and its devices make no noise in transient. `python3 -m model.bench` is the model bench; it also simulates the whole circuit at 1.0 V with the midscale bench's deck and prints the model's error against it (model_agreement). tests/test_model.py checks the model's arithmetic on known answers and its refusal of missing or garbled block results.
+The model (model/) computes f = 1/(4 C dVeff / I + 2 t_d), the two ramps of the timing capacitor and two switchings, with every term from a short block simulation of the same netlists at the same corner and supply: the tail current I with the oscillator's sources and drains held on one level, the fold of the capacitor voltage dVeff from a sweep of the current forced across it, C from an AC probe between S1 and S2, and the switching delay t_d from one transient per input that starts half way up a ramp and runs through three switchings, of which the second and third count, since they come after a full ramp with the drains still settling as in the oscillator (doc/notes/model-switching-history.md). It gives the frequency at any input, INL over the seven points and 31 points 20 mV apart, the supply sensitivity, the counts per window and, from `.noise` runs of the tail current and of the capacitor voltage at its fold, an estimate of the period jitter and of the count noise. That noise is only an estimate: ngspice has no periodic noise analysis and its devices make no noise in transient. `python3 -m model.bench` is the model bench; it also simulates the whole vco at 0.7, 1.0 and 1.3 V with the midscale bench's deck and prints the model's error against each (model_low_agreement, model_agreement and model_high_agreement, each at most 3%). tests/test_model.py checks the model's arithmetic on known answers and its refusal of missing or garbled block results.
 
 The logic bench (benches/logic/) runs conv_ctrl in Icarus with the oscillator at the model's frequencies for 0.7, 1.0 and 1.3 V at tt, and checks COUNT against the frequency times the window in 46 cases: the three windows at three inputs, saturation at 4095, a dead oscillator and one that stops or slows inside the window, slow oscillators, TM and WSEL changed inside the window and after DONE with a slow or stalled clock, EN glitches, and TP in and out of test mode. Twenty of them load trim codes: the gain at 0 and test mode give the raw count, the three windows at three inputs and two worked answers give the expected millivolts, a negative offset, results held at 0 and 4095, a raw 0 and 4095 passed through, and codes changed inside the window, where COUNT must use the codes latched at its opening. A trimmed DONE may come at most 5 us after an untrimmed one. A separate test checks every output for unknown bits after reset. A failing case is printed as a miss and counted in logic_bench.
 
@@ -145,9 +145,19 @@ Magic extracts each clamp's p-well to deep n-well junction at a third of the kit
 
 `signoff run signoff/core.toml` checks DRC in both decks, LVS and extraction of the three blocks and the core, and holds two rows of its own on the core alone: its area (core_area, at most 7500 um2) and its settling from EN with 30 uA into NB (core_settle, at most 500 ns, benches/core.sp). The settle row is there because signoff's spec check of an analog configuration needs at least one row that a bench measures.
 
+The input mux and the V-I converter are drawn too, each by its own script with its own taps. The V-I converter's PMOS mirror and its self-cascodes are cut into units of seven and eight 5 um fingers, placed in two rows as D A B B A D over D B A A B D (A the input side, MP1 with MC1, B the output side, MP2 with MC2, D a dummy unit with every terminal on VDDA), in one n-well with its own tap ring and the power switch beside it. MN1 has a dummy finger on its own diffusion at each end, with every dummy terminal on VSS. R1 is eight segments of 12.68 um in series with a dummy segment at each side, and the schematic draws the same eight instances, because each segment carries its own heads and LVS compares only the summed length (doc/notes/vi_converter-r1-segments.md). The cell is 127.2 x 34.2 um.
+
+![vi_converter layout](doc/img/vi_converter_layout.png)
+
+In the input mux the VIN and VFORCE transmission gates are mirror images on either side of VG, so both paths load VG alike (0.87 fF from VG to each pin on the extraction), with the power-down clamp between them and the TM and EN logic in its own rows below. The cell is 12.2 x 17.9 um.
+
+![input_mux layout](doc/img/input_mux_layout.png)
+
+Magic keeps every finger and every dummy as its own device, so the extracted V-I converter has 208 transistors where the schematic has 12. layout/well_junction.py folds the fingers of each device into one nf instance with the summed W and junction areas and drops the shorted dummies, keeping Magic's capacitors, and these folded netlists are what the converter's benches simulate (doc/notes/extracted-fingers-folded.md). `signoff run signoff/frontend.toml` checks DRC, LVS and extraction of the two leaves, and holds four rows of its own on Magic's netlists of each block alone: the mux's path difference (mux_path_difference, at most 0.5 mV, the trim budget's share for the test-mode path against the normal path), the V-I converter's current ratio between 1.3 and 0.7 V input (vi_current_ratio, at least 2.75, the plan's figure before the oscillator's delay compresses it), and the two areas.
+
 ## Crossings and mismatch
 
-`make crossings` runs the vi_converter, shaper and osc_core block benches and the whole-circuit transfer and startup benches at ss_cold and eight crossings (slow and cold at 1.98 V, fast and hot at 1.62 V, fast devices with high passives, slow devices with low passives, and sf and fs at -20 and 85 C), on the extracted blocks and core. It writes doc/crossings.md. In its run of 2026-12-25 every row held at every crossing. The least margins there were f_ratio 2.633 (fast devices with high passives) and 2.642 (sf, 85 C), INL 2.30% (fast and hot at 1.62 V) and input Vds 303 mV (slow devices with low passives).
+`make crossings` runs the input_mux, vi_converter, shaper and osc_core block benches and the whole-circuit transfer and startup benches at ss_cold and eight crossings (slow and cold at 1.98 V, fast and hot at 1.62 V, fast devices with high passives, slow devices with low passives, and sf and fs at -20 and 85 C), with every analog leaf drawn and extracted. It writes doc/crossings.md. In its run of 2026-12-25 on the fully drawn chain every row held at every crossing. The least margins there were f_ratio 2.633 (fast devices with high passives) and 2.642 (sf, 85 C), INL 2.29% (fast and hot at 1.62 V), input Vds 304 mV (slow devices with low passives) and settle 210 ns (ss_cold), and the V-I converter's current ratio was at least 3.17.
 
 `make wake-mismatch` runs the startup and restart benches over 30 fixed-seed mismatch samples at ss_cold and ff_hot on the extracted core. In its run of 2026-12-25 the worst settle from EN was 215.0 ns (ss_cold, 204.6 to 215.0 ns, ff_hot 108.8 to 115.7 ns), the worst restart_settle 365.3 ns (ss_cold, 351.9 to 365.3 ns, ff_hot 129.6 to 133.9 ns), and the highest node over VDDA 55.7 mV.
 
@@ -157,14 +167,14 @@ Magic extracts each clamp's p-well to deep n-well junction at a third of the kit
 |---|---|
 | xschem/ | the five analog leaves |
 | spice/ | the hand-written upper levels, core, vco and converter |
-| layout/ | the Magic scripts of the three drawn blocks and the core, and the well junction script |
+| layout/ | the Magic scripts of the five drawn leaves and the core, and the script that folds the extracted fingers and adds the clamp wells' junction |
 | rtl/ | conv_ctrl and its build rules |
 | model/ | the Python model and its bench |
 | flow/ | the OpenROAD flow script, its configuration and constraints |
 | benches/ | the sign-off benches; benches/blocks/ has the block benches, benches/crossings/ the crossings, benches/logic/ the Icarus logic bench, benches/trim/ the trim bench |
 | measure/ | measurements on waveforms and the benches' post-processing |
 | tests/ | pytest tests of the measurements and the model; tests/cases/ holds their inputs, tests/faults/ the planted faults |
-| signoff/ | the locked limits, the two configurations and the pending list (frontend.limits.toml is the locked file of the input chain, which is not drawn yet, so no configuration includes it) |
+| signoff/ | the locked limits, the three configurations (converter, core and frontend) and the pending list |
 | doc/ | the datasheet, the design review table, the crossings report, design notes and plots |
 | tools/ | `make convert`, `make crossings`, the tester's trim arithmetic (trim.py) and the trim-point study (trim_points.py), the plots, the datasheet table and the layout pictures |
 

@@ -18,4 +18,4 @@ The bench keeps the 0.2 ns step with KLU and the short save list, and the budget
 
 ## Fourth attempt: folded fingers
 
-The extracted netlists that the benches simulate now have each device's fingers folded into one nf instance, with the shorted dummies dropped (doc/notes/extracted-fingers-folded.md). With every analog leaf drawn and folded, the bench took 216 s of wall time and 206 s of CPU at tt, 205 s and 187 s at ss_cold, and 265 s and 247 s at ff_hot (`signoff sim signoff/converter.toml conversion --corner CORNER`, 2026-12-25, the tt run alone, the other two beside other runs). On the same machine the bench at the previous commit, with the core unfolded and the two input leaves from their schematics, took 297 s of wall time and 286 s of CPU at tt, so this machine is about twice as fast as the one that gave the figures above. The counts are 136, 264 and 403 at tt, 85, 180 and 281 at ss_cold and 224, 406 and 617 at ff_hot, one count lower than before at four of the nine points, because the drawn V-I converter and the new wire loads on VG and NB lower the frequency by about 0.15%.
+The extracted netlists that the benches simulate now have each device's fingers folded into one nf instance, with the shorted dummies dropped (doc/notes/extracted-fingers-folded.md). With every analog leaf drawn and folded, the bench took 216 s of wall time and 206 s of CPU at tt beside one other run, 205 s and 187 s at ss_cold and 265 s and 247 s at ff_hot beside seven other runs, and 240 s and 230 s alone at ff_hot (`signoff sim signoff/converter.toml conversion --corner CORNER`, 2026-12-25). On the same machine the bench at the previous commit, with the core unfolded and the two input leaves from their schematics, took 297 s of wall time and 286 s of CPU at tt, so this machine is about twice as fast as the one that gave the figures above. The counts are 136, 264 and 403 at tt, 85, 180 and 281 at ss_cold and 224, 406 and 617 at ff_hot, one count lower than before at four of the nine points, because the drawn V-I converter and the new wire loads on VG and NB lower the frequency by about 0.15%.
