@@ -159,7 +159,7 @@ Magic keeps every finger and every dummy as its own device, so the extracted V-I
 
 `make crossings` runs the input_mux, vi_converter, shaper and osc_core block benches and the whole-circuit transfer and startup benches at ss_cold and eight crossings (slow and cold at 1.98 V, fast and hot at 1.62 V, fast devices with high passives, slow devices with low passives, and sf and fs at -20 and 85 C), with every analog leaf drawn and extracted. It writes doc/crossings.md. In its run of 2026-12-25 on the fully drawn chain every row held at every crossing. The least margins there were f_ratio 2.633 (fast devices with high passives) and 2.642 (sf, 85 C), INL 2.29% (fast and hot at 1.62 V), input Vds 304 mV (slow devices with low passives) and settle 210 ns (ss_cold), and the V-I converter's current ratio was at least 3.17.
 
-`make wake-mismatch` runs the startup and restart benches over 30 fixed-seed mismatch samples at ss_cold and ff_hot on the extracted core. In its run of 2026-12-25 the worst settle from EN was 215.0 ns (ss_cold, 204.6 to 215.0 ns, ff_hot 108.8 to 115.7 ns), the worst restart_settle 365.3 ns (ss_cold, 351.9 to 365.3 ns, ff_hot 129.6 to 133.9 ns), and the highest node over VDDA 55.7 mV.
+`make wake-mismatch` runs the startup and restart benches over 30 fixed-seed mismatch samples at ss_cold and ff_hot with every leaf extracted. In its run of 2026-12-25 on the fully drawn chain the worst settle from EN was 214.7 ns (ss_cold, 205.0 to 214.7 ns, ff_hot 109.2 to 116.5 ns), the worst restart_settle 380.9 ns (ss_cold, 365.6 to 380.9 ns, ff_hot 134.8 to 139.6 ns), and the highest node over VDDA 55.6 mV.
 
 ## Layout of the repository
 
