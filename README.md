@@ -14,58 +14,74 @@ seafoam-count is a voltage-to-count converter for a duty-cycled sensor hub on SK
 
 ## Results
 
-The figures below come from the CI run of `signoff run signoff/converter.toml` on 2026-12-25, in a fresh clone at commit 4ba51eb, "README: make convert's trim codes and checks, the project's pending rows" (its build/signoff/converter/spec/values.csv and the benches' logs). In every transistor bench the core (osc_core, tail_mirror and shaper with their wiring) is the extracted layout with the clamp wells' junction added, and input_mux, vi_converter and the logic's first gate are simulated from their schematics, so each figure below is from the extracted core. Signoff's own table calls them "on the schematic" because some of the cells are schematics. Corners: tt is 1.8 V and 27 C. ss_cold is slow process, 1.62 V and -20 C with high resistors and capacitors. ff_hot is fast process, 1.98 V and 85 C with low resistors and capacitors. Rows that the specification states at the typical corner run at tt only.
+The figures below come from the CI run of 2026-12-25 in a fresh clone at commit a5dc568, "README: wake over mismatch on the fully drawn chain" (its build/signoff/*/spec/values.csv and the benches' logs). Every analog leaf is drawn, and every transistor bench simulates the extracted leaves: input_mux and vi_converter as Magic extracted them with each device's fingers folded, and the core (osc_core, tail_mirror and shaper with their wiring) likewise with the clamp wells' junction added. Only the logic's first gate, a kit cell, is simulated from its SPICE netlist. Signoff's own table calls these rows "on the schematic" because that cell is not extracted. Corners: tt is 1.8 V and 27 C. ss_cold is slow process, 1.62 V and -20 C with high resistors and capacitors. ff_hot is fast process, 1.98 V and 85 C with low resistors and capacitors. Rows that the specification states at the typical corner run at tt only.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source and bench |
 |---|---|---|---|---|---|
-| f_high (1.3 V input) | at least 16 MHz | 25.2 | 17.6 | 38.6 | extracted core, transfer |
-| f_ratio (1.3 V over 0.7 V) | at least 2.5 | 2.97 | 3.30 | 2.75 | extracted core, transfer |
-| linearity (seven points) | at most 3% of span | 1.14 | 1.20 | 2.32 | extracted core, transfer |
-| input_headroom (input Vds at 1.3 V) | at least 150 mV | 619 | 307 | 945 | extracted core, transfer |
-| settle (1% of final period, from EN) | at most 500 ns | 150 | 210 | 113 | extracted core, startup |
-| supply_shift (1.62 to 1.98 V) | at most 4% | 1.32 | 1.74 | 0.95 | extracted core, supply |
-| active_current (1.3 V input) | at most 450 uA | 205 | | | extracted core, power |
-| powerdown_current | at most 1 uA | 0.0008 | 0.00009 | 0.119 | extracted core, power |
-| test_pin (16 f(TP) against f(CLKOSC)) | at most 0.5% | 0.0004 | | | extracted core, testmode |
-| conversion_typical, conversion (COUNT error) | at most 2 LSB | 0.27 | 0.28 | 0.79 | extracted core, conversion |
-| count_rises (smallest COUNT step) | at least 1 LSB | 129 | 95 | 183 | extracted core, conversion |
-| window_after_settle | at least 0 ns | 887 | 1097 | 886 | extracted core, conversion |
-| model_agreement (model against transistors at 1.0 V) | at most 3% | 0.21 | 0.47 | 2.55 | model against extracted core, model |
+| f_high (1.3 V input) | at least 16 MHz | 25.2 | 17.5 | 38.5 | extracted leaves, transfer |
+| f_ratio (1.3 V over 0.7 V) | at least 2.5 | 2.96 | 3.30 | 2.75 | extracted leaves, transfer |
+| linearity (seven points) | at most 3% of span | 1.14 | 1.20 | 2.30 | extracted leaves, transfer |
+| input_headroom (input Vds at 1.3 V) | at least 150 mV | 620 | 308 | 946 | extracted leaves, transfer |
+| settle (1% of final period, from EN) | at most 500 ns | 150 | 210 | 113 | extracted leaves, startup |
+| supply_shift (1.62 to 1.98 V) | at most 4% | 1.30 | 1.73 | 0.97 | extracted leaves, supply |
+| active_current (1.3 V input) | at most 450 uA | 205 | | | extracted leaves, power |
+| powerdown_current | at most 1 uA | 0.0008 | 0.00006 | 0.119 | extracted leaves, power |
+| test_pin (16 f(TP) against f(CLKOSC)) | at most 0.5% | 0.0008 | | | extracted leaves, testmode |
+| conversion_typical, conversion (COUNT error) | at most 2 LSB | 0.64 | 0.10 | 0.42 | extracted leaves, conversion |
+| count_rises (smallest COUNT step) | at least 1 LSB | 128 | 95 | 182 | extracted leaves, conversion |
+| window_after_settle | at least 0 ns | 887 | 1097 | 885 | extracted leaves, conversion |
+| model_agreement (model against transistors at 1.0 V) | at most 3% | 0.56 | 0.66 | 0.45 | model against extracted leaves, model |
+| model_low_agreement (project row, at 0.7 V) | at most 3% | 0.76 | 0.87 | 0.66 | model against extracted leaves, model |
+| model_high_agreement (project row, at 1.3 V) | at most 3% | 0.52 | 0.69 | 0.12 | model against extracted leaves, model |
 | logic_bench, logic_reset | 0 failures, 0 unknowns | 0 of 46 cases, 0 bits (one run) | | | RTL in Icarus, logic |
 | flow_violations | 0 | 0 (one run) | | | routed logic, flow |
 | flow setup and hold slack, slow corner | no negative slack | 12.42 and 0.255 ns (one run) | | | routed logic, flow |
 | flow setup and hold slack, fast corner | no negative slack | 14.76 and 0.136 ns (one run) | | | routed logic, flow |
-| mismatch_spread (stretch) | 3 sigma within 5% | 3.4% (30 samples) | | | extracted core, midscale |
-| resolution (stretch) | at least 9 bits | 11.35 | 11.08 | 11.59 | model, from its noise estimate |
-| wake_overshoot (project row) | at most 100 mV | 50.9 | 46.3 | 54.6 | extracted core, startup |
-| restart_settle (project row) | at most 500 ns | 232 | 359 | 132 | extracted core, restart |
-| trimmed_error (project row, 64 us, trimmed at the corner) | at most 3% of span | 1.17 | 1.67 | 2.17 | extracted core and RTL, trim |
-| trimmed_error_16us (project row, same codes) | at most 3% of span | 1.33 | 2.00 | 2.33 | extracted core and RTL, trim |
+| mismatch_spread (stretch) | 3 sigma within 5% | 3.2% (30 samples) | | | extracted leaves, midscale |
+| resolution (stretch) | at least 9 bits | 11.40 | 11.10 | 11.72 | model, from its noise estimate |
+| wake_overshoot (project row) | at most 100 mV | 50.8 | 46.0 | 54.4 | extracted leaves, startup |
+| restart_settle (project row) | at most 500 ns | 242 | 374 | 138 | extracted leaves, restart |
+| trimmed_error (project row, 64 us, trimmed at the corner) | at most 3% of span | 1.17 | 1.83 | 2.17 | extracted leaves and RTL, trim |
+| trimmed_error_16us (project row, same codes) | at most 3% of span | 1.33 | 2.17 | 2.33 | extracted leaves and RTL, trim |
 | trim_arithmetic (project row, RTL against tools/trim.py) | 0 | 0 | 0 | 0 | RTL, trim |
-| trim_drift_mv (tester's 27 C trim read at the corner, no row) | goal 18 mV, pending | 7 | 65 | 109 | extracted core and RTL, trim |
-| field_error_mv (after a one-point offset update, no row) | | 13 | 22 | 46 | extracted core and RTL, trim |
+| trim_drift_mv (tester's 27 C trim read at the corner, no row) | goal 18 mV, pending | 7 | 67 | 110 | extracted leaves and RTL, trim |
+| field_error_mv (after a one-point offset update, no row) | | 12 | 23 | 47 | extracted leaves and RTL, trim |
 
-The conversion bench reads these counts for 16 us windows (extracted core, same run):
+The conversion bench reads these counts for 16 us windows (extracted leaves, same run):
 
 | Input | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | 0.7 V | 136 | 85 | 224 |
-| 1.0 V | 265 | 180 | 407 |
-| 1.3 V | 404 | 281 | 618 |
+| 1.0 V | 264 | 180 | 406 |
+| 1.3 V | 403 | 281 | 617 |
 
-Every transistor row above holds at least 5% inside its limit at every corner, and at the eight crossings of doc/crossings.md, where the least margins are f_ratio 2.633 and INL 2.30%. The drawn core's own configuration, `signoff run signoff/core.toml`, ends in SIGNOFF PASS in the same CI run: zero DRC errors in both decks, LVS match and extraction of the three blocks and the core, core_area 6905 um2, and core_settle 146, 182 and 122 ns at tt, ss_cold and ff_hot (extracted core, benches/core.sp). All five planted faults were caught in that run: the clamps drawn without their deep n-well fail LVS of osc_core (core configuration); in the converter configuration the enable delay without its MOS capacitor fails wake_overshoot, the degeneration resistor entered at L=170 in place of L=110 fails f_high, a counter that wraps at 4095 fails logic_bench, and a trim that scales the 16 us count by 2 instead of 4 fails logic_bench. `signoff run signoff/converter.toml` ends in SIGNOFF PASS in that run: every row is met at every corner and every fault is caught. What is still open is listed in signoff/pending, which CI prints: the drift of a part trimmed only on the tester (7, 65 and 109 mV at tt, ss_cold and ff_hot against a goal of 18 mV), and the conversion bench's time, about 9 minutes a corner alone against a budget of 4 (doc/notes/conversion-bench-step.md). Neither has a row of the sign-off, so signoff does not judge them. CI took 1377 s of wall time on an 8-core machine in that run, most of it in the simulations, which signoff runs side by side: the conversion bench took 9 to 12.5 minutes a corner there, the trim bench 3 to 3.5.
+Every transistor row above holds at least 5% inside its limit at every corner, and at the eight crossings of doc/crossings.md, where the least margins are f_ratio 2.633 and INL 2.29%. f_high at ss_cold, 17.5 MHz, is 9.7% inside its limit; a lower R1 would raise it, but it would move the tester's count ranges, which were set with 10% of margin from the trim bench, so it was not done here.
+
+The drawn blocks have their own configurations. `signoff run signoff/core.toml` gives zero DRC errors in both decks, LVS match and extraction of the three core blocks and the core, core_area 6905 um2, and core_settle 146, 182 and 122 ns at tt, ss_cold and ff_hot (extracted core, benches/core.sp). `signoff run signoff/frontend.toml` gives zero DRC errors, LVS match and extraction of input_mux and vi_converter, and holds their rows on Magic's netlists of each block alone:
+
+| Row (project) | Limit | tt | ss_cold | ff_hot | Source and bench |
+|---|---|---|---|---|---|
+| mux_path_difference (VFORCE path against VIN path at VG) | at most 0.5 mV | 0.0001 | 0.0002 | 0.0015 | extracted input_mux, benches/blocks/input_mux.sp |
+| vi_current_ratio (NB current, 1.3 V over 0.7 V input) | at least 2.75 | 3.70 | 4.31 | 3.26 | extracted vi_converter, benches/blocks/vi_converter.sp |
+| input_mux_area | at most 250 um2 | 218 | | | layout |
+| vi_converter_area | at most 4800 um2 | 4350 | | | layout |
+
+In the CI run at a5dc568 the frontend configuration ended in SIGNOFF FAIL, because signoff refused the mux's path difference of a few uV as not printed in mV. The bench now declares the figure as printed, and `signoff run signoff/frontend.toml` at commit d792157, outside CI, ended in SIGNOFF PASS with the figures above.
+
+All six planted faults were caught in that run: the clamps drawn without their deep n-well fail LVS of osc_core (core configuration); the SELF wire of input_mux drawn onto the VIN gate fails LVS of input_mux (frontend configuration); in the converter configuration the enable delay without its MOS capacitor fails wake_overshoot, R1 entered as ten segments in place of eight in schematic and layout fails f_high, a counter that wraps at 4095 fails logic_bench, and a trim that scales the 16 us count by 2 instead of 4 fails logic_bench. `signoff run signoff/converter.toml` ends in SIGNOFF PASS: every row is met at every corner and every fault is caught. What is still open is listed in signoff/pending, which CI prints: the drift of a part trimmed only on the tester (7, 67 and 110 mV at tt, ss_cold and ff_hot against a goal of 18 mV), and the conversion bench's time, at the edge of its budget of 4 minutes a corner alone (doc/notes/conversion-bench-step.md). Neither has a row of the sign-off, so signoff does not judge them. CI took 587 s of wall time on an 8-core machine in that run; signoff's spec item of the converter took 347 s and its faults 190 s, with the benches side by side. The CPU time of the whole run was not measured. From the benches' times alone at tt (doc/notes/extracted-fingers-folded.md), the three corners, the 30 mismatch samples, the model, flow and logic benches and the faults come to an estimated 45 to 50 core-minutes.
 
 The model's own figures, printed by the model bench in the same run under names that say they are the model's and held to no limit:
 
 | Model figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| frequency at 1.3 V, model / transistors (MHz) | 24.44 / 25.25 | 17.46 / 17.57 | 35.04 / 38.61 |
-| INL over seven points and over 31 points (% of span) | 0.23, 0.28 | 0.89, 1.24 | 0.52, 0.65 |
-| supply sensitivity at 1.0 V (%) | 1.30 | 1.67 | 0.96 |
-| COUNT over 64 us at 1.3 V | 1564 | 1117 | 2242 |
-| period jitter at 1.0 V, ESTIMATE (ps rms) | 55.9 | 72.7 | 43.6 |
+| frequency at 0.7 V, model / transistors (MHz) | 8.569 / 8.504 | 5.365 / 5.319 | 14.12 / 14.03 |
+| frequency at 1.3 V, model / transistors (MHz) | 25.33 / 25.20 | 17.67 / 17.55 | 38.48 / 38.52 |
+| INL over seven points and over 31 points (% of span) | 1.13, 1.32 | 1.23, 1.59 | 2.01, 2.37 |
+| supply sensitivity at 1.0 V (%) | 1.27 | 1.69 | 0.91 |
+| COUNT over 64 us at 1.3 V | 1621 | 1130 | 2462 |
+| period jitter at 1.0 V, ESTIMATE (ps rms) | 55.6 | 72.6 | 43.3 |
 
-The model agrees with the transistors at midscale, reads low at the top of the range at ff_hot, and gives a lower INL than the transistors at every corner, so the transistor rows are the ones held to the specification. The jitter and the resolution row are estimates from `.noise`, as the model section says.
+The model now holds within 0.9% of the transistors at 0.7, 1.0 and 1.3 V at every corner, and its INL comes within 0.3% of the transistors' (doc/notes/model-switching-history.md). The jitter and the resolution row are estimates from `.noise`, as the model section says.
 
 ## Getting started
 
@@ -78,7 +94,7 @@ make test                 # the measurement tests (pytest)
 
 `make convert` simulates every analog leaf as drawn and extracted, as the sign-off benches do. At tt `make convert VIN=1.0` prints COUNT = 264 and DONE = 1 (run of 2026-12-25), the count that the conversion bench reads at 1.0 V. It also takes `WSEL=01` or `WSEL=10` for the 32 and 64 us windows, and `TRIM_GAIN=` and `TRIM_OFFSET=` for the trim codes, in which case it prints COUNT in mV (for example `make convert VIN=1.0 TRIM_GAIN=36700 TRIM_OFFSET=395` printed COUNT = 989 in a run of 2026-12-25). It refuses a code, WSEL or VIN that it cannot use before it simulates anything, and prints the simulated time as it goes; one 16 us conversion took 66 s of simulation on the machine of that run. It needs numpy, scipy, pytest, matplotlib and klayout (`pip install -r requirements.txt`), ngspice 45 with XSPICE and d_cosim, xschem, Magic, Icarus Verilog, Yosys, `signoff` and the SKY130 PDK under `$PDK_ROOT` (default /opt/pdk).
 
-The project is signed off by `signoff`, a tool the project needs but does not contain. `signoff run signoff/converter.toml` runs every bench at every corner on the extracted core and holds each figure to the specification, and `signoff run signoff/core.toml` checks the drawn core. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that everything that failed is on the pending list. The rows on that list now, the drift after the tester's trim and the conversion bench's time, are the project's own, which signoff does not judge. While designing, one bench runs at one corner with `signoff sim signoff/converter.toml BENCH --corner tt`, the block benches with `signoff sim benches/blocks/blocks.toml BENCH --corner tt`, and `signoff extract signoff/core.toml CELL` checks and extracts one drawn cell in seconds.
+The project is signed off by `signoff`, a tool the project needs but does not contain. `signoff run signoff/converter.toml` runs every bench at every corner on the extracted leaves and holds each figure to the specification, and `signoff run signoff/core.toml` and `signoff run signoff/frontend.toml` check the drawn core and the drawn input chain. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that everything that failed is on the pending list. The rows on that list now, the drift after the tester's trim and the conversion bench's time, are the project's own, which signoff does not judge. While designing, one bench runs at one corner with `signoff sim signoff/converter.toml BENCH --corner tt`, the block benches with `signoff sim benches/blocks/blocks.toml BENCH --corner tt`, and `signoff extract signoff/core.toml CELL` (or `signoff/frontend.toml` for input_mux and vi_converter) checks and extracts one drawn cell in seconds.
 
 CI (`.ci/run`) installs the packages, runs `make all`, `make test`, then `signoff run` on each configuration in signoff/, prints signoff/pending and its own wall time.
 
@@ -105,7 +121,7 @@ CI (`.ci/run`) installs the packages, runs `make all`, `make test`, then `signof
 
 The input mux passes VIN (or VFORCE in test mode) to VG through transmission gates, and holds VG at VSS in power-down. The V-I converter sets I = (VG - VGS)/R with a long nfet_01v8_lvt input device (W=40 L=4) over a 12.6 kohm res_high_po resistor, and a self-cascoded pfet_01v8_lvt mirror delivers I to NB, the diode of the tail mirror. The tail mirror copies I into both tails of the oscillator, from about 12.5 uA at 0.7 V to 46 uA at 1.3 V (tt, vi_converter block bench).
 
-The oscillator is a source-coupled NMOS pair with its timing capacitor between the sources, two cap_mim_m3_1 halves of 23 x 11 um with swapped plates (about 1.05 pF). Each drain is pulled up by a res_high_po load of about 28 kohm (30.6 kohm as the eight segments drawn) and clamped by a diode-connected nfet_01v8_lvt whose body sits on its source, so the swing is one lvt VGS, about 0.55 V, with no body effect. Each half period the tails move the capacitor by twice the swing, so f = I/(4 C dV). The pair runs deeper in weak inversion than the clamps, so the balanced state, with both sides conducting, is unstable (loop gain 1.65 to 7.7 over 15 to 60 uA at the three corners, from benches/blocks/osc_sizing.sp with the schematic's devices and ideal tails). The load resistors were 41 kohm until the core was drawn. The extracted drain load then made the transfer convex at ff_hot, and the shorter resistors fixed that (doc/notes/osc_core-extracted-drain-load.md).
+The oscillator is a source-coupled NMOS pair with its timing capacitor between the sources, two cap_mim_m3_1 halves of 23 x 11 um with swapped plates (about 1.05 pF). Each drain is pulled up by a res_high_po load of eight 7 um segments in series, 30.6 kohm with the heads that each segment carries, and clamped by a diode-connected nfet_01v8_lvt whose body sits on its source, so the swing is one lvt VGS, about 0.55 V, with no body effect. Each half period the tails move the capacitor by twice the swing, so f = I/(4 C dV). The pair runs deeper in weak inversion than the clamps, so the balanced state, with both sides conducting, is unstable (loop gain 1.65 to 7.7 over 15 to 60 uA at the three corners, from benches/blocks/osc_sizing.sp with the schematic's devices and ideal tails). The load resistors were 41 kohm until the core was drawn. The extracted drain load then made the transfer convex at ff_hot, and the shorter resistors fixed that (doc/notes/osc_core-extracted-drain-load.md).
 
 In power-down side 1 of the core (S1 and D1) is held at VDDA and side 2 (S2 and D2) at VSS, so the capacitor stores VDDA and no device conducts. When EN rises, side 2 is lifted by its pair device while S1 and D1 stay held, and a delayed enable releases them about 40 ns later. The tails then discharge S1, and that ramp is the first half-cycle. The startup plot shows it:
 

@@ -2,7 +2,7 @@
 
 seafoam-count turns a sensor voltage of 0.7 to 1.3 V into a 12-bit count on SKY130. When EN rises, the analog chain wakes from zero current and its oscillator settles within 500 ns. The conversion control counts the oscillator over a window of 16, 32 or 64 us timed by a 4 MHz reference clock, then raises DONE with the count. When EN falls, everything returns to power-down, where the analog chain draws a few nA at typical. The count rises with the input, about 270 counts over the input range for a 16 us window at typical. A test mode takes the input from a force pin and brings the oscillator divided by 16 out on TP, so that a tester can check the oscillator and the counter separately. With the part's two trim codes loaded, COUNT reads the input in millivolts, within 3% of the input span at each corner.
 
-The IP contains an input mux, a source-degenerated V-I converter, a tail mirror, a source-coupled NMOS relaxation oscillator with a MIM timing capacitor, a shaper, and the conversion control in SystemVerilog. The oscillator, its tail mirror and the shaper are drawn as one cell, the core (6905 um2).
+The IP contains an input mux, a source-degenerated V-I converter, a tail mirror, a source-coupled NMOS relaxation oscillator with a MIM timing capacitor, a shaper, and the conversion control in SystemVerilog. Every analog block is drawn: the oscillator, its tail mirror and the shaper as one cell, the core (6905 um2), and beside it the input mux (218 um2) and the V-I converter (4350 um2). Every transistor figure below comes from their extracted netlists.
 
 ## Pins
 
@@ -56,7 +56,7 @@ The count is the oscillator frequency times the window to within 2 counts (conve
 
 ## Trim
 
-The raw count of one input spreads by about ±40% over process and temperature: at 1.0 V a 16 us count is 180 at ss_cold, 265 at tt and 407 at ff_hot (conversion bench). The trim maps each part's count onto its input in millivolts with two codes, which the tester finds from two test-mode conversions and the host keeps in its trim register.
+The raw count of one input spreads by about ±40% over process and temperature: at 1.0 V a 16 us count is 180 at ss_cold, 264 at tt and 406 at ff_hot (conversion bench, CI at a5dc568). The trim maps each part's count onto its input in millivolts with two codes, which the tester finds from two test-mode conversions and the host keeps in its trim register.
 
 With TRIM_GAIN not 0 and TM low, conv_ctrl corrects the count N of a 16, 32 or 64 us window before DONE rises:
 
@@ -64,108 +64,111 @@ With TRIM_GAIN not 0 and TM low, conv_ctrl corrects the count N of a 16, 32 or 6
 COUNT = TRIM_OFFSET + ((TRIM_GAIN x N64 + 2^15) >> 16),   N64 = 4N, 2N or N
 ```
 
-The offset is sign-extended and added after the shift, and the result is held to 0..4095. A raw count of 0 (timeout) or 4095 (over range) passes unchanged, so the host can still tell them apart. conv_ctrl latches both codes when the window opens, so the host must change them only while EN is low. The product is formed by shift and add, one bit per REFCLK cycle, which is why a trimmed DONE comes 3.5 us later. tools/trim.py holds the same arithmetic for the tester and the host, and `python3 tools/trim.py read RAW WINDOW_US TRIM_GAIN TRIM_OFFSET` applies it to a count. For example, the tt part of the trim bench has TRIM_GAIN = 36726 (0.5604 mV a count) and TRIM_OFFSET = 401, so a 64 us count of 1059 reads 401 + 593 = 994 mV.
+The offset is sign-extended and added after the shift, and the result is held to 0..4095. A raw count of 0 (timeout) or 4095 (over range) passes unchanged, so the host can still tell them apart. conv_ctrl latches both codes when the window opens, so the host must change them only while EN is low. The product is formed by shift and add, one bit per REFCLK cycle, which is why a trimmed DONE comes 3.5 us later. tools/trim.py holds the same arithmetic for the tester and the host, and `python3 tools/trim.py read RAW WINDOW_US TRIM_GAIN TRIM_OFFSET` applies it to a count. For example, the tt part of the trim bench in the CI run at 4ba51eb had TRIM_GAIN = 36726 (0.5604 mV a count) and TRIM_OFFSET = 401, so a 64 us count of 1059 read 401 + 593 = 994 mV.
 
 The trim points are fixed at V_A = 0.780 V and V_B = 1.230 V for every part. That pair leaves the least bow of the transfer curve against the trim line over the three corners and the eight crossings, at most 13.0 mV (doc/notes/trim-points.md).
 
 ### Trimmed accuracy
 
-The trim bench takes the oscillator's frequencies from the transistors (extracted core, input_mux and vi_converter from their schematics) and counts and corrects them with conv_ctrl in Icarus, every conversion at eight start phases of the oscillator against REFCLK, with the worst kept. Each figure below is the worst error |COUNT - VIN| over the seven inputs 0.7 to 1.3 V (CI at 4ba51eb, named under Characteristics).
+The trim bench takes the oscillator's frequencies from the transistors (every analog leaf extracted) and counts and corrects them with conv_ctrl in Icarus, every conversion at eight start phases of the oscillator against REFCLK, with the worst kept. Each figure below is the worst error |COUNT - VIN| over the seven inputs 0.7 to 1.3 V (CI at a5dc568, named under Characteristics).
 
 | Trim | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| trimmed at the corner's own temperature and supply, 64 us (row trimmed_error) | 7 mV, 1.17% | 10 mV, 1.67% | 13 mV, 2.17% |
-| the same codes, 16 us (row trimmed_error_16us) | 8 mV, 1.33% | 12 mV, 2.00% | 14 mV, 2.33% |
-| trimmed on the tester at 27 C and 1.8 V, read at the corner (trim_drift_mv) | 7 mV | 65 mV | 109 mV |
-| the tester's trim, then a one-point update of the offset at the corner (field_error_mv) | 13 mV | 22 mV | 46 mV |
+| trimmed at the corner's own temperature and supply, 64 us (row trimmed_error) | 7 mV, 1.17% | 11 mV, 1.83% | 13 mV, 2.17% |
+| the same codes, 16 us (row trimmed_error_16us) | 8 mV, 1.33% | 13 mV, 2.17% | 14 mV, 2.33% |
+| trimmed on the tester at 27 C and 1.8 V, read at the corner (trim_drift_mv) | 7 mV | 67 mV | 110 mV |
+| the tester's trim, then a one-point update of the offset at the corner (field_error_mv) | 12 mV | 23 mV | 47 mV |
 
 The first two rows are the accuracy of the trim itself, for a part trimmed where it is used. A host that can put two known voltages on VFORCE gets the same in the field by repeating the tester's two test-mode conversions and reloading the codes while EN is low. What is left is mostly the bow of the transfer curve against the trim line, which is largest at ff_hot (doc/notes/trim-points.md).
 
-A part trimmed only on the tester drifts with temperature. The input device's VGS falls by about 1.5 mV/K and the clamp swing with it, so the count at one input rises with temperature: at ss_cold (-20 C, 1.62 V) the tester's codes read up to 65 mV low, and at ff_hot (85 C, 1.98 V) up to 109 mV high, 3.6 and 6 times the 18 mV goal. No row holds this figure, and it stands unmet in signoff/pending.
+A part trimmed only on the tester drifts with temperature. The input device's VGS falls by about 1.5 mV/K and the clamp swing with it, so the count at one input rises with temperature: at ss_cold (-20 C, 1.62 V) the tester's codes read up to 67 mV low, and at ff_hot (85 C, 1.98 V) up to 110 mV high, 3.7 and 6.1 times the 18 mV goal. No row holds this figure, and it stands unmet in signoff/pending.
 
-The one-point update takes one test-mode conversion of 1.000 V on VFORCE (64 us) and moves TRIM_OFFSET so that it reads 1000 mV (`field_offset` in tools/trim.py). It takes out most of the offset's drift, but it keeps the gain of 27 C, which is 6.6% off at ff_hot, and it shifts the whole line by the trim line's own bow at 1.0 V (-5 to -13 mV), which then shows at both ends. At tt, where nothing drifted, it turns 7 mV into 13 mV, so it is worth doing only where a two-point retrim cannot be done.
+The one-point update takes one test-mode conversion of 1.000 V on VFORCE (64 us) and moves TRIM_OFFSET so that it reads 1000 mV (`field_offset` in tools/trim.py). It takes out most of the offset's drift, but it keeps the gain of 27 C, which was 6.6% off at ff_hot in the CI run at 4ba51eb, and it shifts the whole line by the trim line's own bow at 1.0 V (-5 to -13 mV), which then shows at both ends. At tt, where nothing drifted, it turns 7 mV into 12 mV, so it is worth doing only where a two-point retrim cannot be done.
 
 ## Characteristics
 
-Every figure in this section comes from one CI run, `.ci/run` on 2026-12-25 in a fresh clone at commit 4ba51eb, "README: make convert's trim codes and checks, the project's pending rows" (the run named "CI at 4ba51eb" below), through `signoff run signoff/converter.toml`. The table is generated by `python3 tools/datasheet_table.py build/signoff/converter/spec/values.csv "CI at 4ba51eb"` from that run; it is not typed by hand.
+Every figure in this section comes from one CI run, `.ci/run` on 2026-12-25 in a fresh clone at commit a5dc568, "README: wake over mismatch on the fully drawn chain" (the run named "CI at a5dc568" below), through `signoff run signoff/converter.toml`. The table is generated by `python3 tools/datasheet_table.py build/signoff/converter/spec/values.csv "CI at a5dc568"` from that run; it is not typed by hand.
 
-Sources: **extracted core** means a transistor-level ngspice run in which the core (osc_core, tail_mirror and shaper with their wiring) is the drawn layout as extracted by Magic with the clamp wells' junction added, and input_mux, vi_converter and the logic's first gate (a sky130_fd_sc_hd__clkbuf_1) are simulated from their schematics; signoff's own table calls these rows "met on the schematic" because some cells are schematics. **model** means the Python model in model/, built from block simulations of the same netlists at the same corner. **RTL** means conv_ctrl in Icarus. **extracted core and RTL** means the trim bench: frequencies from transistor runs as for the extracted core, counted and corrected by conv_ctrl in Icarus. **routed logic** means conv_ctrl after the stock OpenROAD flow, timed at the Liberty corners ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate. Min and Max are over the three corners; a row that the specification states at the typical corner says "tt only", and a bench that runs once with no corners says "one run".
+Sources: **extracted leaves** means a transistor-level ngspice run in which every analog leaf is the drawn layout as extracted by Magic, with each device's fingers folded into one instance (layout/well_junction.py): input_mux, vi_converter, and the core (osc_core, tail_mirror and shaper with their wiring) with the clamp wells' junction added. Only the logic's first gate (a sky130_fd_sc_hd__clkbuf_1) is simulated from the kit's SPICE netlist, which is why signoff's own table calls these rows "met on the schematic". **model** means the Python model in model/, built from block simulations of the same netlists at the same corner. **RTL** means conv_ctrl in Icarus. **extracted leaves and RTL** means the trim bench: frequencies from transistor runs as for the extracted leaves, counted and corrected by conv_ctrl in Icarus. **routed logic** means conv_ctrl after the stock OpenROAD flow, timed at the Liberty corners ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate. Min and Max are over the three corners; a row that the specification states at the typical corner says "tt only", and a bench that runs once with no corners says "one run".
 
 | Row | Limit | Unit | Min | Typical (tt) | Max | Source | Bench, run |
 |---|---|---|---|---|---|---|---|
-| f_high | at least 16 | MHz | 17.57 | 25.25 | 38.61 | extracted core | transfer, CI at 4ba51eb |
-| f_ratio | at least 2.5 |  | 2.748 | 2.965 | 3.301 | extracted core | transfer, CI at 4ba51eb |
-| linearity | at most 3 | % of span | 1.143 | 1.143 | 2.319 | extracted core | transfer, CI at 4ba51eb |
-| input_headroom | at least 150 | mV | 307 | 619 | 944.7 | extracted core | transfer, CI at 4ba51eb |
-| settle | at most 500 | ns | 112.7 | 150.3 | 210.1 | extracted core | startup, CI at 4ba51eb |
-| supply_shift | at most 4 | % | 0.9544 | 1.324 | 1.735 | extracted core | supply, CI at 4ba51eb |
-| active_current | at most 450 | uA |  | 205.5 (tt only) |  | extracted core | power, CI at 4ba51eb |
-| powerdown_current | at most 1 | uA | 8.9e-05 | 0.00083 | 0.1188 | extracted core | power, CI at 4ba51eb |
-| test_pin | at most 0.5 | % |  | 0.00038 (tt only) |  | extracted core | testmode, CI at 4ba51eb |
-| conversion_typical | at most 2 | LSB |  | 0.2686 (tt only) |  | extracted core | conversion, CI at 4ba51eb |
-| conversion | at most 2 | LSB | 0.2686 | 0.2686 | 0.7928 | extracted core | conversion, CI at 4ba51eb |
-| count_rises | at least 1 | LSB | 95 | 129 | 183 | extracted core | conversion, CI at 4ba51eb |
-| window_after_settle | at least 0 | ns | 885.5 | 886.9 | 1097 | extracted core | conversion, CI at 4ba51eb |
-| model_agreement | at most 3 | % | 0.2106 | 0.2106 | 2.553 | model | model, CI at 4ba51eb |
-| logic_bench | at most 0 |  |  | 0 (one run) |  | RTL | logic, CI at 4ba51eb |
-| logic_reset | at most 0 |  |  | 0 (one run) |  | RTL | logic, CI at 4ba51eb |
-| flow_violations | at most 0 |  |  | 0 (one run) |  | routed logic | flow, CI at 4ba51eb |
-| flow_setup_slow | at least 0 | ns |  | 12.42 (one run) |  | routed logic | flow, CI at 4ba51eb |
-| flow_hold_slow | at least 0 | ns |  | 0.2552 (one run) |  | routed logic | flow, CI at 4ba51eb |
-| flow_setup_fast | at least 0 | ns |  | 14.76 (one run) |  | routed logic | flow, CI at 4ba51eb |
-| flow_hold_fast | at least 0 | ns |  | 0.1363 (one run) |  | routed logic | flow, CI at 4ba51eb |
-| mismatch_spread (stretch) | at most 0.0166667 |  |  | 0.01123 |  | extracted core | midscale, CI at 4ba51eb |
-| resolution (stretch) | at least 9 | bits | 11.08 | 11.35 | 11.59 | model | model, CI at 4ba51eb |
-| wake_overshoot | at most 100 | mV | 46.29 | 50.89 | 54.64 | extracted core | startup, CI at 4ba51eb |
-| restart_settle | at most 500 | ns | 131.8 | 231.7 | 359.1 | extracted core | restart, CI at 4ba51eb |
-| trimmed_error | at most 3 | % of span | 1.167 | 1.167 | 2.167 | extracted core and RTL | trim, CI at 4ba51eb |
-| trimmed_error_16us | at most 3 | % of span | 1.333 | 1.333 | 2.333 | extracted core and RTL | trim, CI at 4ba51eb |
-| trim_arithmetic | at most 0 |  | 0 | 0 | 0 | extracted core and RTL | trim, CI at 4ba51eb |
+| f_high | at least 16 | MHz | 17.55 | 25.2 | 38.52 | extracted leaves | transfer, CI at a5dc568 |
+| f_ratio | at least 2.5 |  | 2.746 | 2.964 | 3.299 | extracted leaves | transfer, CI at a5dc568 |
+| linearity | at most 3 | % of span | 1.135 | 1.135 | 2.3 | extracted leaves | transfer, CI at a5dc568 |
+| input_headroom | at least 150 | mV | 307.7 | 619.8 | 945.7 | extracted leaves | transfer, CI at a5dc568 |
+| settle | at most 500 | ns | 112.9 | 150.4 | 210.3 | extracted leaves | startup, CI at a5dc568 |
+| supply_shift | at most 4 | % | 0.9733 | 1.296 | 1.731 | extracted leaves | supply, CI at a5dc568 |
+| active_current | at most 450 | uA |  | 205.1 (tt only) |  | extracted leaves | power, CI at a5dc568 |
+| powerdown_current | at most 1 | uA | 6.3e-05 | 0.0008 | 0.1187 | extracted leaves | power, CI at a5dc568 |
+| test_pin | at most 0.5 | % |  | 0.00079 (tt only) |  | extracted leaves | testmode, CI at a5dc568 |
+| conversion_typical | at most 2 | LSB |  | 0.6421 (tt only) |  | extracted leaves | conversion, CI at a5dc568 |
+| conversion | at most 2 | LSB | 0.1043 | 0.6421 | 0.6421 | extracted leaves | conversion, CI at a5dc568 |
+| count_rises | at least 1 | LSB | 95 | 128 | 182 | extracted leaves | conversion, CI at a5dc568 |
+| window_after_settle | at least 0 | ns | 885.3 | 886.8 | 1097 | extracted leaves | conversion, CI at a5dc568 |
+| model_agreement | at most 3 | % | 0.4502 | 0.565 | 0.6565 | model | model, CI at a5dc568 |
+| logic_bench | at most 0 |  |  | 0 (one run) |  | RTL | logic, CI at a5dc568 |
+| logic_reset | at most 0 |  |  | 0 (one run) |  | RTL | logic, CI at a5dc568 |
+| flow_violations | at most 0 |  |  | 0 (one run) |  | routed logic | flow, CI at a5dc568 |
+| flow_setup_slow | at least 0 | ns |  | 12.42 (one run) |  | routed logic | flow, CI at a5dc568 |
+| flow_hold_slow | at least 0 | ns |  | 0.2552 (one run) |  | routed logic | flow, CI at a5dc568 |
+| flow_setup_fast | at least 0 | ns |  | 14.76 (one run) |  | routed logic | flow, CI at a5dc568 |
+| flow_hold_fast | at least 0 | ns |  | 0.1363 (one run) |  | routed logic | flow, CI at a5dc568 |
+| mismatch_spread (stretch) | at most 0.0166667 |  |  | 0.01069 |  | extracted leaves | midscale, CI at a5dc568 |
+| resolution (stretch) | at least 9 | bits | 11.1 | 11.4 | 11.72 | model | model, CI at a5dc568 |
+| wake_overshoot | at most 100 | mV | 46.05 | 50.79 | 54.43 | extracted leaves | startup, CI at a5dc568 |
+| restart_settle | at most 500 | ns | 137.6 | 242.5 | 373.9 | extracted leaves | restart, CI at a5dc568 |
+| model_low_agreement | at most 3 | % | 0.6612 | 0.7626 | 0.8656 | model | model, CI at a5dc568 |
+| model_high_agreement | at most 3 | % | 0.1237 | 0.5221 | 0.6925 | model | model, CI at a5dc568 |
+| trimmed_error | at most 3 | % of span | 1.167 | 1.167 | 2.167 | extracted leaves and RTL | trim, CI at a5dc568 |
+| trimmed_error_16us | at most 3 | % of span | 1.333 | 1.333 | 2.333 | extracted leaves and RTL | trim, CI at a5dc568 |
+| trim_arithmetic | at most 0 |  | 0 | 0 | 0 | extracted leaves and RTL | trim, CI at a5dc568 |
 
 The mismatch row is sigma over mean of the 1.0 V-input frequency over 30 fixed-seed samples at tt; its limit, 0.0167, is 5% for 3 sigma. The resolution row rests on the model's noise estimate (see Curves) and is a stretch figure.
 
-The conversion bench reads these counts for 16 us windows (extracted core, CI at 4ba51eb):
+The conversion bench reads these counts for 16 us windows (extracted leaves, CI at a5dc568):
 
 | Input | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | 0.7 V | 136 | 85 | 224 |
-| 1.0 V | 265 | 180 | 407 |
-| 1.3 V | 404 | 281 | 618 |
+| 1.0 V | 264 | 180 | 406 |
+| 1.3 V | 403 | 281 | 617 |
 
 The model's own figures from the same run (model bench, printed under names that say they are the model's, not held to a limit):
 
 | Model figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| frequency at 1.0 V, model / transistors (MHz) | 16.52 / 16.56 | 11.31 / 11.25 | 24.74 / 25.39 |
-| frequency at 1.3 V, model / transistors from transfer (MHz) | 24.44 / 25.25 | 17.46 / 17.57 | 35.04 / 38.61 |
-| INL over the seven points (% of span) | 0.23 | 0.89 | 0.52 |
-| INL over 31 inputs 20 mV apart (% of span) | 0.28 | 1.24 | 0.65 |
-| supply sensitivity, 1.62 to 1.98 V at 1.0 V (%) | 1.30 | 1.67 | 0.96 |
-| COUNT over 64 us at 1.3 V | 1564 | 1117 | 2242 |
-| period jitter at 1.0 V, ESTIMATE (ps rms) | 55.9 | 72.7 | 43.6 |
-| count noise over 64 us, worst of 0.7, 1.0 and 1.3 V, ESTIMATE (counts rms) | 0.26 | 0.21 | 0.33 |
+| frequency at 0.7 V, model / transistors (MHz) | 8.569 / 8.504 | 5.365 / 5.319 | 14.12 / 14.03 |
+| frequency at 1.0 V, model / transistors (MHz) | 16.63 / 16.53 | 11.32 / 11.24 | 25.46 / 25.35 |
+| frequency at 1.3 V, model / transistors (MHz) | 25.33 / 25.20 | 17.67 / 17.55 | 38.48 / 38.52 |
+| INL over the seven points (% of span) | 1.13 | 1.23 | 2.01 |
+| INL over 31 inputs 20 mV apart (% of span) | 1.32 | 1.59 | 2.37 |
+| supply sensitivity, 1.62 to 1.98 V at 1.0 V (%) | 1.27 | 1.69 | 0.91 |
+| COUNT over 64 us at 1.3 V | 1621 | 1130 | 2462 |
+| period jitter at 1.0 V, ESTIMATE (ps rms) | 55.6 | 72.6 | 43.3 |
+| count noise over 64 us, worst of 0.7, 1.0 and 1.3 V, ESTIMATE (counts rms) | 0.27 | 0.21 | 0.36 |
 
-The model meets model_agreement at midscale, but it is not as good elsewhere: at 1.3 V it reads 3.2% low at tt and 9.2% low at ff_hot, and its INL is lower than the transistors' at every corner (0.23, 0.89 and 0.52% against the linearity row's 1.14, 1.20 and 2.32%). The cause was not studied in this run; the part of the period that grows fastest towards the top of the range is the switching, which the model takes from one isolated switching run per input. Use the transistor rows for design; the model is for trends, for the count range, and for the noise estimate that no transient run can give.
+The transistor frequencies in this table come from the model bench's own runs of the whole vco at 0.7, 1.0 and 1.3 V, and the model holds within 0.9% of them at every corner (rows model_low_agreement, model_agreement and model_high_agreement). Its INL over the seven points is within 0.3% of the linearity row's (1.14, 1.20 and 2.30%). An earlier model took the switching delay from one switching run that started with both drains settled, while in the oscillator the drain that has just turned off is still rising when the next switching comes, so it read 9.2% low at 1.3 V at ff_hot; it now counts the second and third of three switchings (doc/notes/model-switching-history.md). The transistor rows remain the ones held to the specification; the model is for trends, for the count range, and for the noise estimate that no transient run can give.
 
 ## Curves
 
-Each plot is drawn by `python3 tools/plot.py build/signoff/converter/spec doc/img` from the CI run named above, and its title says whether it shows the extracted core or the model.
+Each plot is drawn by `python3 tools/plot.py build/signoff/converter/spec doc/img` from the CI run named above, and its title says whether it shows the extracted leaves or the model.
 
 ![transfer](img/transfer.png)
 
-Transfer: the oscillator frequency against VIN at the three corners, from the transfer bench (extracted core, input_mux and vi_converter from their schematics).
+Transfer: the oscillator frequency against VIN at the three corners, from the transfer bench (extracted leaves).
 
 ![wake-up](img/startup.png)
 
-Wake-up at 1.0 V input, tt: the oscillator's nodes and CLKOSC from EN (startup bench, extracted core). The first half-cycle is the stored charge on the timing capacitor.
+Wake-up at 1.0 V input, tt: the oscillator's nodes and CLKOSC from EN (startup bench, extracted leaves). The first half-cycle is the stored charge on the timing capacitor.
 
 ![supply](img/supply.png)
 
-Supply: the shift of the 1.0 V-input frequency from its value at 1.80 V, over 1.62 to 1.98 V at each corner (supply bench, extracted core).
+Supply: the shift of the 1.0 V-input frequency from its value at 1.80 V, over 1.62 to 1.98 V at each corner (supply bench, extracted leaves).
 
 ![counts](img/counts.png)
 
-COUNT against VIN for each window at the three corners, from the model (model bench: the model's frequency at 31 inputs, 20 mV apart, times the window, floored and held at 4095). The 64 us window reaches at most 2242 at 1.3 V (ff_hot, model); the transistors' 38.61 MHz there gives about 2471, still well below the 4095 of saturation. The model sits within 2.6% of the transistors at 1.0 V at every corner, but it reads 9.2% low at 1.3 V at ff_hot, so the conversion bench's counts in the table above are the ones to design with.
+COUNT against VIN for each window at the three corners, from the model (model bench: the model's frequency at 31 inputs, 20 mV apart, times the window, floored and held at 4095). The 64 us window reaches at most 2462 at 1.3 V (ff_hot, model), and the transistors' 38.52 MHz there gives about 2465, well below the 4095 of saturation. The model sits within 0.9% of the transistors at 0.7, 1.0 and 1.3 V at every corner.
 
 ![jitter estimate](img/jitter_estimate.png)
 
@@ -196,14 +199,14 @@ The ranges of steps 11 and 12 come from the trim bench's test-mode counts at the
 
 ## Pending
 
-`signoff run signoff/converter.toml` ends in SIGNOFF PASS in the CI run named above: every row of the table is met and its four planted faults are caught, among them a trim that scales the 16 us count by 2 instead of 4, which fails logic_bench. `signoff run signoff/core.toml` ends in SIGNOFF PASS in the same run, with its layout fault caught. Two items stand on signoff/pending, both the project's own, which no sign-off row measures:
+`signoff run signoff/converter.toml` ends in SIGNOFF PASS in the CI run named above: every row of the table is met and its four planted faults are caught, among them R1 of the V-I converter entered as ten segments in place of eight in schematic and layout, which fails f_high. `signoff run signoff/core.toml` ends in SIGNOFF PASS in the same run, with its layout fault caught. `signoff run signoff/frontend.toml`, the drawn input mux and V-I converter, ended in SIGNOFF FAIL in that run because signoff took the mux's path difference of a few uV for a figure with a wrong prefix; with the bench declaring it as printed it ends in SIGNOFF PASS (outside CI, commit d792157), with its DRC, LVS, rows and planted wiring slip. Two items stand on signoff/pending, both the project's own, which no sign-off row measures:
 
-- **Drift after the tester's trim.** A part trimmed at 27 C and 1.8 V reads up to 65 mV low at ss_cold and 109 mV high at ff_hot (trim_drift_mv, Trimmed accuracy above), against a goal of 18 mV. A two-point retrim where the part is used meets the trimmed-error rows.
-- **Conversion bench time.** The conversion bench takes about 9 minutes a corner alone, against a budget of 4. Every setting that would bring it under 4 minutes moved a count (doc/notes/conversion-bench-step.md).
+- **Drift after the tester's trim.** A part trimmed at 27 C and 1.8 V reads up to 67 mV low at ss_cold and 110 mV high at ff_hot (trim_drift_mv, Trimmed accuracy above), against a goal of 18 mV. A two-point retrim where the part is used meets the trimmed-error rows.
+- **Conversion bench time.** With the extracted fingers folded, the conversion bench takes 4.0 minutes alone at ff_hot and 3.6 at tt, at the edge of its budget of 4 minutes a corner (doc/notes/conversion-bench-step.md).
 
 Limits of what was run, written down so that none is taken for more than it is:
 
-- input_mux and vi_converter are not drawn: every transistor figure uses their schematics with the extracted core.
+- The extracted netlists carry Magic's capacitance only (no wire resistance), and the clamp wells' junction is added at its tt value at every corner.
 - The crossings (doc/crossings.md) and the wake-up over mismatch (`make wake-mismatch`) run outside CI; their last figures are in the README.
 - The jitter and resolution figures are estimates from `.noise` at the blocks' operating points: ngspice has no periodic noise analysis and its devices are silent in transient.
 - The flow times both Liberty corners on one nominal parasitic extraction, and no Liberty view reaches 1.98 V; the 5% derate is left to cover the last 30 mV.
