@@ -198,5 +198,5 @@ A reading of the plan to draw input_mux and vi_converter, against the netlisted 
    * - I4
      - Magic keeps every finger and dummy: vi_converter extracts as 208 transistors (146 fingers and 62 dummies) against 12 in the schematic, which would slow every transient bench.
      - breaks the CPU budget
-     - layout/well_junction.py folds the fingers of each device of the extraction into one nf instance with the summed W and junction areas, drops the shorted dummies and keeps Magic's capacitors, for the core, osc_core, vi_converter and input_mux. It never folds with m. On the fully drawn chain the transient benches take less time than before on the schematic leaves, and the conversion bench 3.6 minutes alone at tt against 5.0 (doc/notes/extracted-fingers-folded.md).
+     - layout/well_junction.py folds the fingers of each device of the extraction into one nf instance with the summed W and junction areas, drops the shorted dummies and keeps Magic's capacitors, for the core, osc_core, vi_converter and input_mux. It never folds with m. On the fully drawn chain the transient benches take less time than before on the schematic leaves, and the conversion bench 3.6 minutes at tt against 5.0 on the same machine, and 4.0 minutes alone at ff_hot (doc/notes/extracted-fingers-folded.md).
      - bench times in the README; CI wall time printed by .ci/run

@@ -14,7 +14,7 @@ seafoam-count is a voltage-to-count converter for a duty-cycled sensor hub on SK
 
 ## Results
 
-The figures below come from the CI run of 2026-12-25 in a fresh clone at commit a5dc568, "README: wake over mismatch on the fully drawn chain" (its build/signoff/*/spec/values.csv and the benches' logs). Every analog leaf is drawn, and every transistor bench simulates the extracted leaves: input_mux and vi_converter as Magic extracted them with each device's fingers folded, and the core (osc_core, tail_mirror and shaper with their wiring) likewise with the clamp wells' junction added. Only the logic's first gate, a kit cell, is simulated from its SPICE netlist. Signoff's own table calls these rows "on the schematic" because that cell is not extracted. Corners: tt is 1.8 V and 27 C. ss_cold is slow process, 1.62 V and -20 C with high resistors and capacitors. ff_hot is fast process, 1.98 V and 85 C with low resistors and capacitors. Rows that the specification states at the typical corner run at tt only.
+The figures below come from the CI run of 2026-12-25 in a fresh clone at commit a53f9ff, "README and datasheet from the CI run at a5dc568 on the fully drawn chain" (its build/signoff/*/spec/values.csv and the benches' logs). An earlier CI run at a5dc568 gave the same values.csv for the converter and the core. Every analog leaf is drawn, and every transistor bench simulates the extracted leaves: input_mux and vi_converter as Magic extracted them with each device's fingers folded, and the core (osc_core, tail_mirror and shaper with their wiring) likewise with the clamp wells' junction added. Only the logic's first gate, a kit cell, is simulated from its SPICE netlist. Signoff's own table calls these rows "on the schematic" because that cell is not extracted. Corners: tt is 1.8 V and 27 C. ss_cold is slow process, 1.62 V and -20 C with high resistors and capacitors. ff_hot is fast process, 1.98 V and 85 C with low resistors and capacitors. Rows that the specification states at the typical corner run at tt only.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source and bench |
 |---|---|---|---|---|---|
@@ -57,7 +57,7 @@ The conversion bench reads these counts for 16 us windows (extracted leaves, sam
 
 Every transistor row above holds at least 5% inside its limit at every corner, and at the eight crossings of doc/crossings.md, where the least margins are f_ratio 2.633 and INL 2.29%. f_high at ss_cold, 17.5 MHz, is 9.7% inside its limit; a lower R1 would raise it, but it would move the tester's count ranges, which were set with 10% of margin from the trim bench, so it was not done here.
 
-The drawn blocks have their own configurations. `signoff run signoff/core.toml` gives zero DRC errors in both decks, LVS match and extraction of the three core blocks and the core, core_area 6905 um2, and core_settle 146, 182 and 122 ns at tt, ss_cold and ff_hot (extracted core, benches/core.sp). `signoff run signoff/frontend.toml` gives zero DRC errors, LVS match and extraction of input_mux and vi_converter, and holds their rows on Magic's netlists of each block alone:
+The drawn blocks have their own configurations, and both end in SIGNOFF PASS in the same CI run. `signoff run signoff/core.toml` gives zero DRC errors in both decks, LVS match and extraction of the three core blocks and the core, core_area 6905 um2, and core_settle 146, 182 and 122 ns at tt, ss_cold and ff_hot (extracted core, benches/core.sp). `signoff run signoff/frontend.toml` gives zero DRC errors, LVS match and extraction of input_mux and vi_converter, and holds their rows on Magic's netlists of each block alone:
 
 | Row (project) | Limit | tt | ss_cold | ff_hot | Source and bench |
 |---|---|---|---|---|---|
@@ -66,9 +66,9 @@ The drawn blocks have their own configurations. `signoff run signoff/core.toml` 
 | input_mux_area | at most 250 um2 | 218 | | | layout |
 | vi_converter_area | at most 4800 um2 | 4350 | | | layout |
 
-In the CI run at a5dc568 the frontend configuration ended in SIGNOFF FAIL, because signoff refused the mux's path difference of a few uV as not printed in mV. The bench now declares the figure as printed, and `signoff run signoff/frontend.toml` at commit d792157, outside CI, ended in SIGNOFF PASS with the figures above.
+In the earlier CI run at a5dc568 the frontend configuration ended in SIGNOFF FAIL, because signoff refused the mux's path difference of a few uV as not printed in mV. The bench now declares the figure as printed (commit d792157).
 
-All six planted faults were caught in that run: the clamps drawn without their deep n-well fail LVS of osc_core (core configuration); the SELF wire of input_mux drawn onto the VIN gate fails LVS of input_mux (frontend configuration); in the converter configuration the enable delay without its MOS capacitor fails wake_overshoot, R1 entered as ten segments in place of eight in schematic and layout fails f_high, a counter that wraps at 4095 fails logic_bench, and a trim that scales the 16 us count by 2 instead of 4 fails logic_bench. `signoff run signoff/converter.toml` ends in SIGNOFF PASS: every row is met at every corner and every fault is caught. What is still open is listed in signoff/pending, which CI prints: the drift of a part trimmed only on the tester (7, 67 and 110 mV at tt, ss_cold and ff_hot against a goal of 18 mV), and the conversion bench's time, at the edge of its budget of 4 minutes a corner alone (doc/notes/conversion-bench-step.md). Neither has a row of the sign-off, so signoff does not judge them. CI took 587 s of wall time on an 8-core machine in that run; signoff's spec item of the converter took 347 s and its faults 190 s, with the benches side by side. The CPU time of the whole run was not measured. From the benches' times alone at tt (doc/notes/extracted-fingers-folded.md), the three corners, the 30 mismatch samples, the model, flow and logic benches and the faults come to an estimated 45 to 50 core-minutes.
+All six planted faults were caught in that run: the clamps drawn without their deep n-well fail LVS of osc_core (core configuration); the SELF wire of input_mux drawn onto the VIN gate fails LVS of input_mux (frontend configuration); in the converter configuration the enable delay without its MOS capacitor fails wake_overshoot, R1 entered as ten segments in place of eight in schematic and layout fails f_high, a counter that wraps at 4095 fails logic_bench, and a trim that scales the 16 us count by 2 instead of 4 fails logic_bench. `signoff run signoff/converter.toml` ends in SIGNOFF PASS: every row is met at every corner and every fault is caught. What is still open is listed in signoff/pending, which CI prints: the drift of a part trimmed only on the tester (7, 67 and 110 mV at tt, ss_cold and ff_hot against a goal of 18 mV), and the conversion bench's time, at the edge of its budget of 4 minutes a corner alone (doc/notes/conversion-bench-step.md). Neither has a row of the sign-off, so signoff does not judge them. CI took 614 s of wall time on an 8-core machine in that run; signoff's spec item of the converter took 384 s and its faults 188 s, with the benches side by side. The CPU time of the whole run was not measured. From the benches' times alone at tt (doc/notes/extracted-fingers-folded.md), the three corners, the 30 mismatch samples, the model, flow and logic benches and the faults come to an estimated 45 to 50 core-minutes.
 
 The model's own figures, printed by the model bench in the same run under names that say they are the model's and held to no limit:
 
