@@ -4,8 +4,8 @@ Usage: python3 layout/well_junction.py [--wells N] CELL.gds EXTRACTED.spice OUT.
 
 Two steps. The fingers of each device are folded into one instance with the summed W, nf and
 junction areas, and the shorted dummies are dropped, as LVS drops them; Magic's capacitors are
-kept. Then, for a cell with clamp p-wells (N = 2, the core
-and osc_core), the p-well to deep n-well junction that Magic leaves out is added.
+kept. Then, for a cell with clamp p-wells (N = 2, the core and osc_core), the p-well to deep
+n-well junction that Magic leaves out is added.
 
 Each clamp of osc_core sits in its own p-well (tied to D1 or D2) inside one deep n-well on VDDA.
 Magic extracts that junction as 0.12 fF/um2 of area overlap. The kit's pw2dn diode has
