@@ -61,6 +61,7 @@ VIN ?= 1.0
 WSEL ?= 00
 TRIM_GAIN ?= 0
 TRIM_OFFSET ?= 0
+CONT ?= 0
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -81,6 +82,13 @@ flow:
 	$(PYTHON) flow/run.py --out build/flow
 	$(PYTHON) tools/layout_png.py $(FLOW_GDS) doc/img/conv_ctrl_layout.png 640 640
 
-convert: all
+# The arguments are checked before anything is built, so the build runs in a sub-make.
+quote = '$(subst ','\'',$(1))'
+CONVERT_ARGS = --trim-gain=$(call quote,$(TRIM_GAIN)) --trim-offset=$(call quote,$(TRIM_OFFSET)) \
+	--cont=$(call quote,$(CONT)) -- $(call quote,$(VIN)) $(call quote,$(WSEL))
+
+convert:
+	@$(PYTHON) tools/convert.py --check $(CONVERT_ARGS)
+	@$(MAKE) --no-print-directory all
 	@mkdir -p $(HOME)/.xschem
-	$(PYTHON) tools/convert.py $(VIN) $(WSEL) --trim-gain=$(TRIM_GAIN) --trim-offset=$(TRIM_OFFSET)
+	$(PYTHON) tools/convert.py $(CONVERT_ARGS)

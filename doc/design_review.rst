@@ -200,3 +200,48 @@ A reading of the plan to draw input_mux and vi_converter, against the netlisted 
      - breaks the CPU budget
      - layout/well_junction.py folds the fingers of each device of the extraction into one nf instance with the summed W and junction areas, drops the shorted dummies and keeps Magic's capacitors, for the core, osc_core, vi_converter and input_mux. It never folds with m. On the fully drawn chain the transient benches take less time than before on the schematic leaves, and the conversion bench 3.6 minutes at tt against 5.0 on the same machine, and 4.0 minutes alone at ff_hot (doc/notes/extracted-fingers-folded.md).
      - bench times in the README; CI wall time printed by .ci/run
+
+Review of the modes plan
+------------------------
+
+A reading of the plan for the continuous mode, against the specification, the trim plan, the design as built and its drift over temperature, added M1 to M5. Nothing was simulated for the reading. The figures below come from the runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - A reference-differential reading, a window on VFORCE and then one on VIN reported as VREF + G (N_in - N_ref), doubles the trim line's bow at the ends (about 1.8 times the INL with the reference at midscale). With the gain's drift, two windows' quantization and rounding it comes to about 29 mV at 1.3 V and ff_hot against 18 mV.
+     - breaks the mode's purpose
+     - That reading is dropped. A host that can drive VFORCE repeats the tester's two test-mode conversions in the field, which cancels the offset, the gain and their drift. The datasheet gives that field retrim with its accuracy.
+     - trimmed_error and trimmed_error_16us at every corner (trim bench, trimmed at the corner's own temperature and supply)
+   * - M2
+     - With DONE low for one REFCLK cycle at each new count, a host polling at 1 MHz misses three strobes in four. A COUNT that changes as DONE rises tears a two-byte read (0x3FF to 0x400 read as 2047 or 0), and a stopped oscillator leaves DONE high over a stale count for ever.
+     - breaks the host interface
+     - COUNT is written once after each boundary and then held for a whole window, DONE stays high, and SEQ[1:0] steps with every count written. A boundary whose sample does not return within 16 REFCLK cycles gives COUNT 0 and steps SEQ.
+     - logic bench: cont_host_polls_each_window, cont_host_read_overruns_window, cont_host_polls_too_slowly, the three cont_*oscillator_stops* cases, and a check on every CONT case that COUNT never changes without a step of SEQ
+   * - M3
+     - The single conversion's counter holds at 4095, so a counter that is never cleared sticks after 4096 periods (162 us at 1.3 V and tt) and every later count reads 0. Made to wrap at 12 bits instead, an over-range window reads as a small count.
+     - breaks CONT after 162 us
+     - A separate 14-bit wrapping counter, with the difference of two samples held at 4095. 14 bits read a 64 us window right up to 256 MHz.
+     - logic bench: cont_past_4096_periods_64us_1v3 (29183 periods, so the 14-bit counter wraps too) and cont_over_range_64us (two windows at 70 MHz read 4095, the windows around them are right)
+   * - M4
+     - The settling guard of the reference-differential reading rested on restart_settle, a cold start with TM static, and not on a switch between two live inputs.
+     - would have put that reading at risk
+     - None needed, since the reading was dropped (M1).
+     - none
+   * - M5
+     - Whole-circuit runs of five CONT windows and a reference-differential reading would take 16 to 27 minutes a corner.
+     - breaks the CPU budget
+     - The multi-window and phase-swept checks run in the logic bench (16 to 20 windows at eight start phases, about 2 s of Icarus for the whole bench). Transistors run three 16 us windows at tt only.
+     - continuous_sum (continuous bench at tt); CI wall and CPU time printed by .ci/run
+
+Two more findings came from writing the logic bench's cases:
+
+- The rule that a host polling once a window reads every count whole holds only when the poll period plus the host's own read time fits in a window. A host polling every 15.1 us with a read of 2.4 us lost one count in 20 to an overwrite. It saw the loss from SEQ. The datasheet states the rule with the read time, and the bench keeps that host as cont_host_read_overruns_window, which requires only that every miss shows in SEQ.
+- A sample taken from the unsynchronised request at every boundary cannot be caught by any of the project's simulations: every sample moves by the same amount, so the counts telescope unchanged, and neither Icarus nor d_cosim models metastability. The two request flip-flops (``req_sync``) are checked only by reading the RTL. A request synchronised at some boundaries and not at others is caught by the sum check, and a missing return synchroniser by the write latency.

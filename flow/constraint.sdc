@@ -12,9 +12,11 @@ create_clock -name CLKOSC -period $oscillator_period [get_ports CLKOSC]
 
 # The oscillator is free-running and unrelated to REFCLK. Every single bit
 # that crosses passes two flip-flops, and the count is copied into COUNT only
-# once the returned gate reads low, when the counter has stopped. TP's gate is
-# the synchronised TM, which the tester holds. So no path between the domains
-# is timed.
+# once the returned gate reads low, when the counter has stopped. The
+# continuous mode's sample is read only after its acknowledgement has passed
+# two flip-flops, and it changes only on the next request. TP's gate is the
+# synchronised TM, which the tester holds. So no path between the domains is
+# timed.
 set_clock_groups -asynchronous -group REFCLK -group CLKOSC
 
 # Derate
@@ -23,8 +25,8 @@ set_timing_derate -late 1.05
 
 # Drivers and loads
 set_input_transition 1.0 [get_ports REFCLK]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {CLKOSC EN TM WSEL[*] TRIM_GAIN[*] TRIM_OFFSET[*]}]
-set_load 0.02 [get_ports {COUNT[*] DONE WINDOW}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {CLKOSC EN TM CONT WSEL[*] TRIM_GAIN[*] TRIM_OFFSET[*]}]
+set_load 0.02 [get_ports {COUNT[*] DONE WINDOW SEQ[*]}]
 set_load 1.0 [get_ports TP]
 set_max_fanout 16 [current_design]
 
@@ -33,16 +35,16 @@ set_max_fanout 16 [current_design]
 set refclk_budget [expr {0.2 * $refclk_period}]
 set oscillator_budget [expr {0.2 * $oscillator_period}]
 
-set_input_delay -clock REFCLK -max $refclk_budget [get_ports {EN TM WSEL[*]}]
-set_input_delay -clock REFCLK -min 0.0 [get_ports {EN TM WSEL[*]}]
+set_input_delay -clock REFCLK -max $refclk_budget [get_ports {EN TM CONT WSEL[*]}]
+set_input_delay -clock REFCLK -min 0.0 [get_ports {EN TM CONT WSEL[*]}]
 
 # The host changes the trim codes only while EN is low, several REFCLK cycles
 # before the window opens and latches them, but we still time them like TM.
 set_input_delay -clock REFCLK -max $refclk_budget [get_ports {TRIM_GAIN[*] TRIM_OFFSET[*]}]
 set_input_delay -clock REFCLK -min 0.0 [get_ports {TRIM_GAIN[*] TRIM_OFFSET[*]}]
 
-set_output_delay -clock REFCLK -max $refclk_budget [get_ports {COUNT[*] DONE WINDOW}]
-set_output_delay -clock REFCLK -min 0.0 [get_ports {COUNT[*] DONE WINDOW}]
+set_output_delay -clock REFCLK -max $refclk_budget [get_ports {COUNT[*] DONE WINDOW SEQ[*]}]
+set_output_delay -clock REFCLK -min 0.0 [get_ports {COUNT[*] DONE WINDOW SEQ[*]}]
 
 # TP is the oscillator divided by 16, so we count its budget against CLKOSC
 set_output_delay -clock CLKOSC -max $oscillator_budget [get_ports TP]

@@ -1,13 +1,13 @@
 // Conversion control of the voltage-to-count converter.
 //
-// A conversion counts oscillator periods (CLKOSC) during a window of 64, 128
-// or 256 REFCLK cycles, set by WSEL. The window is timed in the REFCLK domain,
-// crosses into the CLKOSC domain to gate a saturating 12-bit counter, and the
-// gate returns as an acknowledgement before the count is copied to COUNT and
-// DONE rises. With a trim gain loaded and TM low, the raw count is first
-// corrected to millivolts (TRIM_OFFSET + TRIM_GAIN x count scaled to 64 us).
-// EN low resets everything, and timeouts make sure DONE always rises, with
-// COUNT at 0 when the oscillator did not answer.
+// We count oscillator periods (CLKOSC) over a window of 64, 128 or 256 REFCLK
+// cycles. The window crosses into the CLKOSC domain to gate a saturating
+// counter and comes back as an acknowledgement, and only then is COUNT written
+// (in millivolts when a trim gain is loaded) and DONE raised. With CONT high
+// the windows follow one another with no gap, and each COUNT is the difference
+// of two samples of a wrapping counter that is never cleared, so the sum of N
+// counts is exact to one count. SEQ steps with every COUNT written, and a
+// timeout gives COUNT 0 whenever the oscillator does not answer.
 
 `timescale 1ns / 1ps
 
@@ -19,10 +19,12 @@ module conv_ctrl (
     input  logic        CLKOSC,
     input  logic [15:0] TRIM_GAIN,
     input  logic [11:0] TRIM_OFFSET,
+    input  logic        CONT,
     output logic [11:0] COUNT,
     output logic        DONE,
     output logic        TP,
-    output logic        WINDOW
+    output logic        WINDOW,
+    output logic [1:0]  SEQ
 );
 
     localparam logic [2:0] WAKE    = 3'd0;
@@ -31,11 +33,18 @@ module conv_ctrl (
     localparam logic [2:0] FINISH  = 3'd3;
     localparam logic [2:0] RESTART = 3'd4;
     localparam logic [2:0] CORRECT = 3'd5;
+    localparam logic [2:0] BETWEEN = 3'd6;   // continuous mode, waiting for the next boundary
+    localparam logic [2:0] SAMPLE  = 3'd7;   // continuous mode, waiting for the boundary's sample
 
     localparam int WAKE_CYCLES     = 3;
     localparam int READY_TIMEOUT   = 32;
     localparam int ACK_TIMEOUT     = 16;
     localparam int READY_CYCLES    = 8;
+
+    // 14 bits hold a difference of up to 16383 periods, so a 64 us window
+    // is read right up to 256 MHz and held at 4095 above 64 MHz; the
+    // oscillator runs at 38.6 MHz at most (ff_hot, 1.3 V, extracted core).
+    localparam int TOTAL_BITS      = 14;
 
     // Reset synchronisers
 
@@ -61,24 +70,28 @@ module conv_ctrl (
 
     // Mode synchronisers
 
-    logic [2:0] mode_meta;
-    logic [2:0] mode_sync;
+    // The mode word is {TM, CONT, WSEL}. CONT is ignored in test mode, so the
+    // tester's single raw conversions do not depend on it, and a change of
+    // CONT with TM high restarts nothing.
+    logic [3:0] mode_meta;
+    logic [3:0] mode_sync;
+    logic [3:0] mode_next;
 
     always_ff @(posedge REFCLK or negedge EN) begin
         if (!EN) begin
-            mode_meta <= 3'b000;
-            mode_sync <= 3'b000;
+            mode_meta <= 4'b0000;
+            mode_sync <= 4'b0000;
         end else begin
-            mode_meta <= {TM, WSEL};
+            mode_meta <= {TM, CONT, WSEL};
             mode_sync <= mode_meta;
         end
     end
 
-    logic       tm_sync;
-    logic [1:0] wsel_sync;
+    assign mode_next = {mode_sync[3], mode_sync[2] & ~mode_sync[3], mode_sync[1:0]};
 
-    assign tm_sync   = mode_sync[2];
-    assign wsel_sync = mode_sync[1:0];
+    logic tm_sync;
+
+    assign tm_sync = mode_sync[3];
 
     // Oscillator domain: ready flag
 
@@ -144,30 +157,67 @@ module conv_ctrl (
 
     assign TP = divider[3] & tm_sync;
 
+    // Oscillator domain: continuous mode
+
+    // The wrapping counter runs whenever the oscillator runs and is cleared
+    // only by EN. A boundary is a toggle of boundary_req; once it has passed
+    // two flip-flops, the counter's value before that edge is kept in
+    // total_sample and the toggle is returned on boundary_ack. The sample is
+    // therefore stable for at least one REFCLK cycle before the REFCLK side
+    // sees the acknowledgement, and stays so until the next toggle.
+    logic                  boundary_req;
+    logic [1:0]            req_sync;
+    logic                  boundary_ack;
+    logic [TOTAL_BITS-1:0] total;
+    logic [TOTAL_BITS-1:0] total_sample;
+
+    always_ff @(posedge CLKOSC or negedge osc_reset_n) begin
+        if (!osc_reset_n) begin
+            req_sync     <= 2'b00;
+            boundary_ack <= 1'b0;
+            total        <= '0;
+            total_sample <= '0;
+        end else begin
+            req_sync <= {req_sync[0], boundary_req};
+            total    <= total + 1'b1;
+            if (req_sync[1] != boundary_ack) begin
+                total_sample <= total;
+                boundary_ack <= req_sync[1];
+            end
+        end
+    end
+
     // Return synchronisers
 
     logic [1:0] ready_return;
     logic [1:0] ack_return;
     logic [1:0] held_return;
+    logic [1:0] boundary_return;
     logic       ready;
     logic       ack;
     logic       held;
+    logic       sampled;
 
     always_ff @(posedge REFCLK or negedge ref_reset_n) begin
         if (!ref_reset_n) begin
-            ready_return <= 2'b00;
-            ack_return   <= 2'b00;
-            held_return  <= 2'b00;
+            ready_return    <= 2'b00;
+            ack_return      <= 2'b00;
+            held_return     <= 2'b00;
+            boundary_return <= 2'b00;
         end else begin
-            ready_return <= {ready_return[0], osc_ready};
-            ack_return   <= {ack_return[0], gate};
-            held_return  <= {held_return[0], gate_held};
+            ready_return    <= {ready_return[0], osc_ready};
+            ack_return      <= {ack_return[0], gate};
+            held_return     <= {held_return[0], gate_held};
+            boundary_return <= {boundary_return[0], boundary_ack};
         end
     end
 
-    assign ready = ready_return[1];
-    assign ack   = ack_return[1];
-    assign held  = held_return[1];
+    assign ready   = ready_return[1];
+    assign ack     = ack_return[1];
+    assign held    = held_return[1];
+
+    // the last boundary's sample is in and no toggle is on its way
+    assign sampled = boundary_return[1] == boundary_req;
 
     // Conversion state
 
@@ -177,7 +227,7 @@ module conv_ctrl (
     logic [2:0]  state;
     logic [8:0]  timer;
     logic        ack_seen;
-    logic [2:0]  mode_used;
+    logic [3:0]  mode_used;
     logic [15:0] gain_used;
     logic [11:0] offset_used;
     logic [11:0] raw_count;
@@ -197,7 +247,21 @@ module conv_ctrl (
     logic [11:0] raw_next;
     logic [13:0] raw_scaled;
 
-    assign raw_next = ack_seen ? osc_count : '0;
+    // Continuous mode: the periods since the last boundary's sample, taken
+    // modulo the counter's length and held at 4095 above that
+    logic                  cont_used;
+    logic [TOTAL_BITS-1:0] total_last;
+    logic [TOTAL_BITS-1:0] total_step;
+    logic [11:0]           cont_count;
+    logic                  opened;      // a boundary has passed, so the next one ends a window
+    logic                  last_valid;  // total_last is the sample of the last boundary
+    logic [8:0]            window_timer;
+
+    assign cont_used  = mode_used[2];
+    assign total_step = total_sample - total_last;
+    assign cont_count = (total_step > TOTAL_BITS'(4095)) ? 12'hfff : total_step[11:0];
+
+    assign raw_next = cont_used ? cont_count : ack_seen ? osc_count : '0;
 
     assign raw_scaled = (mode_used[1:0] == 2'b00) ? {raw_next, 2'b00} :
                         (mode_used[1:0] == 2'b01) ? {1'b0, raw_next, 1'b0} : {2'b00, raw_next};
@@ -218,7 +282,7 @@ module conv_ctrl (
     // a timeout's 0 and an over-range 4095 pass as they are
     logic trim_on;
 
-    assign trim_on = gain_used != 16'd0 && !mode_used[2] && raw_count != 12'd0 && raw_count != 12'hfff;
+    assign trim_on = gain_used != 16'd0 && !mode_used[3] && raw_count != 12'd0 && raw_count != 12'hfff;
 
     // Window sequencer
 
@@ -228,7 +292,15 @@ module conv_ctrl (
     assign window_cycles = (mode_used[1:0] == 2'b00) ? 9'd64 :
                            (mode_used[1:0] == 2'b01) ? 9'd128 : 9'd256;
 
-    assign mode_changed = (state != WAKE) && (state != RESTART) && (mode_sync != mode_used);
+    assign mode_changed = (state != WAKE) && (state != RESTART) && (mode_next != mode_used);
+
+    // Continuous-mode boundaries come every window_cycles REFCLK cycles from
+    // the first. The sample's wait (at most ACK_TIMEOUT cycles) and the
+    // correction (PRODUCT_STEPS + 1) take at most 31 cycles, fewer than the
+    // shortest window's 64, so every boundary finds the sequencer in BETWEEN.
+    logic boundary;
+
+    assign boundary = window_timer == window_cycles - 9'd1;
 
     always_ff @(posedge REFCLK or negedge ref_reset_n) begin
         if (!ref_reset_n) begin
@@ -244,28 +316,48 @@ module conv_ctrl (
             WINDOW       <= 1'b0;
             COUNT        <= '0;
             DONE         <= 1'b0;
+            SEQ          <= '0;
+            boundary_req <= 1'b0;
+            total_last   <= '0;
+            opened       <= 1'b0;
+            last_valid   <= 1'b0;
+            window_timer <= '0;
         end else if (mode_changed) begin
             state     <= RESTART;
             timer     <= '0;
-            mode_used <= mode_sync;
+            mode_used <= mode_next;
             WINDOW    <= 1'b0;
             DONE      <= 1'b0;
         end else begin
+            if (cont_used)
+                window_timer <= boundary ? 9'd0 : window_timer + 9'd1;
+
             case (state)
                 WAKE: begin
-                    mode_used <= mode_sync;
-                    ack_seen  <= 1'b0;
-                    timer     <= timer + 9'd1;
+                    mode_used    <= mode_next;
+                    ack_seen     <= 1'b0;
+                    opened       <= 1'b0;
+                    last_valid   <= 1'b0;
+                    window_timer <= '0;
+                    timer        <= timer + 9'd1;
                     if (timer >= 9'(WAKE_CYCLES - 1) && ready) begin
-                        state       <= OPEN;
                         timer       <= '0;
-                        WINDOW      <= 1'b1;
                         gain_used   <= TRIM_GAIN;
                         offset_used <= TRIM_OFFSET;
+                        // In continuous mode the first boundary, one cycle
+                        // later, raises WINDOW.
+                        if (mode_used[2]) begin
+                            state        <= BETWEEN;
+                            window_timer <= window_cycles - 9'd1;
+                        end else begin
+                            state  <= OPEN;
+                            WINDOW <= 1'b1;
+                        end
                     end else if (timer == 9'(READY_TIMEOUT - 1)) begin
                         state <= FINISH;
                         COUNT <= '0;
                         DONE  <= 1'b1;
+                        SEQ   <= SEQ + 2'd1;
                     end
                 end
 
@@ -293,15 +385,17 @@ module conv_ctrl (
                         state <= FINISH;
                         COUNT <= '0;
                         DONE  <= 1'b1;
+                        SEQ   <= SEQ + 2'd1;
                     end
                 end
 
                 // an untrimmed count skips the multiply
                 CORRECT: begin
                     if (!trim_on || timer == 9'(PRODUCT_STEPS)) begin
-                        state <= FINISH;
+                        state <= cont_used ? BETWEEN : FINISH;
                         COUNT <= trim_on ? count_trimmed : raw_count;
                         DONE  <= 1'b1;
+                        SEQ   <= SEQ + 2'd1;
                     end else begin
                         timer        <= timer + 9'd1;
                         product_high <= partial[16:1];
@@ -310,6 +404,64 @@ module conv_ctrl (
                 end
 
                 FINISH: ;
+
+                // A boundary toggles the request when the last sample is in.
+                // If it is not (a stopped oscillator), no request can go, the
+                // window that ends here reads 0, and so does the next, whose
+                // start was not sampled.
+                BETWEEN: begin
+                    if (boundary) begin
+                        WINDOW <= 1'b1;
+                        if (sampled) begin
+                            state        <= SAMPLE;
+                            timer        <= '0;
+                            boundary_req <= ~boundary_req;
+                        end else begin
+                            opened     <= 1'b1;
+                            last_valid <= 1'b0;
+                            if (opened) begin
+                                COUNT <= '0;
+                                DONE  <= 1'b1;
+                                SEQ   <= SEQ + 2'd1;
+                            end
+                        end
+                    end
+                end
+
+                // The first boundary only starts the count. A sample that
+                // does not come within ACK_TIMEOUT cycles ends the window
+                // with COUNT 0, as the single conversion's timeout does.
+                SAMPLE: begin
+                    timer <= timer + 9'd1;
+                    if (sampled) begin
+                        total_last <= total_sample;
+                        last_valid <= 1'b1;
+                        opened     <= 1'b1;
+                        timer      <= '0;
+                        if (opened && last_valid) begin
+                            state        <= CORRECT;
+                            raw_count    <= raw_next;
+                            product_high <= '0;
+                            multiplier   <= raw_scaled;
+                        end else begin
+                            state <= BETWEEN;
+                            if (opened) begin
+                                COUNT <= '0;
+                                DONE  <= 1'b1;
+                                SEQ   <= SEQ + 2'd1;
+                            end
+                        end
+                    end else if (timer == 9'(ACK_TIMEOUT - 1)) begin
+                        state      <= BETWEEN;
+                        opened     <= 1'b1;
+                        last_valid <= 1'b0;
+                        if (opened) begin
+                            COUNT <= '0;
+                            DONE  <= 1'b1;
+                            SEQ   <= SEQ + 2'd1;
+                        end
+                    end
+                end
 
                 // The first two samples of the held gate may predate the
                 // window's fall, so they are skipped. The wait is bounded like
@@ -324,6 +476,7 @@ module conv_ctrl (
                         state <= FINISH;
                         COUNT <= '0;
                         DONE  <= 1'b1;
+                        SEQ   <= SEQ + 2'd1;
                     end
                 end
 

@@ -107,6 +107,8 @@ def test_benches_run_clean(tmp_path):
     cases = read_bench_log(run.simulate(bench, ["+f_low_hz=8.5e6", "+f_mid_hz=16.6e6", "+f_high_hz=25.2e6"]))
     assert cases.misses == []
     assert {"saturation_64us_70mhz", "dead_oscillator", "wsel_change_stalled_clock"} <= set(cases.passed)
+    assert {"cont_sum_16us_1v0", "cont_over_range_64us", "cont_host_polls_too_slowly",
+            "cont_oscillator_stops_mid_window", "cont_change_in_test_mode"} <= set(cases.passed)
     assert read_reset_log(run.simulate(reset)).unknowns == 0
 
 

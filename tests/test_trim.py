@@ -173,6 +173,31 @@ def test_field_offset_rejects(raw, gain, reason):
         trim.field_offset(raw, 64, gain, 447)
 
 
+def test_field_ranges_hold_the_corners_at_their_own_conditions():
+    # counts of the trim bench at tt, ss_cold and ff_hot, each at its own temperature and supply
+    for n_a, n_b in [(676, 1478), (433, 1028), (1082, 2253)]:
+        trim.screen(n_a, n_b, *trim.codes(n_a, n_b), trim.FIELD_RANGES, "field")
+
+
+def test_tester_ranges_refuse_the_cold_and_hot_corners():
+    for n_a, n_b in [(433, 1028), (1082, 2253)]:
+        with pytest.raises(TrimRejected, match="tester's range"):
+            trim.screen(n_a, n_b, *trim.codes(n_a, n_b))
+
+
+@pytest.mark.parametrize("n_a, n_b, field", [(380, 1000, "N_A"), (1200, 2400, "N_A"), (400, 920, "N_B"),
+                                             (1100, 2490, "N_B"), (1000, 1500, "gain"), (400, 1750, "gain")])
+def test_field_screen_rejects_each_range(n_a, n_b, field):
+    with pytest.raises(TrimRejected, match=f"{field} .* outside the field range"):
+        trim.screen(n_a, n_b, *trim.codes(n_a, n_b), trim.FIELD_RANGES, "field")
+
+
+def test_field_screen_rejects_an_offset_either_side():
+    gain_code, _ = trim.codes(700, 1450)
+    for offset in (309, 511):
+        with pytest.raises(TrimRejected, match="offset"):
+            trim.screen(700, 1450, gain_code, offset, trim.FIELD_RANGES, "field")
+
 # command line
 
 def run(*words):
@@ -195,6 +220,29 @@ def test_command_line_codes():
     (("read", "1085", "48", "35826", "447"), "window"),
 ])
 def test_command_line_rejects_with_reason(words, reason):
+    result = run(*words)
+    assert result.returncode == 1
+    assert reason in result.stderr
+    assert result.stdout == ""
+
+
+def test_command_line_field_takes_a_hot_part_that_the_tester_refuses():
+    gain_code, offset_code = trim.codes(1082, 2253)
+    assert run("codes", "1082", "2253").returncode == 1
+    result = run("field", "1082", "2253")
+    assert result.returncode == 0
+    assert f"TRIM_GAIN = {gain_code}\n" in result.stdout
+    assert f"TRIM_OFFSET = {offset_code}\n" in result.stdout
+
+
+@pytest.mark.parametrize("words, reason", [
+    (("field", "2253", "1082"), "not above"),
+    (("field", "0", "1082"), "timed out"),
+    (("field", "1082", "4095"), "over range"),
+    (("field", "300", "900"), "outside the field range"),
+    (("field", "1082", "22x53"), "whole number"),
+])
+def test_command_line_field_rejects_with_reason(words, reason):
     result = run(*words)
     assert result.returncode == 1
     assert reason in result.stderr
@@ -226,7 +274,8 @@ module trim_harness;
     integer      file, hz, window, code_gain, code_offset;
 
     conv_ctrl dut (.REFCLK(refclk), .EN(en), .TM(1'b0), .WSEL(wsel), .CLKOSC(clkosc),
-                   .TRIM_GAIN(gain), .TRIM_OFFSET(offset), .COUNT(count), .DONE(done), .TP(), .WINDOW());
+                   .TRIM_GAIN(gain), .TRIM_OFFSET(offset), .CONT(1'b0), .COUNT(count), .DONE(done), .TP(),
+                   .WINDOW(), .SEQ());
 
     always #125 refclk = ~refclk;
     always #(half_period) clkosc = ~clkosc;

@@ -2,6 +2,7 @@
 
 Usage:
   python3 tools/trim.py codes N_A N_B
+  python3 tools/trim.py field N_A N_B      (the same two test-mode conversions, repeated where the part is used)
   python3 tools/trim.py read RAW WINDOW_US TRIM_GAIN TRIM_OFFSET
   python3 tools/trim.py screen COUNT     (normal conversion of 1.000 V on VIN, codes loaded, 64 us)
 """
@@ -29,6 +30,17 @@ TESTER_RANGES = {
     "N_B": (1000, 2240),
     "gain": (0.37, 0.81),
     "offset": (350, 460),
+}
+
+# Field ranges, any temperature and supply of the specification, 64 us window: the trim bench's
+# counts and codes at the corners' own conditions (N_A 433 to 1082, N_B 1028 to 2253, 0.384 to
+# 0.756 mV a count, 364 to 453 mV), widened as the tester's are. The eight crossings' counts at
+# their own conditions (N_A 442 to 1072, N_B 1045 to 2238) lie inside.
+FIELD_RANGES = {
+    "N_A": (390, 1190),
+    "N_B": (925, 2480),
+    "gain": (0.34, 0.84),
+    "offset": (310, 510),
 }
 
 # the trimmed-error limit, 3% of the 600 mV span
@@ -83,15 +95,15 @@ def codes(n_a, n_b):
     return gain_code, offset_code
 
 
-def screen(n_a, n_b, gain_code, offset_code):
-    """Reject a part whose counts or codes fall outside the tester's ranges."""
+def screen(n_a, n_b, gain_code, offset_code, ranges=TESTER_RANGES, where="tester's"):
+    """Reject a part whose counts or codes fall outside the tester's ranges, or the field's."""
     figures = {"N_A": n_a, "N_B": n_b, "gain": gain_mv(gain_code), "offset": offset_code}
     units = {"gain": " mV per count", "offset": " mV"}
     for name, value in figures.items():
-        low, high = TESTER_RANGES[name]
+        low, high = ranges[name]
         if not low <= value <= high:
             unit = units.get(name, "")
-            raise TrimRejected(f"{name} {value:g}{unit} is outside the tester's range {low:g} to {high:g}{unit}")
+            raise TrimRejected(f"{name} {value:g}{unit} is outside the {where} range {low:g} to {high:g}{unit}")
 
 
 def reading(raw, window_us, gain_code, offset_code, test_mode=False):
@@ -135,10 +147,13 @@ def _integers(words):
 
 
 def main(argv):
-    if len(argv) == 3 and argv[0] == "codes":
+    if len(argv) == 3 and argv[0] in ("codes", "field"):
         n_a, n_b = _integers(argv[1:])
         gain_code, offset_code = codes(n_a, n_b)
-        screen(n_a, n_b, gain_code, offset_code)
+        if argv[0] == "codes":
+            screen(n_a, n_b, gain_code, offset_code)
+        else:
+            screen(n_a, n_b, gain_code, offset_code, FIELD_RANGES, "field")
         print(f"TRIM_GAIN = {gain_code}")
         print(f"TRIM_OFFSET = {offset_code}")
         print(f"gain = {gain_mv(gain_code):.6f} mV per 64 us count")

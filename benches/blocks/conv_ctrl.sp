@@ -30,10 +30,10 @@ rtm tm_s TM 50
 rwsel1 wsel1_s WSEL1 50
 rwsel0 wsel0_s WSEL0 50
 
-* trim codes on VSS, so COUNT is the raw count
+* trim codes and CONT on VSS, so COUNT is the raw count of single conversions
 xdut VDDA VDDD 0 VIN VFORCE REFCLK EN TM WSEL1 WSEL0 COUNT11 COUNT10 COUNT9 COUNT8 COUNT7 COUNT6
 + COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0 DONE TP
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 converter
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 SEQ1 SEQ0 converter
 
 * pin loads
 ccount11 COUNT11 0 20f
@@ -49,6 +49,8 @@ ccount2 COUNT2 0 20f
 ccount1 COUNT1 0 20f
 ccount0 COUNT0 0 20f
 cdone DONE 0 20f
+cseq1 SEQ1 0 20f
+cseq0 SEQ0 0 20f
 ctp TP 0 1p
 
 .control

@@ -36,13 +36,18 @@ module conv_ctrl_tb;
     logic        CLKOSC;
     logic [15:0] TRIM_GAIN   = 16'd0;
     logic [11:0] TRIM_OFFSET = 12'd0;
+    logic        CONT = 1'b0;
     logic [11:0] COUNT;
     logic        DONE;
     logic        TP;
     logic        WINDOW;
+    logic [1:0]  SEQ;
 
     // oscillator at 0.7, 1.0 and 1.3 V, from the model
     real f_low, f_mid, f_high;
+
+    // near f_mid, with 0.3 of a cycle left over in a 16 us window
+    real f_cont;
 
     conv_ctrl dut (
         .REFCLK      (REFCLK),
@@ -52,10 +57,12 @@ module conv_ctrl_tb;
         .CLKOSC      (CLKOSC),
         .TRIM_GAIN   (TRIM_GAIN),
         .TRIM_OFFSET (TRIM_OFFSET),
+        .CONT        (CONT),
         .COUNT       (COUNT),
         .DONE        (DONE),
         .TP          (TP),
-        .WINDOW      (WINDOW)
+        .WINDOW      (WINDOW),
+        .SEQ         (SEQ)
     );
 
     always #(REFCLK_PERIOD / 2.0) REFCLK = ~REFCLK;
@@ -101,7 +108,13 @@ module conv_ctrl_tb;
         osc_since_en = 0;
     end
 
+    // every CLKOSC rising edge since time 0, and the time of the last one
+    longint  osc_edges = 0;
+    realtime osc_last_edge = -1.0;
+
     always @(posedge CLKOSC) begin
+        osc_edges++;
+        osc_last_edge = $realtime;
         osc_since_en++;
         osc_since_tp++;
         if (WINDOW) osc_in_window++;
@@ -190,15 +203,21 @@ module conv_ctrl_tb;
         repeat (4) @(posedge REFCLK);
     endtask
 
-    // EN rises with TM and WSEL already set, and the oscillator starts a little later
-    task automatic wake(input logic tm, input logic [1:0] wsel, input real hz);
+    // EN rises with TM, CONT and WSEL already set, and the oscillator starts a little later
+    task automatic wake_at(input logic tm, input logic cont, input logic [1:0] wsel, input real hz,
+                           input realtime start_delay);
         at_clear_time;
         TM   = tm;
+        CONT = cont;
         WSEL = wsel;
         at_clear_time;
         EN = 1'b1;
-        #(SETTLE_DELAY);
+        #(start_delay);
         set_oscillator(hz);
+    endtask
+
+    task automatic wake(input logic tm, input logic [1:0] wsel, input real hz);
+        wake_at(tm, 1'b0, wsel, hz, SETTLE_DELAY);
     endtask
 
     task automatic change_mode(input logic tm, input logic [1:0] wsel, output realtime t_change);
@@ -737,6 +756,785 @@ module conv_ctrl_tb;
         end_case;
     endtask
 
+    // Continuous mode: monitor
+
+    // Once armed, the monitor looks at the outputs after every REFCLK rising
+    // edge. The first boundary is the edge at which WINDOW rises, and the
+    // later ones follow every window_cycles(wsel) edges. It takes the CLKOSC
+    // edges up to each boundary, an edge at the boundary itself included,
+    // and logs each COUNT written, that is, each step of SEQ.
+
+    // Latest write of a count after its boundary, in REFCLK cycles. The
+    // correction may add 5 us, and a missing sample times out after 16.
+    localparam int CONT_WRITE_LIMIT = 8;
+    localparam int CONT_TRIM_LIMIT  = CONT_WRITE_LIMIT + 20;
+    localparam int CONT_ZERO_LIMIT  = 16 + 4;
+
+    // A count's sample crosses two flip-flops into the oscillator domain and
+    // two back, so it cannot be written sooner than this after its boundary.
+    localparam int CONT_WRITE_EARLIEST = 3;
+
+    bit          watch_on = 1'b0;
+    bit          watch_open;
+    int          watch_window;
+    logic [1:0]  watch_wsel;
+    logic [15:0] watch_gain;
+    logic [11:0] watch_offset;
+    int          watch_cycle;
+    realtime     watch_t0;
+    longint      watch_edges[$];
+    int          watch_counts[$];
+    int          watch_delays[$];
+    logic [1:0]  watch_seq;
+    logic [11:0] watch_count;
+
+    // Sampling errors still possible at the last boundary (-1, 0, +1 as bits
+    // 0 to 2). The running sum of raw counts from the anchor must equal the
+    // edges from the anchor plus one of them.
+    bit [2:0]    watch_errors;
+    int          watch_anchor;
+    longint      watch_sum;
+    int          watch_worst;
+    int          watch_zeros;
+
+    // windows around a stopped oscillator may read 0
+    realtime     stop_from;
+    realtime     stop_to;
+
+    task automatic watch_start(input logic [1:0] wsel, input logic [15:0] gain, input logic [11:0] offset);
+        watch_window = window_cycles(wsel);
+        watch_wsel   = wsel;
+        watch_gain   = gain;
+        watch_offset = offset;
+        watch_open   = 1'b0;
+        watch_cycle  = 0;
+        watch_edges.delete();
+        watch_counts.delete();
+        watch_delays.delete();
+        watch_seq    = SEQ;
+        watch_count  = COUNT;
+        watch_errors = 3'b010;
+        watch_anchor = 0;
+        watch_sum    = 0;
+        watch_worst  = 0;
+        watch_zeros  = 0;
+        stop_from    = -1.0;
+        stop_to      = -1.0;
+        watch_on     = 1'b1;
+    endtask
+
+    function automatic realtime boundary_time(input int index);
+        return watch_t0 + index * watch_window * REFCLK_PERIOD;
+    endfunction
+
+    function automatic bit zero_allowed(input int index);
+        if (stop_from < 0.0) return 1'b0;
+        if (boundary_time(index) + (16 + 1) * REFCLK_PERIOD < stop_from) return 1'b0;
+        return stop_to < 0.0 || boundary_time(index - 1) <= stop_to + 5.0 * REFCLK_PERIOD;
+    endfunction
+
+    function automatic int write_limit(input int index);
+        int limit;
+        limit = (watch_gain != 16'd0) ? CONT_TRIM_LIMIT : CONT_WRITE_LIMIT;
+        if (zero_allowed(index) && limit < CONT_ZERO_LIMIT) limit = CONT_ZERO_LIMIT;
+        return limit;
+    endfunction
+
+    // raw count held at 4095, then trimmed as a single conversion's
+    function automatic int cont_expected(input longint raw);
+        int held;
+        held = (raw > 4095) ? 4095 : int'(raw);
+        if (watch_gain == 16'd0) return held;
+        return trimmed_count(held, watch_wsel, watch_gain, watch_offset);
+    endfunction
+
+    task automatic watch_write;
+        int       index, delay;
+        longint   edges, raw;
+        bit [2:0] errors;
+        index = watch_counts.size() + 1;
+        delay = watch_cycle - index * watch_window;
+
+        if (SEQ !== watch_seq + 2'd1)
+            miss($sformatf("SEQ went from %0d to %0d with count %0d", watch_seq, SEQ, index));
+        if (DONE !== 1'b1)
+            miss($sformatf("DONE %b with count %0d", DONE, index));
+        if ($isunknown(COUNT)) begin
+            miss($sformatf("count %0d is %b", index, COUNT));
+            watch_counts.push_back(-1);
+            watch_delays.push_back(delay);
+            return;
+        end
+        if (delay < 0) begin
+            miss($sformatf("count %0d written %0d cycles before its boundary", index, -delay));
+        end else if (COUNT != 0 && delay < CONT_WRITE_EARLIEST) begin
+            miss($sformatf("count %0d written %0d cycles after its boundary, before its sample could return",
+                           index, delay));
+        end else if (delay > write_limit(index)) begin
+            miss($sformatf("count %0d written %0d cycles after its boundary", index, delay));
+        end
+
+        watch_counts.push_back(COUNT);
+        watch_delays.push_back(delay);
+        if (delay < 0) return;
+
+        edges  = watch_edges[index] - watch_edges[index - 1];
+        errors = 3'b000;
+        for (int last = -1; last <= 1; last++) begin
+            if (!watch_errors[last + 1]) continue;
+            for (int next = -1; next <= 1; next++) begin
+                raw = edges + next - last;
+                if (raw >= 0 && cont_expected(raw) == COUNT) errors[next + 1] = 1'b1;
+            end
+        end
+
+        // A zero starts the running sum afresh at the window's end.
+        if (COUNT == 0 && zero_allowed(index)) begin
+            watch_zeros++;
+            watch_errors = 3'b010;
+            watch_anchor = index;
+            watch_sum    = 0;
+        end else if (errors == 3'b000) begin
+            miss($sformatf("count %0d is %0d with %0d edges in its window, counts sum to %0d against %0d edges",
+                           index, COUNT, edges, watch_sum + COUNT,
+                           watch_edges[index] - watch_edges[watch_anchor]));
+            watch_errors = 3'b010;
+            watch_anchor = index;
+            watch_sum    = 0;
+        end else begin
+            watch_errors = errors;
+            watch_sum += COUNT;
+            if (watch_gain == 16'd0 && COUNT != 4095) begin
+                if (watch_sum - (watch_edges[index] - watch_edges[watch_anchor]) > watch_worst)
+                    watch_worst = watch_sum - (watch_edges[index] - watch_edges[watch_anchor]);
+                if ((watch_edges[index] - watch_edges[watch_anchor]) - watch_sum > watch_worst)
+                    watch_worst = (watch_edges[index] - watch_edges[watch_anchor]) - watch_sum;
+            end
+        end
+    endtask
+
+    task automatic watch_step(input realtime edge_time, input longint edges);
+        int pending;
+        if (!watch_open) begin
+            if (WINDOW === 1'b1) begin
+                watch_open  = 1'b1;
+                watch_t0    = edge_time;
+                watch_cycle = 0;
+                watch_edges.push_back(edges);
+                if (DONE !== 1'b0) miss("DONE high as the first window opened");
+            end else if (SEQ !== watch_seq) begin
+                miss($sformatf("SEQ went from %0d to %0d before the first boundary", watch_seq, SEQ));
+            end
+            watch_seq   = SEQ;
+            watch_count = COUNT;
+            return;
+        end
+
+        watch_cycle++;
+        if (watch_cycle % watch_window == 0) watch_edges.push_back(edges);
+
+        if (WINDOW !== 1'b1)
+            miss($sformatf("WINDOW %b at cycle %0d of the run", WINDOW, watch_cycle));
+        if (SEQ !== watch_seq)
+            watch_write;
+        else if (COUNT !== watch_count)
+            miss($sformatf("COUNT went from %0d to %0d at cycle %0d with no step of SEQ",
+                           watch_count, COUNT, watch_cycle));
+        if (watch_counts.size() != 0 && DONE !== 1'b1)
+            miss($sformatf("DONE %b at cycle %0d, after count %0d", DONE, watch_cycle, watch_counts.size()));
+        if (watch_counts.size() == 0 && DONE !== 1'b0)
+            miss($sformatf("DONE %b at cycle %0d, before the first count", DONE, watch_cycle));
+
+        pending = watch_counts.size() + 1;
+        if (watch_cycle == pending * watch_window + write_limit(pending) + 1)
+            miss($sformatf("no count %0d by %0d cycles after its boundary", pending, write_limit(pending)));
+
+        watch_seq   = SEQ;
+        watch_count = COUNT;
+    endtask
+
+    // The outputs settle 1 ns after the edge. An oscillator edge in that
+    // nanosecond is taken off, so that the edges are counted up to the
+    // boundary whatever order the simulator runs the two clocks in.
+    always @(posedge REFCLK) begin
+        realtime edge_time;
+        longint  edges;
+        if (watch_on) begin
+            edge_time = $realtime;
+            #1;
+            edges = osc_edges - ((osc_last_edge > edge_time) ? 1 : 0);
+            if (watch_on) watch_step(edge_time, edges);
+        end
+    end
+
+    task automatic watch_wait_open(input int max_cycles, output bit seen);
+        int cycle = 0;
+        while (!watch_open && cycle < max_cycles) begin
+            @(posedge REFCLK);
+            #2;
+            cycle++;
+        end
+        seen = watch_open;
+        if (!seen) miss("WINDOW never opened in continuous mode");
+    endtask
+
+    // runs past the write limit of count n, short of boundary n + 1
+    task automatic watch_until(input int windows);
+        if (watch_open)
+            while (watch_cycle < windows * watch_window + CONT_TRIM_LIMIT + 2) begin
+                @(posedge REFCLK);
+                #2;
+            end
+        watch_on = 1'b0;
+        if (watch_open && watch_counts.size() != windows)
+            miss($sformatf("%0d counts in %0d windows", watch_counts.size(), windows));
+    endtask
+
+    // Continuous mode: helpers
+
+    // A rate near the model's whose cycles in a window end in .3, clear of
+    // a whole count and of a half
+    function automatic real off_grid(input real hz, input logic [1:0] wsel);
+        real seconds;
+        seconds = window_cycles(wsel) * REFCLK_PERIOD * 1e-9;
+        return ($floor(hz * seconds) + 0.3) / seconds;
+    endfunction
+
+    function automatic real cycles_in_window(input real hz, input logic [1:0] wsel);
+        return hz * window_cycles(wsel) * REFCLK_PERIOD * 1e-9;
+    endfunction
+
+    // the oscillator starts an eighth of its period later for each phase
+    function automatic realtime phase_delay(input real hz, input int phase);
+        return SETTLE_DELAY + phase * 1e9 / hz / 8.0;
+    endfunction
+
+    task automatic at_time(input realtime when);
+        if (when > $realtime) #(when - $realtime);
+    endtask
+
+    // error of the mean of the first 16 counts against f times the window
+    function automatic real mean_of_16_error(input real hz, input logic [1:0] wsel);
+        longint sum = 0;
+        for (int index = 0; index < 16; index++) sum += watch_counts[index];
+        return sum / 16.0 - cycles_in_window(hz, wsel);
+    endfunction
+
+    // Continuous mode: cases
+
+    real cont_error_low   = 1e9;
+    real cont_error_high  = -1e9;
+    real single_error_low  = 1e9;
+    real single_error_high = -1e9;
+    int  cont_phases_done   = 0;
+    int  single_phases_done = 0;
+
+    // Back-to-back windows at eight start phases, untrimmed or trimmed
+    task automatic cont_run(input string name, input real hz, input logic [1:0] wsel, input int windows,
+                            input int phases, input logic [15:0] gain, input logic [11:0] offset,
+                            input bit keep_errors);
+        bit     seen;
+        int     worst = 0;
+        real    error, error_low = 1e9, error_high = -1e9;
+        longint periods = 0;
+        int     delay_low = 1000, delay_high = -1000;
+        begin_case(name);
+        for (int phase = 0; phase < phases; phase++) begin
+            power_down;
+            load_codes(gain, offset);
+            wake_at(1'b0, 1'b1, wsel, hz, phase_delay(hz, phase));
+            watch_start(wsel, gain, offset);
+            watch_wait_open(64, seen);
+            watch_until(windows);
+            if (case_miss == "" && watch_counts.size() >= 16) begin
+                error = mean_of_16_error(hz, wsel);
+                if (error < error_low) error_low = error;
+                if (error > error_high) error_high = error;
+                if (gain == 16'd0 && (error > 2.0 / 16.0 || error < -2.0 / 16.0))
+                    miss($sformatf("mean of 16 counts off by %0.3f", error));
+            end
+            if (watch_worst > worst) worst = watch_worst;
+            if (watch_edges.size() > 1) periods = watch_edges[watch_edges.size() - 1] - watch_edges[0];
+            foreach (watch_delays[index]) begin
+                if (watch_delays[index] < delay_low) delay_low = watch_delays[index];
+                if (watch_delays[index] > delay_high) delay_high = watch_delays[index];
+            end
+            if (case_miss != "") begin
+                case_miss = $sformatf("%s (phase %0d of %0d)", case_miss, phase, phases);
+                break;
+            end
+            if (keep_errors) begin
+                if (error_low < cont_error_low) cont_error_low = error_low;
+                if (error_high > cont_error_high) cont_error_high = error_high;
+                cont_phases_done++;
+            end
+        end
+        if (gain == 16'd0)
+            case_note = $sformatf("%0d phases x %0d windows of %0.2f cycles at %0.5f MHz, %0d periods a run, running sum off the edges by at most %0d at every window, mean of 16 off by %+0.3f to %+0.3f",
+                                  phases, windows, cycles_in_window(hz, wsel), hz * 1e-6, periods, worst,
+                                  error_low, error_high);
+        else
+            case_note = $sformatf("%0d phases x %0d windows of %0.2f cycles at %0.5f MHz, each count the trim of a raw count that keeps the running sum within 1, delays %0d to %0d cycles",
+                                  phases, windows, cycles_in_window(hz, wsel), hz * 1e-6, delay_low, delay_high);
+        power_down;
+        load_codes(16'd0, 12'd0);
+        end_case;
+    endtask
+
+    // single conversions at the same rate and phases, sixteen at each
+    task automatic single_fixed_error(input string name, input real hz, input logic [1:0] wsel, input int phases);
+        int  counts[16];
+        real error, error_low = 1e9, error_high = -1e9;
+        begin_case(name);
+        for (int phase = 0; phase < phases; phase++) begin
+            for (int conversion = 0; conversion < 16; conversion++) begin
+                window_falls = 0;
+                done_rises   = 0;
+                power_down;
+                wake_at(1'b0, 1'b0, wsel, hz, phase_delay(hz, phase));
+                expect_done(wsel);
+                check_window(wsel);
+                check_count(hz, wsel);
+                if (SEQ !== 2'd1) miss($sformatf("SEQ %0d after one conversion", SEQ));
+                counts[conversion] = COUNT;
+                if (counts[conversion] != counts[0])
+                    miss($sformatf("COUNT %0d, then %0d at the same phase", counts[0], counts[conversion]));
+                if (case_miss != "") break;
+            end
+            if (case_miss != "") begin
+                case_miss = $sformatf("%s (phase %0d of %0d)", case_miss, phase, phases);
+                break;
+            end
+            error = 0.0;
+            foreach (counts[conversion]) error += counts[conversion];
+            error = error / 16.0 - cycles_in_window(hz, wsel);
+            if (error < error_low) error_low = error;
+            if (error > error_high) error_high = error;
+        end
+        if (case_miss == "") begin
+            if (error_low < single_error_low) single_error_low = error_low;
+            if (error_high > single_error_high) single_error_high = error_high;
+            single_phases_done += phases;
+        end
+        case_note = $sformatf("%0d phases x 16 conversions of %0.2f cycles at %0.5f MHz, each phase one count, mean of 16 off by %+0.3f to %+0.3f",
+                              phases, cycles_in_window(hz, wsel), hz * 1e-6, error_low, error_high);
+        end_case;
+    endtask
+
+    // the two figures side by side, for the datasheet
+    task automatic mean_of_16_compared(input string name, input real hz, input logic [1:0] wsel, input int phases);
+        begin_case(name);
+        if (cont_phases_done != phases || single_phases_done != phases)
+            miss($sformatf("figures from %0d and %0d of %0d phases", cont_phases_done, single_phases_done, phases));
+        else if (cont_error_low < -2.0 / 16.0 || cont_error_high > 2.0 / 16.0)
+            miss($sformatf("continuous mean of 16 off by %+0.3f to %+0.3f", cont_error_low, cont_error_high));
+        else if (single_error_low < -1.0 || single_error_high > 1.0)
+            miss($sformatf("single mean of 16 off by %+0.3f to %+0.3f", single_error_low, single_error_high));
+        case_note = $sformatf("mean of 16 counts against f x %0d us = %0.2f over %0d phases: continuous %+0.3f to %+0.3f, single %+0.3f to %+0.3f",
+                              window_cycles(wsel) / 4, cycles_in_window(hz, wsel), phases,
+                              cont_error_low, cont_error_high, single_error_low, single_error_high);
+        end_case;
+    endtask
+
+    // Over range for two windows in the middle of a run: they read 4095,
+    // not the 14-bit difference cut to 12 bits
+    task automatic cont_over_range(input string name, input real hz, input real fast_hz);
+        bit seen;
+        begin_case(name);
+        power_down;
+        wake_at(1'b0, 1'b1, 2'b10, hz, SETTLE_DELAY);
+        watch_start(2'b10, 16'd0, 12'd0);
+        watch_wait_open(64, seen);
+        at_time(boundary_time(1) + 100.5 * REFCLK_PERIOD);
+        set_oscillator(fast_hz);
+        at_time(boundary_time(4) + 120.5 * REFCLK_PERIOD);
+        set_oscillator(hz);
+        watch_until(7);
+        if (case_miss == "" && (watch_counts[2] != 4095 || watch_counts[3] != 4095))
+            miss($sformatf("counts 3 and 4 are %0d and %0d, not 4095", watch_counts[2], watch_counts[3]));
+        if (case_miss == "")
+            case_note = $sformatf("counts %0d %0d %0d %0d %0d %0d %0d, windows 3 and 4 hold %0.0f cycles each",
+                                  watch_counts[0], watch_counts[1], watch_counts[2], watch_counts[3],
+                                  watch_counts[4], watch_counts[5], watch_counts[6], cycles_in_window(fast_hz, 2'b10));
+        end_case;
+    endtask
+
+    // The host reads SEQ, the upper and the lower six bits of COUNT and SEQ
+    // again, each read a spacing apart, and retries if SEQ moved. A step of
+    // SEQ by more than one tells it how many counts it missed.
+    int host_values[$];
+    int host_indices[$];
+    int host_missed;
+    int host_retries;
+    int host_true;
+
+    task automatic host_poll(input realtime period, input realtime spacing, input int polls);
+        logic [1:0] last_seq, first_seq, second_seq;
+        logic [5:0] upper, lower;
+        int         index, step;
+        realtime    start;
+        start = $realtime;
+        host_values.delete();
+        host_indices.delete();
+        host_missed  = 0;
+        host_retries = 0;
+        last_seq     = 2'd0;
+        index        = 0;
+        for (int poll = 0; poll < polls; poll++) begin
+            at_time(start + (poll + 1) * period);
+            first_seq = SEQ;
+            host_true = watch_counts.size();
+            if (first_seq === last_seq) continue;
+            for (int attempt = 0; attempt < 3; attempt++) begin
+                first_seq = SEQ;
+                host_true = watch_counts.size();
+                #(spacing);
+                upper = COUNT[11:6];
+                #(spacing);
+                lower = COUNT[5:0];
+                #(spacing);
+                second_seq = SEQ;
+                if (second_seq === first_seq) break;
+                host_retries++;
+            end
+            step = int'(2'(first_seq - last_seq));
+            host_missed += step - 1;
+            index += step;
+            last_seq = first_seq;
+            host_values.push_back({upper, lower});
+            host_indices.push_back(index);
+            if (index != host_true)
+                miss($sformatf("poll %0d counts %0d writes from SEQ, %0d were written", poll, index, host_true));
+        end
+    endtask
+
+    // Misses: 0 none allowed, 1 at least one needed, -1 either, each seen from SEQ
+    task automatic cont_host(input string name, input real hz, input realtime period, input int polls,
+                             input int misses);
+        bit seen;
+        int windows;
+        begin_case(name);
+        power_down;
+        wake_at(1'b0, 1'b1, 2'b00, hz, SETTLE_DELAY);
+        watch_start(2'b00, 16'd0, 12'd0);
+        watch_wait_open(64, seen);
+        #37;
+        host_poll(period, 800.0, polls);
+        windows = int'($floor(($realtime - watch_t0) / (64 * REFCLK_PERIOD))) + 1;
+        watch_until(windows);
+        foreach (host_values[read]) begin
+            if (host_indices[read] < 1 || host_indices[read] > watch_counts.size())
+                miss($sformatf("read %0d is of count %0d, %0d written", read, host_indices[read], watch_counts.size()));
+            else if (host_values[read] != watch_counts[host_indices[read] - 1])
+                miss($sformatf("read %0d gives %0d, count %0d was %0d", read, host_values[read],
+                               host_indices[read], watch_counts[host_indices[read] - 1]));
+        end
+        if (misses > 0 && host_missed == 0)
+            miss("a slow host saw no miss");
+        if (misses == 0 && host_missed != 0)
+            miss($sformatf("a host polling each window missed %0d counts", host_missed));
+        if (misses == 0 && host_values.size() < host_true - 1)
+            miss($sformatf("host read %0d of %0d counts", host_values.size(), host_true));
+        case_note = $sformatf("%0d polls %0.1f us apart over %0d windows: %0d counts read whole, %0d missed and seen from SEQ, %0d retries",
+                              polls, period * 1e-3, windows, host_values.size(), host_missed, host_retries);
+        end_case;
+    endtask
+
+    // The oscillator stops some time after a boundary and restarts a number
+    // of windows later. Windows around the stop read 0, SEQ still steps
+    // once a window, and counts resume.
+    task automatic cont_oscillator_stops(input string name, input real hz, input realtime after_boundary,
+                                         input real stopped_windows, input logic [15:0] gain,
+                                         input logic [11:0] offset);
+        bit seen;
+        int windows = 10;
+        int zeros_needed;
+        begin_case(name);
+        power_down;
+        load_codes(gain, offset);
+        wake_at(1'b0, 1'b1, 2'b00, hz, SETTLE_DELAY);
+        watch_start(2'b00, gain, offset);
+        watch_wait_open(64, seen);
+        at_time(boundary_time(3) + after_boundary);
+        stop_from = $realtime;
+        set_oscillator(0.0);
+        at_time(stop_from + stopped_windows * 64 * REFCLK_PERIOD);
+        stop_to = $realtime;
+        set_oscillator(hz);
+        watch_until(windows);
+        zeros_needed = int'($floor(stopped_windows));
+        if (watch_zeros < zeros_needed)
+            miss($sformatf("%0d windows read 0 across %0.1f stopped windows", watch_zeros, stopped_windows));
+        for (int index = windows - 3; index < windows; index++)
+            if (watch_counts[index] == 0) miss($sformatf("count %0d still 0 after the restart", index + 1));
+        case_note = $sformatf("stopped %0.0f ns after boundary 3 for %0.1f windows: %0d zeros, counts %0d to %0d resume",
+                              after_boundary, stopped_windows, watch_zeros, windows - 2, windows);
+        power_down;
+        load_codes(16'd0, 12'd0);
+        end_case;
+    endtask
+
+    // Changes of CONT, TM, WSEL and EN inside a window
+
+    task automatic check_restart(input realtime t_change, input bit done_was_high);
+        if (window_falls == 0 || t_window_fall < t_change || t_window_fall - t_change > RESTART_LIMIT)
+            miss("WINDOW did not close at the change");
+        else if (done_was_high && (done_falls == 0 || t_done_fall < t_change || t_done_fall - t_change > RESTART_LIMIT))
+            miss("DONE did not drop at the change");
+        else if (DONE !== 1'b0)
+            miss("DONE high after the change");
+    endtask
+
+    task automatic change_inputs(input logic tm, input logic cont, input logic [1:0] wsel, output realtime t_change);
+        at_clear_time;
+        TM       = tm;
+        CONT     = cont;
+        WSEL     = wsel;
+        t_change = $realtime;
+    endtask
+
+    // single conversion, CONT raised in its window: the conversion restarts as back-to-back windows
+    task automatic cont_raised_in_window(input real hz);
+        bit      seen;
+        realtime t_change;
+        begin_case("cont_raised_mid_window");
+        power_down;
+        wake(1'b0, 2'b00, hz);
+        wait_window(40, seen);
+        if (!seen) miss("WINDOW never opened");
+        wait_cycles(32);
+        window_falls = 0;
+        change_inputs(1'b0, 1'b1, 2'b00, t_change);
+        wait_cycles(4);
+        check_restart(t_change, 1'b0);
+        watch_start(2'b00, 16'd0, 12'd0);
+        watch_wait_open(64, seen);
+        watch_until(6);
+        if (case_miss == "")
+            case_note = $sformatf("WINDOW fell %0.0f ns after the change, then 6 counts, running sum off the edges by at most %0d",
+                                  t_window_fall - t_change, watch_worst);
+        end_case;
+    endtask
+
+    // back-to-back windows, CONT lowered in a window: one single conversion follows
+    task automatic cont_lowered_in_window(input real hz);
+        bit         seen;
+        realtime    t_change;
+        logic [1:0] seq_before;
+        begin_case("cont_lowered_mid_window");
+        power_down;
+        wake_at(1'b0, 1'b1, 2'b00, hz, SETTLE_DELAY);
+        watch_start(2'b00, 16'd0, 12'd0);
+        watch_wait_open(64, seen);
+        at_time(boundary_time(3) + 32 * REFCLK_PERIOD);
+        watch_until(3);
+        seq_before = SEQ;
+        window_falls = 0;
+        window_rises = 0;
+        done_falls   = 0;
+        done_rises   = 0;
+        change_inputs(1'b0, 1'b0, 2'b00, t_change);
+        wait_cycles(4);
+        check_restart(t_change, 1'b1);
+        expect_done(2'b00);
+        check_window(2'b00);
+        check_count(hz, 2'b00);
+        wait_cycles(64 + 40);
+        if (window_rises != 1) miss($sformatf("%0d windows after CONT fell", window_rises));
+        else if (done_rises != 1) miss($sformatf("DONE rose %0d times after CONT fell", done_rises));
+        else if (SEQ !== seq_before + 2'd1) miss($sformatf("SEQ went from %0d to %0d", seq_before, SEQ));
+        if (case_miss == "") case_note = {case_note, ", one single conversion after 3 counts"};
+        end_case;
+    endtask
+
+    // back-to-back windows, TM raised in a window: one raw test-mode conversion follows
+    task automatic cont_tm_raised_in_window(input real hz);
+        bit         seen;
+        realtime    t_change;
+        logic [1:0] seq_before;
+        begin_case("cont_tm_raised_mid_window");
+        power_down;
+        load_codes(PART_GAIN, PART_OFFSET);
+        wake_at(1'b0, 1'b1, 2'b00, hz, SETTLE_DELAY);
+        watch_start(2'b00, PART_GAIN, PART_OFFSET);
+        watch_wait_open(64, seen);
+        at_time(boundary_time(2) + 40 * REFCLK_PERIOD);
+        watch_until(2);
+        seq_before = SEQ;
+        window_falls = 0;
+        window_rises = 0;
+        done_falls   = 0;
+        done_rises   = 0;
+        tp_rises     = 0;
+        change_inputs(1'b1, 1'b1, 2'b00, t_change);
+        wait_cycles(4);
+        check_restart(t_change, 1'b1);
+        expect_trimmed_done(2'b00);
+        check_window(2'b00);
+        check_count(hz, 2'b00);
+        wait_cycles(64 + 40);
+        if (window_rises != 1) miss($sformatf("%0d windows after TM rose", window_rises));
+        else if (done_rises != 1) miss($sformatf("DONE rose %0d times after TM rose", done_rises));
+        else if (SEQ !== seq_before + 2'd1) miss($sformatf("SEQ went from %0d to %0d", seq_before, SEQ));
+        else if (tp_rises == 0) miss("TP idle in test mode");
+        if (case_miss == "") case_note = {case_note, ", one raw test-mode conversion after 2 counts"};
+        power_down;
+        load_codes(16'd0, 12'd0);
+        end_case;
+    endtask
+
+    // test mode with CONT high, TM lowered in the window: back-to-back windows follow
+    task automatic cont_tm_lowered_in_window(input real hz);
+        bit      seen;
+        realtime t_change;
+        begin_case("cont_tm_lowered_mid_window");
+        power_down;
+        wake_at(1'b1, 1'b1, 2'b00, hz, SETTLE_DELAY);
+        wait_window(40, seen);
+        if (!seen) miss("WINDOW never opened");
+        wait_cycles(32);
+        window_falls = 0;
+        change_inputs(1'b0, 1'b1, 2'b00, t_change);
+        wait_cycles(4);
+        check_restart(t_change, 1'b0);
+        watch_start(2'b00, 16'd0, 12'd0);
+        watch_wait_open(64, seen);
+        watch_until(5);
+        if (case_miss == "")
+            case_note = $sformatf("WINDOW fell %0.0f ns after the change, then 5 counts, running sum off the edges by at most %0d",
+                                  t_window_fall - t_change, watch_worst);
+        end_case;
+    endtask
+
+    task automatic cont_wsel_changed_in_window(input real hz);
+        bit         seen;
+        realtime    t_change;
+        logic [1:0] seq_before;
+        begin_case("cont_wsel_change_mid_window");
+        power_down;
+        wake_at(1'b0, 1'b1, 2'b00, hz, SETTLE_DELAY);
+        watch_start(2'b00, 16'd0, 12'd0);
+        watch_wait_open(64, seen);
+        at_time(boundary_time(2) + 40 * REFCLK_PERIOD);
+        watch_until(2);
+        seq_before   = SEQ;
+        window_falls = 0;
+        done_falls   = 0;
+        change_inputs(1'b0, 1'b1, 2'b01, t_change);
+        wait_cycles(4);
+        check_restart(t_change, 1'b1);
+        watch_start(2'b01, 16'd0, 12'd0);
+        watch_wait_open(64, seen);
+        watch_until(4);
+        if (case_miss == "" && seq_before !== 2'd2) miss($sformatf("SEQ %0d after two counts", seq_before));
+        if (case_miss == "")
+            case_note = $sformatf("DONE fell %0.0f ns after the change, then 4 counts of 32 us, running sum off the edges by at most %0d",
+                                  t_done_fall - t_change, watch_worst);
+        end_case;
+    endtask
+
+    // EN low for 40 ns in a window: everything clears at once, SEQ included
+    task automatic cont_en_glitch_in_window(input real hz);
+        bit seen;
+        begin_case("cont_en_glitch_mid_window");
+        power_down;
+        wake_at(1'b0, 1'b1, 2'b00, hz, SETTLE_DELAY);
+        watch_start(2'b00, 16'd0, 12'd0);
+        watch_wait_open(64, seen);
+        at_time(boundary_time(3) + 40 * REFCLK_PERIOD);
+        watch_until(3);
+        at_clear_time;
+        EN = 1'b0;
+        #40;
+        if (WINDOW !== 1'b0 || DONE !== 1'b0 || COUNT !== 12'd0 || SEQ !== 2'd0)
+            miss($sformatf("WINDOW %b, DONE %b, COUNT %0d, SEQ %0d with EN low", WINDOW, DONE, COUNT, SEQ));
+        EN = 1'b1;
+        watch_start(2'b00, 16'd0, 12'd0);
+        watch_wait_open(64, seen);
+        watch_until(4);
+        if (case_miss == "")
+            case_note = $sformatf("outputs cleared with EN low, then 4 counts from SEQ 0, running sum off the edges by at most %0d",
+                                  watch_worst);
+        end_case;
+    endtask
+
+    // In test mode CONT is ignored, whether high at EN or changed in the window or after DONE.
+    task automatic cont_in_test_mode(input real hz);
+        bit seen;
+        begin_case("cont_ignored_in_test_mode");
+        power_down;
+        done_falls = 0;
+        wake_at(1'b1, 1'b1, 2'b00, hz, SETTLE_DELAY);
+        expect_done(2'b00);
+        check_window(2'b00);
+        check_count(hz, 2'b00);
+        wait_cycles(64 + 40);
+        if (window_rises != 1) miss($sformatf("%0d windows with TM and CONT high", window_rises));
+        else if (done_rises != 1 || done_falls != 0) miss($sformatf("DONE rose %0d and fell %0d times", done_rises, done_falls));
+        else if (SEQ !== 2'd1) miss($sformatf("SEQ %0d after one conversion", SEQ));
+        power_down;
+        end_case;
+
+        begin_case("cont_change_in_test_mode");
+        power_down;
+        wake_at(1'b1, 1'b0, 2'b00, hz, SETTLE_DELAY);
+        wait_window(40, seen);
+        if (!seen) miss("WINDOW never opened");
+        wait_cycles(20);
+        at_clear_time;
+        CONT = 1'b1;
+        wait_cycles(20);
+        at_clear_time;
+        CONT = 1'b0;
+        expect_done(2'b00);
+        check_window(2'b00);
+        check_count(hz, 2'b00);
+        at_clear_time;
+        CONT = 1'b1;
+        wait_cycles(64 + 40);
+        if (window_rises != 1) miss($sformatf("%0d windows", window_rises));
+        else if (done_rises != 1 || done_falls != 0) miss($sformatf("DONE rose %0d and fell %0d times", done_rises, done_falls));
+        else if (SEQ !== 2'd1) miss($sformatf("SEQ %0d after one conversion", SEQ));
+        if (case_miss == "") case_note = {case_note, ", CONT toggled in the window and raised after DONE"};
+        power_down;
+        CONT = 1'b0;
+        end_case;
+    endtask
+
+    // SEQ steps once with each single COUNT, timeouts included, and EN low clears it
+    task automatic seq_single(input real hz);
+        bit         seen;
+        realtime    t_change;
+        logic [1:0] wsel_next;
+        begin_case("seq_single_conversions");
+        power_down;
+        if (SEQ !== 2'd0) miss($sformatf("SEQ %0d with EN low", SEQ));
+        wake(1'b0, 2'b00, hz);
+        for (int conversion = 1; conversion <= 5; conversion++) begin
+            expect_done(WSEL);
+            wait_cycles(2);
+            if (SEQ !== 2'(conversion)) miss($sformatf("SEQ %0d after %0d conversions", SEQ, conversion));
+            wsel_next = (WSEL == 2'b00) ? 2'b01 : 2'b00;
+            change_mode(1'b0, wsel_next, t_change);
+            wait_cycles(4);
+        end
+        power_down;
+        if (SEQ !== 2'd0) miss($sformatf("SEQ %0d with EN low", SEQ));
+        wake(1'b0, 2'b00, 0.0);
+        wait_cycles(2 + 32 + 8);
+        if (DONE !== 1'b1 || SEQ !== 2'd1) miss($sformatf("DONE %b, SEQ %0d after the ready timeout", DONE, SEQ));
+        power_down;
+        wake(1'b0, 2'b00, hz);
+        wait_window(40, seen);
+        wait_cycles(20);
+        set_oscillator(0.0);
+        expect_done(2'b00);
+        if (COUNT !== 12'd0 || SEQ !== 2'd1) miss($sformatf("COUNT %0d, SEQ %0d after the drain timeout", COUNT, SEQ));
+        if (case_miss == "") case_note = "SEQ 1 to 5 modulo 4 over five conversions, 0 with EN low, 1 after each timeout";
+        power_down;
+        end_case;
+    endtask
+
     // Run
 
     initial begin
@@ -815,14 +1613,44 @@ module conv_ctrl_tb;
 
         trim_codes_changed;
 
+        // Continuous mode
+        f_cont = off_grid(f_mid, 2'b00);
+        cont_run("cont_sum_16us_1v0", f_cont, 2'b00, 20, 8, 16'd0, 12'd0, 1'b1);
+        single_fixed_error("single_fixed_error_16us_1v0", f_cont, 2'b00, 8);
+        mean_of_16_compared("cont_against_single_mean_of_16", f_cont, 2'b00, 8);
+        cont_run("cont_sum_32us_0v7", off_grid(f_low, 2'b01), 2'b01, 16, 2, 16'd0, 12'd0, 1'b0);
+        cont_run("cont_past_4096_periods_64us_1v3", off_grid(f_high, 2'b11), 2'b11, 18, 2, 16'd0, 12'd0, 1'b0);
+        cont_over_range("cont_over_range_64us", off_grid(f_high, 2'b10), 70e6);
+        cont_run("cont_trim_16us_1v0", f_cont, 2'b00, 16, 2, PART_GAIN, PART_OFFSET, 1'b0);
+        cont_run("cont_trim_64us_1v3", off_grid(f_high, 2'b10), 2'b10, 8, 2, PART_GAIN, PART_OFFSET, 1'b0);
+
+        // A count is held one window, so the host's poll period and its
+        // 2.4 us read together must fit in 16 us to read every count.
+        cont_host("cont_host_polls_each_window", f_cont, 13500.0, 24, 0);
+        cont_host("cont_host_read_overruns_window", f_cont, 15100.0, 20, -1);
+        cont_host("cont_host_polls_too_slowly", f_cont, 27100.0, 12, 1);
+
+        cont_oscillator_stops("cont_oscillator_stops_mid_window", f_cont, 32 * REFCLK_PERIOD, 2.0, 16'd0, 12'd0);
+        cont_oscillator_stops("cont_oscillator_stops_after_boundary", f_cont, 40.0, 2.5, 16'd0, 12'd0);
+        cont_oscillator_stops("cont_trim_oscillator_stops", f_cont, 32 * REFCLK_PERIOD, 2.0, PART_GAIN, PART_OFFSET);
+
+        cont_raised_in_window(f_cont);
+        cont_lowered_in_window(f_cont);
+        cont_tm_raised_in_window(f_cont);
+        cont_tm_lowered_in_window(f_cont);
+        cont_wsel_changed_in_window(f_cont);
+        cont_en_glitch_in_window(f_cont);
+        cont_in_test_mode(f_cont);
+        seq_single(f_mid);
+
         $display("TOTAL %0d cases, %0d failed", cases_run, cases_failed);
         $finish(0);
     end
 
     // A hang ends the run without a total, which the runner takes as a crash.
     initial begin
-        #10ms;
-        $fatal(1, "watchdog: bench still running at 10 ms");
+        #40ms;
+        $fatal(1, "watchdog: bench still running at 40 ms");
     end
 
 endmodule

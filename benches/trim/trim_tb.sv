@@ -22,10 +22,12 @@ module trim_tb;
     logic        DONE;
     logic        TP;
     logic        WINDOW;
+    logic        CONT = 1'b0;
+    logic [1:0]  SEQ;
 
     conv_ctrl dut (
-        .REFCLK, .EN, .TM, .WSEL, .CLKOSC, .TRIM_GAIN, .TRIM_OFFSET,
-        .COUNT, .DONE, .TP, .WINDOW
+        .REFCLK, .EN, .TM, .WSEL, .CLKOSC, .TRIM_GAIN, .TRIM_OFFSET, .CONT,
+        .COUNT, .DONE, .TP, .WINDOW, .SEQ
     );
 
     always #(REFCLK_HALF_NS) REFCLK = ~REFCLK;

@@ -1,6 +1,6 @@
 # seafoam-count
 
-seafoam-count is a voltage-to-count converter for a duty-cycled sensor hub on SKY130. When EN rises it wakes, turns a sensor voltage of 0.7 to 1.3 V into a frequency, counts that frequency over a window of 16, 32 or 64 us timed by a 4 MHz reference clock, reports a 12-bit count with DONE, and sleeps again when EN falls. The oscillator stores its first half-cycle as charge on its timing capacitor while it is powered down, so its period is within 1% of final 110 to 210 ns after EN. A test mode takes the input from a force pin and brings the oscillator divided by 16 out on TP. A two-point trim, found on the tester from two test-mode counts and loaded on the TRIM_GAIN and TRIM_OFFSET pins, turns the count into the input in millivolts.
+seafoam-count is a voltage-to-count converter for a duty-cycled sensor hub on SKY130. When EN rises it wakes, turns a sensor voltage of 0.7 to 1.3 V into a frequency, counts that frequency over a window of 16, 32 or 64 us timed by a 4 MHz reference clock, reports a 12-bit count with DONE, and sleeps again when EN falls. The oscillator stores its first half-cycle as charge on its timing capacitor while it is powered down, so its period is within 1% of final 110 to 210 ns after EN. A test mode takes the input from a force pin and brings the oscillator divided by 16 out on TP. A two-point trim, found on the tester from two test-mode counts and loaded on the TRIM_GAIN and TRIM_OFFSET pins, turns the count into the input in millivolts. With CONT high the windows follow one another with no gap and the oscillator's phase is carried from each window to the next, so the mean of N counts resolves 1/N of a count, and SEQ[1:0] tells the host each new COUNT.
 
 ```
  VIN ---10k--+   (every analog block below is drawn, and the benches simulate its extraction)
@@ -8,8 +8,8 @@ seafoam-count is a voltage-to-count converter for a duty-cycled sensor hub on SK
  VFORCE --1k-+    EN, TM                           | [tail_mirror]==S1,S2==[osc_core]--D1,D2--[shaper]--+--CLKOSC
                   analog blocks on VDDA            |                       (MIM timing cap)             |    |
                                                    +----------------------------------------------------+    |
- REFCLK, EN, TM, WSEL[1:0], TRIM_GAIN[15:0], TRIM_OFFSET[11:0] ---------> [conv_ctrl] <----------------------+
-                                                        COUNT[11:0], DONE, TP on VDDD
+ REFCLK, EN, TM, WSEL[1:0], CONT, TRIM_GAIN[15:0], TRIM_OFFSET[11:0] ---> [conv_ctrl] <----------------------+
+                                                        COUNT[11:0], DONE, SEQ[1:0], TP on VDDD
 ```
 
 ## Results
@@ -92,11 +92,11 @@ make convert VIN=1.0      # netlists, draws and extracts the leaves, builds the 
 make test                 # the measurement tests (pytest)
 ```
 
-`make convert` simulates every analog leaf as drawn and extracted, as the sign-off benches do. At tt `make convert VIN=1.0` prints COUNT = 264 and DONE = 1 (run of 2026-12-25), the count that the conversion bench reads at 1.0 V. It also takes `WSEL=01` or `WSEL=10` for the 32 and 64 us windows, and `TRIM_GAIN=` and `TRIM_OFFSET=` for the trim codes, in which case it prints COUNT in mV (for example `make convert VIN=1.0 TRIM_GAIN=36700 TRIM_OFFSET=395` printed COUNT = 989 in a run of 2026-12-25). It refuses a code, WSEL or VIN that it cannot use before it simulates anything, and prints the simulated time as it goes; one 16 us conversion took 66 s of simulation on the machine of that run. It needs numpy, scipy, pytest, matplotlib and klayout (`pip install -r requirements.txt`), ngspice 45 with XSPICE and d_cosim, xschem, Magic, Icarus Verilog, Yosys, `signoff` and the SKY130 PDK under `$PDK_ROOT` (default /opt/pdk).
+`make convert` simulates every analog leaf as drawn and extracted, as the sign-off benches do. At tt `make convert VIN=1.0` prints COUNT = 264, SEQ = 1 and DONE = 1 (run of 2026-12-25, 70 s of ngspice), the count that the conversion bench reads at 1.0 V. It also takes `WSEL=01` or `WSEL=10` for the 32 and 64 us windows, and `TRIM_GAIN=` and `TRIM_OFFSET=` for the trim codes, in which case it prints COUNT in mV (for example `make convert VIN=1.0 TRIM_GAIN=36700 TRIM_OFFSET=395` printed COUNT = 989 in a run of 2026-12-25). `make convert VIN=1.0 CONT=1` simulates three back-to-back windows and prints each COUNT with its SEQ and their mean: 265, 264 and 265 at SEQ 1, 2 and 3 in a run of 2026-12-25, which took 194 s of ngspice. It refuses a VIN that is not a number or lies outside 0 to 1.8 V, and a code, WSEL or CONT that it cannot use, with its reason and before anything is built or simulated. It prints the simulated time as it goes. It needs numpy, scipy, pytest, matplotlib and klayout (`pip install -r requirements.txt`), ngspice 45 with XSPICE and d_cosim, xschem, Magic, Icarus Verilog, Yosys, `signoff` and the SKY130 PDK under `$PDK_ROOT` (default /opt/pdk).
 
 The project is signed off by `signoff`, a tool the project needs but does not contain. `signoff run signoff/converter.toml` runs every bench at every corner on the extracted leaves and holds each figure to the specification, and `signoff run signoff/core.toml` and `signoff run signoff/frontend.toml` check the drawn core and the drawn input chain. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that everything that failed is on the pending list. The rows on that list now, the drift after the tester's trim and the conversion bench's time, are the project's own, which signoff does not judge. While designing, one bench runs at one corner with `signoff sim signoff/converter.toml BENCH --corner tt`, the block benches with `signoff sim benches/blocks/blocks.toml BENCH --corner tt`, and `signoff extract signoff/core.toml CELL` (or `signoff/frontend.toml` for input_mux and vi_converter) checks and extracts one drawn cell in seconds.
 
-CI (`.ci/run`) installs the packages, runs `make all`, `make test`, then `signoff run` on each configuration in signoff/, prints signoff/pending and its own wall time.
+CI (`.ci/run`) installs the packages, runs `make all`, `make test`, then `signoff run` on each configuration in signoff/, prints signoff/pending, its own wall time and the CPU time of every process it ran.
 
 ## Pins
 
@@ -113,8 +113,10 @@ CI (`.ci/run`) installs the packages, runs `make all`, `make test`, then `signof
 | WSEL[1:0] | digital in | 00: 16 us, 01: 32 us, 1x: 64 us | window length |
 | TRIM_GAIN[15:0] | digital in, static | 0 to 65535 | trim gain in mV per 64 us count, 2^-16 mV a step; 0 leaves COUNT raw |
 | TRIM_OFFSET[11:0] | digital in, static | -2048 to 2047 | trim offset in mV, two's complement |
+| CONT | digital in, static | | back-to-back windows with the oscillator's phase carried; ignored in test mode |
 | COUNT[11:0] | digital out | 20 fF | count of the last window, or the input in mV when trimmed; saturates at 4095, 0 in power-down and after a timeout |
 | DONE | digital out | 20 fF | COUNT is valid |
+| SEQ[1:0] | digital out | 20 fF | COUNTs written since EN rose, modulo 4 |
 | TP | digital out | 1 pF | CLKOSC divided by 16 when TM is high, low otherwise |
 
 ## How it works
@@ -129,7 +131,7 @@ In power-down side 1 of the core (S1 and D1) is held at VDDA and side 2 (S2 and 
 
 The shaper compares D1 and D2 with a small NMOS pair whose tail is a quarter of the oscillator's, so it switches at the crossing of the drains, and a skewed inverter and a buffer give CLKOSC at full logic levels.
 
-The conversion control (rtl/conv_ctrl.sv) synchronises EN, TM and WSEL, waits 8 oscillator cycles for a ready flag, opens the window at the later of that flag and three REFCLK cycles, gates a saturating 12-bit counter in the oscillator domain, and copies the count into COUNT once the gate has come back low. Timeouts give DONE with COUNT at 0 when the oscillator does not answer. With a trim gain loaded and TM low, it first corrects the count to millivolts, COUNT = TRIM_OFFSET + ((TRIM_GAIN x N64 + 2^15) >> 16) with N64 the count scaled to 64 us, by a shift-and-add multiply of 14 REFCLK cycles, so a trimmed DONE comes 3.5 us after a raw one. The codes are latched when the window opens. In ngspice the logic runs through d_cosim with Icarus, behind a sky130_fd_sc_hd__clkbuf_1 in transistors that loads the shaper as the logic's first gate does.
+The conversion control (rtl/conv_ctrl.sv) synchronises EN, TM and WSEL, waits 8 oscillator cycles for a ready flag, opens the window at the later of that flag and three REFCLK cycles, gates a saturating 12-bit counter in the oscillator domain, and copies the count into COUNT once the gate has come back low. Timeouts give DONE with COUNT at 0 when the oscillator does not answer. With a trim gain loaded and TM low, it first corrects the count to millivolts, COUNT = TRIM_OFFSET + ((TRIM_GAIN x N64 + 2^15) >> 16) with N64 the count scaled to 64 us, by a shift-and-add multiply of 14 REFCLK cycles, so a trimmed DONE comes 3.5 us after a raw one. The codes are latched when the window opens. With CONT high the windows follow one another with no gap. A 14-bit counter in the oscillator domain runs on without being cleared, it is sampled at each window boundary through a two-flip-flop handshake, and each COUNT is the difference of two samples, held at 4095 above that. Every oscillator period therefore falls in exactly one window, and the sum of N counts is exact to one count. Each COUNT is written once, 1.0 us after its boundary (4.5 us when trimmed), and held for a whole window while SEQ steps. In ngspice the logic runs through d_cosim with Icarus, behind a sky130_fd_sc_hd__clkbuf_1 in transistors that loads the shaper as the logic's first gate does.
 
 ![transfer](doc/img/transfer.png)
 

@@ -1,6 +1,6 @@
 # seafoam-count voltage-to-count converter
 
-seafoam-count turns a sensor voltage of 0.7 to 1.3 V into a 12-bit count on SKY130. When EN rises, the analog chain wakes from zero current and its oscillator settles within 500 ns. The conversion control counts the oscillator over a window of 16, 32 or 64 us timed by a 4 MHz reference clock, then raises DONE with the count. When EN falls, everything returns to power-down, where the analog chain draws a few nA at typical. The count rises with the input, about 270 counts over the input range for a 16 us window at typical. A test mode takes the input from a force pin and brings the oscillator divided by 16 out on TP, so that a tester can check the oscillator and the counter separately. With the part's two trim codes loaded, COUNT reads the input in millivolts, within 3% of the input span at each corner.
+seafoam-count turns a sensor voltage of 0.7 to 1.3 V into a 12-bit count on SKY130. When EN rises, the analog chain wakes from zero current and its oscillator settles within 500 ns. The conversion control counts the oscillator over a window of 16, 32 or 64 us timed by a 4 MHz reference clock, then raises DONE with the count. When EN falls, everything returns to power-down, where the analog chain draws a few nA at typical. The count rises with the input, about 270 counts over the input range for a 16 us window at typical. A test mode takes the input from a force pin and brings the oscillator divided by 16 out on TP, so that a tester can check the oscillator and the counter separately. With the part's two trim codes loaded, COUNT reads the input in millivolts, within 3% of the input span at each corner. In continuous mode (CONT high) the windows follow one another with no gap and the oscillator's phase is carried from one to the next, so the mean of N counts resolves 1/N of a count.
 
 The IP contains an input mux, a source-degenerated V-I converter, a tail mirror, a source-coupled NMOS relaxation oscillator with a MIM timing capacitor, a shaper, and the conversion control in SystemVerilog. Every analog block is drawn: the oscillator, its tail mirror and the shaper as one cell, the core (6905 um2), and beside it the input mux (218 um2) and the V-I converter (4350 um2). Every transistor figure below comes from their extracted netlists.
 
@@ -19,8 +19,10 @@ The IP contains an input mux, a source-degenerated V-I converter, a tail mirror,
 | WSEL[1:0] | digital in | | window: 00 is 16 us, 01 is 32 us, 10 and 11 are 64 us |
 | TRIM_GAIN[15:0] | digital in, static | | trim gain in mV per 64 us count, 2^-16 mV a step, unsigned; 0 leaves COUNT raw |
 | TRIM_OFFSET[11:0] | digital in, static | | trim offset in mV, two's complement |
+| CONT | digital in, static | | back-to-back windows with the oscillator's phase carried; ignored when TM is high |
 | COUNT[11:0] | digital out | 20 fF | count of the last window, or the input in mV when trimmed; saturates at 4095, 0 in power-down and after a timeout |
 | DONE | digital out | 20 fF | COUNT is valid |
+| SEQ[1:0] | digital out | 20 fF | number of COUNTs written since EN rose, modulo 4 |
 | TP | digital out | 1 pF | oscillator divided by 16 when TM is high, low otherwise |
 
 ## Operating conditions
@@ -54,6 +56,46 @@ COUNT  ==== 0 ==================================================================
 
 The count is the oscillator frequency times the window to within 2 counts (conversion rows below). COUNT is 0 with DONE high when the oscillator gave no ready flag within 32 REFCLK cycles of the wake wait, or its gate did not return within 16 REFCLK cycles of the window's end, so a host never waits for ever. A change of TM or WSEL while EN is high lowers DONE at once and starts a fresh conversion, and a count never spans two windows. DONE rises 1.0 us after the window closes for a raw count and 4.5 us after it when the count is trimmed (logic bench, RTL).
 
+## Continuous mode
+
+A single conversion clears its counter when the window opens, so a steady input converted again and again gives the same quantization error every time, and averaging N conversions gains nothing. With CONT high the windows follow one another with no gap, and a 14-bit counter in the oscillator's clock domain runs on from the first window without ever being cleared. It is sampled at each window boundary after two synchroniser flip-flops, and each COUNT is the difference of two samples, held at 4095 above that. Every oscillator period then falls in exactly one window, so the sum of N consecutive counts is the oscillator's cycles over those N windows to within one count, and the mean of N counts is within 1/N of a count of f times the window.
+
+```
+              _____________________________________________________________________________
+EN       ____|
+                    |<---- window 1 ---->|<---- window 2 ---->|<---- window 3 ---->|
+                     ___________________________________________________________________________
+window   ___________|  (first boundary about 1.5 us after EN)
+                                           |<- 1.0 us        |<- 1.0 us           |<- 1.0 us
+                                            ____________________________________________________
+DONE     __________________________________|
+COUNT    ==== 0 ===========================X===== N1 =========X===== N2 ==========X===== N3 =====
+SEQ      ==== 0 ===========================X====== 1 =========X====== 2 ==========X====== 3 =====
+```
+
+The first boundary only starts the count. After each later boundary COUNT is written once, 1.0 us after it for a raw count and 4.5 us after it when trimmed (logic bench, RTL), and then holds for a whole window. SEQ steps with every COUNT written, and DONE rises with the first and stays high. A host reads SEQ, then COUNT, then SEQ again, and reads again if SEQ changed in between. If it polls at least once a window, with its whole read inside one window, it gets every count whole and once. A slower host sees the counts it missed as a step of SEQ by more than one. In the logic bench a host that polled every 13.5 us with a read of 2.4 us got all 20 counts of 16 us windows, and one that polled every 27.1 us saw each of its 8 misses from SEQ.
+
+CONT is latched with TM and WSEL, and a change of CONT while EN is high restarts the conversion as a change of TM or WSEL does. With TM high CONT is ignored, so the tester always gets single raw conversions of VFORCE. A loaded trim gain corrects every count as it corrects a single conversion's. If a boundary's sample does not come back within 16 REFCLK cycles (a stopped oscillator), the window reads 0 and SEQ still steps. The window after the oscillator starts again also reads 0, because its start was not sampled, and then the counts resume.
+
+### Resolution of averaged counts
+
+The logic bench (conv_ctrl in Icarus, LOGIC_RUN) counts an oscillator at 16.644 MHz, the model's frequency at 1.0 V and tt moved so that a 16 us window holds 266.30 cycles, at eight start phases against REFCLK.
+
+| Mean of 16 counts, 16 us windows | Error against f x window |
+|---|---|
+| continuous mode | -0.050 to +0.012 counts |
+| 16 single conversions | -0.300 to +0.700 counts, the same count every time at each phase |
+
+A count at 16 us is about 2.2 mV at tt (the transfer bench's 1.3 V and 0.7 V counts), so the mean of 16 counts in continuous mode is within 0.12 mV of the oscillator's mean frequency, where 16 single conversions stay up to 1.6 mV off. These figures are the quantization alone, with an ideal clock. The oscillator's own noise adds to them; the model estimates 0.27 counts rms over one 64 us window at tt (Characteristics below).
+
+### Transistor run
+
+The continuous bench simulates the whole converter at tt with the logic in d_cosim for three back-to-back 16 us windows at 1.0 V. RUN_CONT_FIGURES
+
+### Energy per count
+
+The analog chain draws 205 uA from VDDA at 1.3 V input and tt (power bench, CI at a53f9ff), the most over the input range. In continuous mode each 16 us count therefore costs 1.8 V x 205 uA x 16 us = 5.9 nJ, and a 64 us count 23.6 nJ. A single 16 us conversion keeps EN high for about 18 us (the window opens about 1.0 us after EN, and DONE follows its close by 1.0 us), 6.6 nJ. The conversion control's VDDD energy is not in these figures, because the logic runs in d_cosim without supply current.
+
 ## Trim
 
 The raw count of one input spreads by about ±40% over process and temperature: at 1.0 V a 16 us count is 180 at ss_cold, 264 at tt and 406 at ff_hot (conversion bench, CI at a53f9ff). The trim maps each part's count onto its input in millivolts with two codes, which the tester finds from two test-mode conversions and the host keeps in its trim register.
@@ -79,9 +121,20 @@ The trim bench takes the oscillator's frequencies from the transistors (every an
 | trimmed on the tester at 27 C and 1.8 V, read at the corner (trim_drift_mv) | 7 mV | 67 mV | 110 mV |
 | the tester's trim, then a one-point update of the offset at the corner (field_error_mv) | 12 mV | 23 mV | 47 mV |
 
-The first two rows are the accuracy of the trim itself, for a part trimmed where it is used. A host that can put two known voltages on VFORCE gets the same in the field by repeating the tester's two test-mode conversions and reloading the codes while EN is low. What is left is mostly the bow of the transfer curve against the trim line, which is largest at ff_hot (doc/notes/trim-points.md).
+The first two rows are the accuracy of the trim itself, for a part trimmed where it is used, and so of the field retrim below. What is left is mostly the bow of the transfer curve against the trim line, which is largest at ff_hot (doc/notes/trim-points.md).
 
 A part trimmed only on the tester drifts with temperature. The input device's VGS falls by about 1.5 mV/K and the clamp swing with it, so the count at one input rises with temperature: at ss_cold (-20 C, 1.62 V) the tester's codes read up to 67 mV low, and at ff_hot (85 C, 1.98 V) up to 110 mV high, 3.7 and 6.1 times the 18 mV goal. No row holds this figure, and it stands unmet in signoff/pending.
+
+### Field retrim
+
+A host that can put two known voltages on VFORCE takes the drift out by repeating the tester's two test-mode conversions where the part is used, at its own temperature and supply. This cancels the offset, the gain and their drift together.
+
+1. With EN low, set TM high and WSEL = 10 (64 us). Drive VFORCE with 0.780 V through at most 1 kohm, raise EN, wait for DONE, read COUNT as N_A and lower EN. In test mode COUNT is the raw count, whatever codes are loaded.
+2. Do the same with 1.230 V on VFORCE for N_B.
+3. Work out the codes with the tester's arithmetic (step 12 of the tester procedure). `python3 tools/trim.py field N_A N_B` does this and checks the counts and codes against the field ranges: N_A 390 to 1190, N_B 925 to 2480, 0.34 to 0.84 mV a count and 310 to 510 mV. These are the trim bench's figures at the three corners' own temperatures and supplies, widened as the tester's are. The tester's ranges would refuse a good part at -20 C or 85 C. A count of 0 or 4095, or N_B not above N_A, points to a broken part or a wrong VFORCE, and the host keeps its old codes.
+4. With EN low, load the new codes, set TM low and convert as usual.
+
+The retrim holds for as long as the temperature and supply stay where it was done. Its accuracy is that of the trimmed_error rows in the table above, which trim each corner at its own conditions: at most 7, 11 and 13 mV at tt, ss_cold and ff_hot with 64 us windows, against 7, 67 and 110 mV for a part trimmed only on the tester (RUN_TRIM).
 
 The one-point update takes one test-mode conversion of 1.000 V on VFORCE (64 us) and moves TRIM_OFFSET so that it reads 1000 mV (`field_offset` in tools/trim.py). It takes out most of the offset's drift, but it keeps the gain of 27 C, which was 6.6% off at ff_hot in the CI run at 4ba51eb, and it shifts the whole line by the trim line's own bow at 1.0 V (-5 to -13 mV), which then shows at both ends. At tt, where nothing drifted, it turns 7 mV into 12 mV, so it is worth doing only where a two-point retrim cannot be done.
 
