@@ -14,7 +14,7 @@ seafoam-count is a voltage-to-count converter for a duty-cycled sensor hub on SK
 
 ## Results
 
-The figures below come from the CI run of 2026-12-25 in a fresh clone at commit a53f9ff, "README and datasheet from the CI run at a5dc568 on the fully drawn chain" (its build/signoff/*/spec/values.csv and the benches' logs). An earlier CI run at a5dc568 gave the same values.csv for the converter and the core. Every analog leaf is drawn, and every transistor bench simulates the extracted leaves: input_mux and vi_converter as Magic extracted them with each device's fingers folded, and the core (osc_core, tail_mirror and shaper with their wiring) likewise with the clamp wells' junction added. Only the logic's first gate, a kit cell, is simulated from its SPICE netlist. Signoff's own table calls these rows "on the schematic" because that cell is not extracted. Corners: tt is 1.8 V and 27 C. ss_cold is slow process, 1.62 V and -20 C with high resistors and capacitors. ff_hot is fast process, 1.98 V and 85 C with low resistors and capacitors. Rows that the specification states at the typical corner run at tt only.
+The figures below come from the CI run of 2026-12-25 in a fresh clone at commit 9a9d80b, "Continuous mode: conv_ctrl with CONT and SEQ, ..." (its build/signoff/*/spec/values.csv and the benches' logs). Every analog figure but the test pin's is the same as in the CI run at a53f9ff, before the continuous mode. Every analog leaf is drawn, and every transistor bench simulates the extracted leaves: input_mux and vi_converter as Magic extracted them with each device's fingers folded, and the core (osc_core, tail_mirror and shaper with their wiring) likewise with the clamp wells' junction added. Only the logic's first gate, a kit cell, is simulated from its SPICE netlist. Signoff's own table calls these rows "on the schematic" because that cell is not extracted. Corners: tt is 1.8 V and 27 C. ss_cold is slow process, 1.62 V and -20 C with high resistors and capacitors. ff_hot is fast process, 1.98 V and 85 C with low resistors and capacitors. Rows that the specification states at the typical corner run at tt only.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source and bench |
 |---|---|---|---|---|---|
@@ -26,17 +26,17 @@ The figures below come from the CI run of 2026-12-25 in a fresh clone at commit 
 | supply_shift (1.62 to 1.98 V) | at most 4% | 1.30 | 1.73 | 0.97 | extracted leaves, supply |
 | active_current (1.3 V input) | at most 450 uA | 205 | | | extracted leaves, power |
 | powerdown_current | at most 1 uA | 0.0008 | 0.00006 | 0.119 | extracted leaves, power |
-| test_pin (16 f(TP) against f(CLKOSC)) | at most 0.5% | 0.0008 | | | extracted leaves, testmode |
+| test_pin (16 f(TP) against f(CLKOSC)) | at most 0.5% | 0.00006 | | | extracted leaves, testmode |
 | conversion_typical, conversion (COUNT error) | at most 2 LSB | 0.64 | 0.10 | 0.42 | extracted leaves, conversion |
 | count_rises (smallest COUNT step) | at least 1 LSB | 128 | 95 | 182 | extracted leaves, conversion |
 | window_after_settle | at least 0 ns | 887 | 1097 | 885 | extracted leaves, conversion |
 | model_agreement (model against transistors at 1.0 V) | at most 3% | 0.56 | 0.66 | 0.45 | model against extracted leaves, model |
 | model_low_agreement (project row, at 0.7 V) | at most 3% | 0.76 | 0.87 | 0.66 | model against extracted leaves, model |
 | model_high_agreement (project row, at 1.3 V) | at most 3% | 0.52 | 0.69 | 0.12 | model against extracted leaves, model |
-| logic_bench, logic_reset | 0 failures, 0 unknowns | 0 of 46 cases, 0 bits (one run) | | | RTL in Icarus, logic |
+| logic_bench, logic_reset | 0 failures, 0 unknowns | 0 of 69 cases, 0 bits (one run) | | | RTL in Icarus, logic |
 | flow_violations | 0 | 0 (one run) | | | routed logic, flow |
-| flow setup and hold slack, slow corner | no negative slack | 12.42 and 0.255 ns (one run) | | | routed logic, flow |
-| flow setup and hold slack, fast corner | no negative slack | 14.76 and 0.136 ns (one run) | | | routed logic, flow |
+| flow setup and hold slack, slow corner | no negative slack | 12.24 and 0.152 ns (one run) | | | routed logic, flow |
+| flow setup and hold slack, fast corner | no negative slack | 14.71 and 0.101 ns (one run) | | | routed logic, flow |
 | mismatch_spread (stretch) | 3 sigma within 5% | 3.2% (30 samples) | | | extracted leaves, midscale |
 | resolution (stretch) | at least 9 bits | 11.40 | 11.10 | 11.72 | model, from its noise estimate |
 | wake_overshoot (project row) | at most 100 mV | 50.8 | 46.0 | 54.4 | extracted leaves, startup |
@@ -44,6 +44,7 @@ The figures below come from the CI run of 2026-12-25 in a fresh clone at commit 
 | trimmed_error (project row, 64 us, trimmed at the corner) | at most 3% of span | 1.17 | 1.83 | 2.17 | extracted leaves and RTL, trim |
 | trimmed_error_16us (project row, same codes) | at most 3% of span | 1.33 | 2.17 | 2.33 | extracted leaves and RTL, trim |
 | trim_arithmetic (project row, RTL against tools/trim.py) | 0 | 0 | 0 | 0 | RTL, trim |
+| continuous_sum (project row, second and third of three back-to-back 16 us counts against the CLKOSC cycles, 1.0 V) | at most 1 count | 0 (265 + 265 against 530) | | | extracted leaves and RTL in d_cosim, continuous |
 | trim_drift_mv (tester's 27 C trim read at the corner, no row) | goal 18 mV, pending | 7 | 67 | 110 | extracted leaves and RTL, trim |
 | field_error_mv (after a one-point offset update, no row) | | 12 | 23 | 47 | extracted leaves and RTL, trim |
 
@@ -68,7 +69,7 @@ The drawn blocks have their own configurations, and both end in SIGNOFF PASS in 
 
 In the earlier CI run at a5dc568 the frontend configuration ended in SIGNOFF FAIL, because signoff refused the mux's path difference of a few uV as not printed in mV. The bench now declares the figure as printed (commit d792157).
 
-All six planted faults were caught in that run: the clamps drawn without their deep n-well fail LVS of osc_core (core configuration); the SELF wire of input_mux drawn onto the VIN gate fails LVS of input_mux (frontend configuration); in the converter configuration the enable delay without its MOS capacitor fails wake_overshoot, R1 entered as ten segments in place of eight in schematic and layout fails f_high, a counter that wraps at 4095 fails logic_bench, and a trim that scales the 16 us count by 2 instead of 4 fails logic_bench. `signoff run signoff/converter.toml` ends in SIGNOFF PASS: every row is met at every corner and every fault is caught. What is still open is listed in signoff/pending, which CI prints: the drift of a part trimmed only on the tester (7, 67 and 110 mV at tt, ss_cold and ff_hot against a goal of 18 mV), and the conversion bench's time, at the edge of its budget of 4 minutes a corner alone (doc/notes/conversion-bench-step.md). Neither has a row of the sign-off, so signoff does not judge them. CI took 614 s of wall time on an 8-core machine in that run; signoff's spec item of the converter took 384 s and its faults 188 s, with the benches side by side. The CPU time of the whole run was not measured. From the benches' times alone at tt (doc/notes/extracted-fingers-folded.md), the three corners, the 30 mismatch samples, the model, flow and logic benches and the faults come to an estimated 45 to 50 core-minutes.
+All seven planted faults were caught in that run: the clamps drawn without their deep n-well fail LVS of osc_core (core configuration); the SELF wire of input_mux drawn onto the VIN gate fails LVS of input_mux (frontend configuration); in the converter configuration the enable delay without its MOS capacitor fails wake_overshoot, R1 entered as ten segments in place of eight in schematic and layout fails f_high, a counter that wraps at 4095 fails logic_bench, a trim that scales the 16 us count by 2 instead of 4 fails logic_bench, and a continuous-mode counter cleared at each boundary, so that every count is one short, fails logic_bench. `signoff run signoff/converter.toml` ends in SIGNOFF PASS: every row is met at every corner and every fault is caught. What is still open is listed in signoff/pending, which CI prints: the drift of a part trimmed only on the tester (7, 67 and 110 mV at tt, ss_cold and ff_hot against a goal of 18 mV), the conversion bench's time, at the edge of its budget of 4 minutes a corner alone (doc/notes/conversion-bench-step.md), and the continuous bench's 180 s of CPU at tt, at the edge of its 3 minutes. None has a row of the sign-off, so signoff does not judge them. CI took 791 s of wall time on an 8-core machine in that run; signoff's spec item of the converter took 465 s and its faults 274 s, with the benches side by side. The CPU time of that run was not measured: the line that .ci/run added for it printed 0.0, because the shell's `times` ran in a pipeline's subshell, and it was mended after the run. From the benches' times alone at tt (doc/notes/extracted-fingers-folded.md), the three corners, the 30 mismatch samples, the model, flow, logic and continuous benches and the faults come to an estimated 48 to 53 core-minutes, at or over the plan's 50.
 
 The model's own figures, printed by the model bench in the same run under names that say they are the model's and held to no limit:
 
@@ -141,9 +142,9 @@ The plots are drawn by `python3 tools/plot.py build/signoff/converter/spec doc/i
 
 The model (model/) computes f = 1/(4 C dVeff / I + 2 t_d), the two ramps of the timing capacitor and two switchings, with every term from a short block simulation of the same netlists at the same corner and supply: the tail current I with the oscillator's sources and drains held on one level, the fold of the capacitor voltage dVeff from a sweep of the current forced across it, C from an AC probe between S1 and S2, and the switching delay t_d from one transient per input that starts half way up a ramp and runs through three switchings, of which the second and third count, since they come after a full ramp with the drains still settling as in the oscillator (doc/notes/model-switching-history.md). It gives the frequency at any input, INL over the seven points and 31 points 20 mV apart, the supply sensitivity, the counts per window and, from `.noise` runs of the tail current and of the capacitor voltage at its fold, an estimate of the period jitter and of the count noise. That noise is only an estimate: ngspice has no periodic noise analysis and its devices make no noise in transient. `python3 -m model.bench` is the model bench; it also simulates the whole vco at 0.7, 1.0 and 1.3 V with the midscale bench's deck and prints the model's error against each (model_low_agreement, model_agreement and model_high_agreement, each at most 3%). tests/test_model.py checks the model's arithmetic on known answers and its refusal of missing or garbled block results.
 
-The logic bench (benches/logic/) runs conv_ctrl in Icarus with the oscillator at the model's frequencies for 0.7, 1.0 and 1.3 V at tt, and checks COUNT against the frequency times the window in 46 cases: the three windows at three inputs, saturation at 4095, a dead oscillator and one that stops or slows inside the window, slow oscillators, TM and WSEL changed inside the window and after DONE with a slow or stalled clock, EN glitches, and TP in and out of test mode. Twenty of them load trim codes: the gain at 0 and test mode give the raw count, the three windows at three inputs and two worked answers give the expected millivolts, a negative offset, results held at 0 and 4095, a raw 0 and 4095 passed through, and codes changed inside the window, where COUNT must use the codes latched at its opening. A trimmed DONE may come at most 5 us after an untrimmed one. A separate test checks every output for unknown bits after reset. A failing case is printed as a miss and counted in logic_bench.
+The logic bench (benches/logic/) runs conv_ctrl in Icarus with the oscillator at the model's frequencies for 0.7, 1.0 and 1.3 V at tt, and checks COUNT against the frequency times the window in 69 cases: the three windows at three inputs, saturation at 4095, a dead oscillator and one that stops or slows inside the window, slow oscillators, TM and WSEL changed inside the window and after DONE with a slow or stalled clock, EN glitches, and TP in and out of test mode. Twenty of them load trim codes: the gain at 0 and test mode give the raw count, the three windows at three inputs and two worked answers give the expected millivolts, a negative offset, results held at 0 and 4095, a raw 0 and 4095 passed through, and codes changed inside the window, where COUNT must use the codes latched at its opening. A trimmed DONE may come at most 5 us after an untrimmed one. Twenty-four cases run the continuous mode. At a rate that leaves 0.3 of a cycle in each 16 us window, 20 back-to-back windows at eight start phases keep the running sum of counts within one count of the oscillator's edges at every window, while 16 single conversions at the same rate repeat one fixed count at each phase. Other cases run past 4096 periods and through an over-range window, trim every count, stop the oscillator, change CONT, TM, WSEL and EN inside a window, and poll COUNT and SEQ as a host would, once a window and too slowly. In every CONT case COUNT must never change without a step of SEQ. A separate test checks every output, SEQ included, for unknown bits after reset. A failing case is printed as a miss and counted in logic_bench.
 
-The flow (flow/run.py, flow/config.mk, flow/constraint.sdc) takes conv_ctrl through the kit's stock OpenROAD flow on sky130_fd_sc_hd with REFCLK at 250 ns and CLKOSC at 20 ns (30% over the 38.6 MHz that the oscillator reaches at ff_hot), the two clocks asynchronous, and times the routed design at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate. Both corners are timed on one nominal parasitic extraction. `make flow` runs it outside CI; the picture below is of the routed conv_ctrl with the trim (792 cells, 145.8 x 145.8 um), drawn by `python3 tools/layout_png.py` from the 6_final.gds of a `signoff sim signoff/converter.toml flow` run of 2026-12-25 outside CI. The trim's shift-and-add multiply took the logic from 299 to 792 cells, where a one-cycle multiply had taken it to 1374.
+The flow (flow/run.py, flow/config.mk, flow/constraint.sdc) takes conv_ctrl through the kit's stock OpenROAD flow on sky130_fd_sc_hd with REFCLK at 250 ns and CLKOSC at 20 ns (30% over the 38.6 MHz that the oscillator reaches at ff_hot), the two clocks asynchronous, and times the routed design at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate. Both corners are timed on one nominal parasitic extraction. `make flow` runs it outside CI; the picture below is of the routed conv_ctrl with the trim and the continuous mode (1235 cells, 170.7 x 170.7 um), drawn by `python3 tools/layout_png.py` from the 6_final.gds of a `signoff sim signoff/converter.toml flow` run of 2026-12-25 outside CI. The trim's shift-and-add multiply took the logic from 299 to 792 cells, where a one-cycle multiply had taken it to 1374, and the continuous mode's 14-bit counter, its sample and the last sample, their synchronisers and the subtraction took it to 1235.
 
 ![conv_ctrl routed](doc/img/conv_ctrl_layout.png)
 

@@ -39,7 +39,7 @@ Every figure below was simulated at three corners: tt (typical devices, 1.8 V, 2
 
 ## Conversion
 
-A conversion starts when EN rises. The conversion control waits for 8 oscillator cycles and at least 3 REFCLK cycles, so that no window opens before the oscillator has settled, then opens the window for 64, 128 or 256 REFCLK cycles. The window gates a 12-bit counter in the oscillator's clock domain. Once the gate has come back to the REFCLK domain low, the count is copied into COUNT and DONE rises. COUNT and DONE hold until EN falls or TM or WSEL changes.
+A conversion starts when EN rises. The conversion control waits for 8 oscillator cycles and at least 3 REFCLK cycles, so that no window opens before the oscillator has settled, then opens the window for 64, 128 or 256 REFCLK cycles. The window gates a 12-bit counter in the oscillator's clock domain. Once the gate has come back to the REFCLK domain low, the count is copied into COUNT and DONE rises. COUNT and DONE hold until EN falls or TM, WSEL or CONT changes.
 
 ```
             _______________________________________________________________________
@@ -54,7 +54,7 @@ DONE   _________________________________________________________________________
 COUNT  ==== 0 ==========================================================================X= N ==
 ```
 
-The count is the oscillator frequency times the window to within 2 counts (conversion rows below). COUNT is 0 with DONE high when the oscillator gave no ready flag within 32 REFCLK cycles of the wake wait, or its gate did not return within 16 REFCLK cycles of the window's end, so a host never waits for ever. A change of TM or WSEL while EN is high lowers DONE at once and starts a fresh conversion, and a count never spans two windows. DONE rises 1.0 us after the window closes for a raw count and 4.5 us after it when the count is trimmed (logic bench, RTL).
+The count is the oscillator frequency times the window to within 2 counts (conversion rows below). COUNT is 0 with DONE high when the oscillator gave no ready flag within 32 REFCLK cycles of the wake wait, or its gate did not return within 16 REFCLK cycles of the window's end, so a host never waits for ever. A change of TM, WSEL or CONT while EN is high lowers DONE at once and starts a fresh conversion, and a count never spans two windows. DONE rises 1.0 us after the window closes for a raw count and 4.5 us after it when the count is trimmed (logic bench, RTL).
 
 ## Continuous mode
 
@@ -79,7 +79,7 @@ CONT is latched with TM and WSEL, and a change of CONT while EN is high restarts
 
 ### Resolution of averaged counts
 
-The logic bench (conv_ctrl in Icarus, LOGIC_RUN) counts an oscillator at 16.644 MHz, the model's frequency at 1.0 V and tt moved so that a 16 us window holds 266.30 cycles, at eight start phases against REFCLK.
+The logic bench (conv_ctrl in Icarus, CI at 9a9d80b) counts an oscillator at 16.644 MHz, the model's frequency at 1.0 V and tt moved so that a 16 us window holds 266.30 cycles, at eight start phases against REFCLK.
 
 | Mean of 16 counts, 16 us windows | Error against f x window |
 |---|---|
@@ -90,15 +90,15 @@ A count at 16 us is about 2.2 mV at tt (the transfer bench's 1.3 V and 0.7 V cou
 
 ### Transistor run
 
-The continuous bench simulates the whole converter at tt with the logic in d_cosim for three back-to-back 16 us windows at 1.0 V. RUN_CONT_FIGURES
+The continuous bench simulates the whole converter at tt with the logic in d_cosim for three back-to-back 16 us windows at 1.0 V. The counts are 264, 265 and 265, and the second and third sum to exactly the 530 CLKOSC cycles counted over the same two windows (row continuous_sum, 0 counts against at most 1). Each COUNT came 1.0 us after its boundary (continuous bench, extracted leaves, CI at 9a9d80b). The bench costs about 3 minutes of CPU, so it runs at tt only, and the checks over 16 or more windows at eight start phases are the logic bench's.
 
 ### Energy per count
 
-The analog chain draws 205 uA from VDDA at 1.3 V input and tt (power bench, CI at a53f9ff), the most over the input range. In continuous mode each 16 us count therefore costs 1.8 V x 205 uA x 16 us = 5.9 nJ, and a 64 us count 23.6 nJ. A single 16 us conversion keeps EN high for about 18 us (the window opens about 1.0 us after EN, and DONE follows its close by 1.0 us), 6.6 nJ. The conversion control's VDDD energy is not in these figures, because the logic runs in d_cosim without supply current.
+The analog chain draws 205 uA from VDDA at 1.3 V input and tt (power bench, CI at 9a9d80b), the most over the input range. In continuous mode each 16 us count therefore costs 1.8 V x 205 uA x 16 us = 5.9 nJ, and a 64 us count 23.6 nJ. A single 16 us conversion keeps EN high for about 18 us (the window opens about 1.0 us after EN, and DONE follows its close by 1.0 us), 6.7 nJ. The conversion control's VDDD energy is not in these figures, because the logic runs in d_cosim without supply current.
 
 ## Trim
 
-The raw count of one input spreads by about ±40% over process and temperature: at 1.0 V a 16 us count is 180 at ss_cold, 264 at tt and 406 at ff_hot (conversion bench, CI at a53f9ff). The trim maps each part's count onto its input in millivolts with two codes, which the tester finds from two test-mode conversions and the host keeps in its trim register.
+The raw count of one input spreads by about ±40% over process and temperature: at 1.0 V a 16 us count is 180 at ss_cold, 264 at tt and 406 at ff_hot (conversion bench, CI at 9a9d80b). The trim maps each part's count onto its input in millivolts with two codes, which the tester finds from two test-mode conversions and the host keeps in its trim register.
 
 With TRIM_GAIN not 0 and TM low, conv_ctrl corrects the count N of a 16, 32 or 64 us window before DONE rises:
 
@@ -112,7 +112,7 @@ The trim points are fixed at V_A = 0.780 V and V_B = 1.230 V for every part. Tha
 
 ### Trimmed accuracy
 
-The trim bench takes the oscillator's frequencies from the transistors (every analog leaf extracted) and counts and corrects them with conv_ctrl in Icarus, every conversion at eight start phases of the oscillator against REFCLK, with the worst kept. Each figure below is the worst error |COUNT - VIN| over the seven inputs 0.7 to 1.3 V (CI at a53f9ff, named under Characteristics).
+The trim bench takes the oscillator's frequencies from the transistors (every analog leaf extracted) and counts and corrects them with conv_ctrl in Icarus, every conversion at eight start phases of the oscillator against REFCLK, with the worst kept. Each figure below is the worst error |COUNT - VIN| over the seven inputs 0.7 to 1.3 V (CI at 9a9d80b, named under Characteristics).
 
 | Trim | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -134,52 +134,53 @@ A host that can put two known voltages on VFORCE takes the drift out by repeatin
 3. Work out the codes with the tester's arithmetic (step 12 of the tester procedure). `python3 tools/trim.py field N_A N_B` does this and checks the counts and codes against the field ranges: N_A 390 to 1190, N_B 925 to 2480, 0.34 to 0.84 mV a count and 310 to 510 mV. These are the trim bench's figures at the three corners' own temperatures and supplies, widened as the tester's are. The tester's ranges would refuse a good part at -20 C or 85 C. A count of 0 or 4095, or N_B not above N_A, points to a broken part or a wrong VFORCE, and the host keeps its old codes.
 4. With EN low, load the new codes, set TM low and convert as usual.
 
-The retrim holds for as long as the temperature and supply stay where it was done. Its accuracy is that of the trimmed_error rows in the table above, which trim each corner at its own conditions: at most 7, 11 and 13 mV at tt, ss_cold and ff_hot with 64 us windows, against 7, 67 and 110 mV for a part trimmed only on the tester (RUN_TRIM).
+The retrim holds for as long as the temperature and supply stay where it was done. Its accuracy is that of the trimmed_error rows in the table above, which trim each corner at its own conditions: at most 7, 11 and 13 mV at tt, ss_cold and ff_hot with 64 us windows, against 7, 67 and 110 mV for a part trimmed only on the tester (trim bench, CI at 9a9d80b).
 
 The one-point update takes one test-mode conversion of 1.000 V on VFORCE (64 us) and moves TRIM_OFFSET so that it reads 1000 mV (`field_offset` in tools/trim.py). It takes out most of the offset's drift, but it keeps the gain of 27 C, which was 6.6% off at ff_hot in the CI run at 4ba51eb, and it shifts the whole line by the trim line's own bow at 1.0 V (-5 to -13 mV), which then shows at both ends. At tt, where nothing drifted, it turns 7 mV into 12 mV, so it is worth doing only where a two-point retrim cannot be done.
 
 ## Characteristics
 
-Every figure in this section comes from one CI run, `.ci/run` on 2026-12-25 in a fresh clone at commit a53f9ff, "README and datasheet from the CI run at a5dc568 on the fully drawn chain" (the run named "CI at a53f9ff" below; an earlier run at a5dc568 gave the same figures), through `signoff run signoff/converter.toml`. The table is generated by `python3 tools/datasheet_table.py build/signoff/converter/spec/values.csv "CI at a53f9ff"` from that run; it is not typed by hand.
+Every figure in this section comes from one CI run, `.ci/run` on 2026-12-25 in a fresh clone at commit 9a9d80b, "Continuous mode: conv_ctrl with CONT and SEQ, ..." (the run named "CI at 9a9d80b" below), through `signoff run signoff/converter.toml`. The table is generated by `python3 tools/datasheet_table.py build/signoff/converter/spec/values.csv "CI at 9a9d80b"` from that run; it is not typed by hand. Every other figure is the same as in the CI run at a53f9ff, before the continuous mode, to the digits that the README gave for that run. The test pin's error (0.00079% then) and the flow's slack moved, since the logic changed.
 
 Sources: **extracted leaves** means a transistor-level ngspice run in which every analog leaf is the drawn layout as extracted by Magic, with each device's fingers folded into one instance (layout/well_junction.py): input_mux, vi_converter, and the core (osc_core, tail_mirror and shaper with their wiring) with the clamp wells' junction added. Only the logic's first gate (a sky130_fd_sc_hd__clkbuf_1) is simulated from the kit's SPICE netlist, which is why signoff's own table calls these rows "met on the schematic". **model** means the Python model in model/, built from block simulations of the same netlists at the same corner. **RTL** means conv_ctrl in Icarus. **extracted leaves and RTL** means the trim bench: frequencies from transistor runs as for the extracted leaves, counted and corrected by conv_ctrl in Icarus. **routed logic** means conv_ctrl after the stock OpenROAD flow, timed at the Liberty corners ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate. Min and Max are over the three corners; a row that the specification states at the typical corner says "tt only", and a bench that runs once with no corners says "one run".
 
 | Row | Limit | Unit | Min | Typical (tt) | Max | Source | Bench, run |
 |---|---|---|---|---|---|---|---|
-| f_high | at least 16 | MHz | 17.55 | 25.2 | 38.52 | extracted leaves | transfer, CI at a53f9ff |
-| f_ratio | at least 2.5 |  | 2.746 | 2.964 | 3.299 | extracted leaves | transfer, CI at a53f9ff |
-| linearity | at most 3 | % of span | 1.135 | 1.135 | 2.3 | extracted leaves | transfer, CI at a53f9ff |
-| input_headroom | at least 150 | mV | 307.7 | 619.8 | 945.7 | extracted leaves | transfer, CI at a53f9ff |
-| settle | at most 500 | ns | 112.9 | 150.4 | 210.3 | extracted leaves | startup, CI at a53f9ff |
-| supply_shift | at most 4 | % | 0.9733 | 1.296 | 1.731 | extracted leaves | supply, CI at a53f9ff |
-| active_current | at most 450 | uA |  | 205.1 (tt only) |  | extracted leaves | power, CI at a53f9ff |
-| powerdown_current | at most 1 | uA | 6.3e-05 | 0.0008 | 0.1187 | extracted leaves | power, CI at a53f9ff |
-| test_pin | at most 0.5 | % |  | 0.00079 (tt only) |  | extracted leaves | testmode, CI at a53f9ff |
-| conversion_typical | at most 2 | LSB |  | 0.6421 (tt only) |  | extracted leaves | conversion, CI at a53f9ff |
-| conversion | at most 2 | LSB | 0.1043 | 0.6421 | 0.6421 | extracted leaves | conversion, CI at a53f9ff |
-| count_rises | at least 1 | LSB | 95 | 128 | 182 | extracted leaves | conversion, CI at a53f9ff |
-| window_after_settle | at least 0 | ns | 885.3 | 886.8 | 1097 | extracted leaves | conversion, CI at a53f9ff |
-| model_agreement | at most 3 | % | 0.4502 | 0.565 | 0.6565 | model | model, CI at a53f9ff |
-| logic_bench | at most 0 |  |  | 0 (one run) |  | RTL | logic, CI at a53f9ff |
-| logic_reset | at most 0 |  |  | 0 (one run) |  | RTL | logic, CI at a53f9ff |
-| flow_violations | at most 0 |  |  | 0 (one run) |  | routed logic | flow, CI at a53f9ff |
-| flow_setup_slow | at least 0 | ns |  | 12.42 (one run) |  | routed logic | flow, CI at a53f9ff |
-| flow_hold_slow | at least 0 | ns |  | 0.2552 (one run) |  | routed logic | flow, CI at a53f9ff |
-| flow_setup_fast | at least 0 | ns |  | 14.76 (one run) |  | routed logic | flow, CI at a53f9ff |
-| flow_hold_fast | at least 0 | ns |  | 0.1363 (one run) |  | routed logic | flow, CI at a53f9ff |
-| mismatch_spread (stretch) | at most 0.0166667 |  |  | 0.01069 |  | extracted leaves | midscale, CI at a53f9ff |
-| resolution (stretch) | at least 9 | bits | 11.1 | 11.4 | 11.72 | model | model, CI at a53f9ff |
-| wake_overshoot | at most 100 | mV | 46.05 | 50.79 | 54.43 | extracted leaves | startup, CI at a53f9ff |
-| restart_settle | at most 500 | ns | 137.6 | 242.5 | 373.9 | extracted leaves | restart, CI at a53f9ff |
-| model_low_agreement | at most 3 | % | 0.6612 | 0.7626 | 0.8656 | model | model, CI at a53f9ff |
-| model_high_agreement | at most 3 | % | 0.1237 | 0.5221 | 0.6925 | model | model, CI at a53f9ff |
-| trimmed_error | at most 3 | % of span | 1.167 | 1.167 | 2.167 | extracted leaves and RTL | trim, CI at a53f9ff |
-| trimmed_error_16us | at most 3 | % of span | 1.333 | 1.333 | 2.333 | extracted leaves and RTL | trim, CI at a53f9ff |
-| trim_arithmetic | at most 0 |  | 0 | 0 | 0 | extracted leaves and RTL | trim, CI at a53f9ff |
+| f_high | at least 16 | MHz | 17.55 | 25.2 | 38.52 | extracted leaves | transfer, CI at 9a9d80b |
+| f_ratio | at least 2.5 |  | 2.746 | 2.964 | 3.299 | extracted leaves | transfer, CI at 9a9d80b |
+| linearity | at most 3 | % of span | 1.135 | 1.135 | 2.3 | extracted leaves | transfer, CI at 9a9d80b |
+| input_headroom | at least 150 | mV | 307.7 | 619.8 | 945.7 | extracted leaves | transfer, CI at 9a9d80b |
+| settle | at most 500 | ns | 112.9 | 150.4 | 210.3 | extracted leaves | startup, CI at 9a9d80b |
+| supply_shift | at most 4 | % | 0.9733 | 1.296 | 1.731 | extracted leaves | supply, CI at 9a9d80b |
+| active_current | at most 450 | uA |  | 205.1 (tt only) |  | extracted leaves | power, CI at 9a9d80b |
+| powerdown_current | at most 1 | uA | 6.3e-05 | 0.0008 | 0.1187 | extracted leaves | power, CI at 9a9d80b |
+| test_pin | at most 0.5 | % |  | 5.9e-05 (tt only) |  | extracted leaves | testmode, CI at 9a9d80b |
+| conversion_typical | at most 2 | LSB |  | 0.6421 (tt only) |  | extracted leaves | conversion, CI at 9a9d80b |
+| conversion | at most 2 | LSB | 0.1043 | 0.6421 | 0.6421 | extracted leaves | conversion, CI at 9a9d80b |
+| count_rises | at least 1 | LSB | 95 | 128 | 182 | extracted leaves | conversion, CI at 9a9d80b |
+| window_after_settle | at least 0 | ns | 885.3 | 886.8 | 1097 | extracted leaves | conversion, CI at 9a9d80b |
+| model_agreement | at most 3 | % | 0.4502 | 0.565 | 0.6565 | model | model, CI at 9a9d80b |
+| logic_bench | at most 0 |  |  | 0 (one run) |  | RTL | logic, CI at 9a9d80b |
+| logic_reset | at most 0 |  |  | 0 (one run) |  | RTL | logic, CI at 9a9d80b |
+| flow_violations | at most 0 |  |  | 0 (one run) |  | routed logic | flow, CI at 9a9d80b |
+| flow_setup_slow | at least 0 | ns |  | 12.24 (one run) |  | routed logic | flow, CI at 9a9d80b |
+| flow_hold_slow | at least 0 | ns |  | 0.1515 (one run) |  | routed logic | flow, CI at 9a9d80b |
+| flow_setup_fast | at least 0 | ns |  | 14.71 (one run) |  | routed logic | flow, CI at 9a9d80b |
+| flow_hold_fast | at least 0 | ns |  | 0.1014 (one run) |  | routed logic | flow, CI at 9a9d80b |
+| mismatch_spread (stretch) | at most 0.0166667 |  |  | 0.01069 |  | extracted leaves | midscale, CI at 9a9d80b |
+| resolution (stretch) | at least 9 | bits | 11.1 | 11.4 | 11.72 | model | model, CI at 9a9d80b |
+| wake_overshoot | at most 100 | mV | 46.05 | 50.79 | 54.43 | extracted leaves | startup, CI at 9a9d80b |
+| restart_settle | at most 500 | ns | 137.6 | 242.5 | 373.9 | extracted leaves | restart, CI at 9a9d80b |
+| model_low_agreement | at most 3 | % | 0.6612 | 0.7626 | 0.8656 | model | model, CI at 9a9d80b |
+| model_high_agreement | at most 3 | % | 0.1237 | 0.5221 | 0.6925 | model | model, CI at 9a9d80b |
+| trimmed_error | at most 3 | % of span | 1.167 | 1.167 | 2.167 | extracted leaves and RTL | trim, CI at 9a9d80b |
+| trimmed_error_16us | at most 3 | % of span | 1.333 | 1.333 | 2.333 | extracted leaves and RTL | trim, CI at 9a9d80b |
+| continuous_sum | at most 1 | counts |  | 0 (tt only) |  | extracted leaves | continuous, CI at 9a9d80b |
+| trim_arithmetic | at most 0 |  | 0 | 0 | 0 | extracted leaves and RTL | trim, CI at 9a9d80b |
 
 The mismatch row is sigma over mean of the 1.0 V-input frequency over 30 fixed-seed samples at tt; its limit, 0.0167, is 5% for 3 sigma. The resolution row rests on the model's noise estimate (see Curves) and is a stretch figure.
 
-The conversion bench reads these counts for 16 us windows (extracted leaves, CI at a53f9ff):
+The conversion bench reads these counts for 16 us windows (extracted leaves, CI at 9a9d80b):
 
 | Input | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -252,10 +253,11 @@ The ranges of steps 11 and 12 come from the trim bench's test-mode counts at the
 
 ## Pending
 
-`signoff run signoff/converter.toml` ends in SIGNOFF PASS in the CI run named above: every row of the table is met and its four planted faults are caught, among them R1 of the V-I converter entered as ten segments in place of eight in schematic and layout, which fails f_high. `signoff run signoff/core.toml` ends in SIGNOFF PASS in the same run, with its layout fault caught. `signoff run signoff/frontend.toml`, the drawn input mux and V-I converter, ends in SIGNOFF PASS in the same run, with its DRC, LVS, rows and planted wiring slip. Two items stand on signoff/pending, both the project's own, which no sign-off row measures:
+`signoff run signoff/converter.toml` ends in SIGNOFF PASS in the CI run named above: every row of the table is met and its five planted faults are caught, among them R1 of the V-I converter entered as ten segments in place of eight in schematic and layout, which fails f_high, and a continuous-mode counter cleared at each boundary, which fails logic_bench. `signoff run signoff/core.toml` ends in SIGNOFF PASS in the same run, with its layout fault caught. `signoff run signoff/frontend.toml`, the drawn input mux and V-I converter, ends in SIGNOFF PASS in the same run, with its DRC, LVS, rows and planted wiring slip. Three items stand on signoff/pending, all the project's own, which no sign-off row measures:
 
 - **Drift after the tester's trim.** A part trimmed at 27 C and 1.8 V reads up to 67 mV low at ss_cold and 110 mV high at ff_hot (trim_drift_mv, Trimmed accuracy above), against a goal of 18 mV. A two-point retrim where the part is used meets the trimmed-error rows.
 - **Conversion bench time.** With the extracted fingers folded, the conversion bench takes 4.0 minutes alone at ff_hot and 3.6 at tt, at the edge of its budget of 4 minutes a corner (doc/notes/conversion-bench-step.md).
+- **Continuous bench time.** The three back-to-back windows take 180 s of ngspice CPU at tt, at the edge of the 3 minutes that the plan gives every bench other than the conversion, model and trim benches.
 
 Limits of what was run, written down so that none is taken for more than it is:
 
@@ -263,5 +265,6 @@ Limits of what was run, written down so that none is taken for more than it is:
 - The crossings (doc/crossings.md) and the wake-up over mismatch (`make wake-mismatch`) run outside CI; their last figures are in the README.
 - The jitter and resolution figures are estimates from `.noise` at the blocks' operating points: ngspice has no periodic noise analysis and its devices are silent in transient.
 - The flow times both Liberty corners on one nominal parasitic extraction, and no Liberty view reaches 1.98 V; the 5% derate is left to cover the last 30 mV.
+- The continuous mode runs on transistors at tt and 1.0 V only, for three windows. Its checks at other rates, over 16 or more windows and eight start phases, run on the RTL with an ideal clock. No simulation of the project models metastability, so a sample taken without its two synchroniser flip-flops would pass every bench (doc/design_review.rst, Review of the modes plan).
 - The conversion rows are checked at 0.7, 1.0 and 1.3 V only; the counts in between come from the transfer curve and the model.
 - The trim bench counts ideal clocks at the transistors' settled frequencies, so the oscillator's wake, its noise and any drift within a window are not in the trimmed figures, and the tester's ranges rest on three process corners at 27 C; the crossings were not run at 27 C.
