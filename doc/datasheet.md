@@ -253,11 +253,12 @@ The ranges of steps 11 and 12 come from the trim bench's test-mode counts at the
 
 ## Pending
 
-`signoff run signoff/converter.toml` ends in SIGNOFF PASS in the CI run named above: every row of the table is met and its five planted faults are caught, among them R1 of the V-I converter entered as ten segments in place of eight in schematic and layout, which fails f_high, and a continuous-mode counter cleared at each boundary, which fails logic_bench. `signoff run signoff/core.toml` ends in SIGNOFF PASS in the same run, with its layout fault caught. `signoff run signoff/frontend.toml`, the drawn input mux and V-I converter, ends in SIGNOFF PASS in the same run, with its DRC, LVS, rows and planted wiring slip. Three items stand on signoff/pending, all the project's own, which no sign-off row measures:
+`signoff run signoff/converter.toml` ends in SIGNOFF PASS in the CI run named above: every row of the table is met and its five planted faults are caught, among them R1 of the V-I converter entered as ten segments in place of eight in schematic and layout, which fails f_high, and a continuous-mode counter cleared at each boundary, which fails logic_bench. `signoff run signoff/core.toml` ends in SIGNOFF PASS in the same run, with its layout fault caught. `signoff run signoff/frontend.toml`, the drawn input mux and V-I converter, ends in SIGNOFF PASS in the same run, with its DRC, LVS, rows and planted wiring slip. Four items stand on signoff/pending, all the project's own, which no sign-off row measures:
 
 - **Drift after the tester's trim.** A part trimmed at 27 C and 1.8 V reads up to 67 mV low at ss_cold and 110 mV high at ff_hot (trim_drift_mv, Trimmed accuracy above), against a goal of 18 mV. A two-point retrim where the part is used meets the trimmed-error rows.
 - **Conversion bench time.** With the extracted fingers folded, the conversion bench takes 4.0 minutes alone at ff_hot and 3.6 at tt, at the edge of its budget of 4 minutes a corner (doc/notes/conversion-bench-step.md).
 - **Continuous bench time.** The three back-to-back windows take 180 s of ngspice CPU at tt, at the edge of the 3 minutes that the plan gives every bench other than the conversion, model and trim benches.
+- **CI CPU time.** The whole of `.ci/run` took 55.4 core-minutes of CPU in the CI run at 3323c1c, the build, the tests and the flow included, over the plan's 50 core-minutes in all.
 
 Limits of what was run, written down so that none is taken for more than it is:
 
