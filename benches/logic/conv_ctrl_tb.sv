@@ -1293,13 +1293,14 @@ module conv_ctrl_tb;
         t_change = $realtime;
     endtask
 
-    // single conversion, CONT raised in its window: the conversion restarts as back-to-back windows
-    task automatic cont_raised_in_window(input real hz);
+    // A change in the window restarts the conversion as back-to-back windows: CONT raised in a
+    // single conversion, or TM lowered in test mode with CONT already high.
+    task automatic restart_into_cont(input string name, input real hz, input logic tm, input int counts);
         bit      seen;
         realtime t_change;
-        begin_case("cont_raised_mid_window");
+        begin_case(name);
         power_down;
-        wake(1'b0, 2'b00, hz);
+        wake_at(tm, tm, 2'b00, hz, SETTLE_DELAY);
         wait_window(40, seen);
         if (!seen) miss("WINDOW never opened");
         wait_cycles(32);
@@ -1309,10 +1310,10 @@ module conv_ctrl_tb;
         check_restart(t_change, 1'b0);
         watch_start(2'b00, 16'd0, 12'd0);
         watch_wait_open(64, seen);
-        watch_until(6);
+        watch_until(counts);
         if (case_miss == "")
-            case_note = $sformatf("WINDOW fell %0.0f ns after the change, then 6 counts, running sum off the edges by at most %0d",
-                                  t_window_fall - t_change, watch_worst);
+            case_note = $sformatf("WINDOW fell %0.0f ns after the change, then %0d counts, running sum off the edges by at most %0d",
+                                  t_window_fall - t_change, counts, watch_worst);
         end_case;
     endtask
 
@@ -1380,29 +1381,6 @@ module conv_ctrl_tb;
         if (case_miss == "") case_note = {case_note, ", one raw test-mode conversion after 2 counts"};
         power_down;
         load_codes(16'd0, 12'd0);
-        end_case;
-    endtask
-
-    // test mode with CONT high, TM lowered in the window: back-to-back windows follow
-    task automatic cont_tm_lowered_in_window(input real hz);
-        bit      seen;
-        realtime t_change;
-        begin_case("cont_tm_lowered_mid_window");
-        power_down;
-        wake_at(1'b1, 1'b1, 2'b00, hz, SETTLE_DELAY);
-        wait_window(40, seen);
-        if (!seen) miss("WINDOW never opened");
-        wait_cycles(32);
-        window_falls = 0;
-        change_inputs(1'b0, 1'b1, 2'b00, t_change);
-        wait_cycles(4);
-        check_restart(t_change, 1'b0);
-        watch_start(2'b00, 16'd0, 12'd0);
-        watch_wait_open(64, seen);
-        watch_until(5);
-        if (case_miss == "")
-            case_note = $sformatf("WINDOW fell %0.0f ns after the change, then 5 counts, running sum off the edges by at most %0d",
-                                  t_window_fall - t_change, watch_worst);
         end_case;
     endtask
 
@@ -1634,10 +1612,10 @@ module conv_ctrl_tb;
         cont_oscillator_stops("cont_oscillator_stops_after_boundary", f_cont, 40.0, 2.5, 16'd0, 12'd0);
         cont_oscillator_stops("cont_trim_oscillator_stops", f_cont, 32 * REFCLK_PERIOD, 2.0, PART_GAIN, PART_OFFSET);
 
-        cont_raised_in_window(f_cont);
+        restart_into_cont("cont_raised_mid_window", f_cont, 1'b0, 6);
         cont_lowered_in_window(f_cont);
         cont_tm_raised_in_window(f_cont);
-        cont_tm_lowered_in_window(f_cont);
+        restart_into_cont("cont_tm_lowered_mid_window", f_cont, 1'b1, 5);
         cont_wsel_changed_in_window(f_cont);
         cont_en_glitch_in_window(f_cont);
         cont_in_test_mode(f_cont);
