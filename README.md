@@ -69,7 +69,7 @@ The drawn blocks have their own configurations, and both end in SIGNOFF PASS in 
 
 In the earlier CI run at a5dc568 the frontend configuration ended in SIGNOFF FAIL, because signoff refused the mux's path difference of a few uV as not printed in mV. The bench now declares the figure as printed (commit d792157).
 
-All seven planted faults were caught in that run: the clamps drawn without their deep n-well fail LVS of osc_core (core configuration); the SELF wire of input_mux drawn onto the VIN gate fails LVS of input_mux (frontend configuration); in the converter configuration the enable delay without its MOS capacitor fails wake_overshoot, R1 entered as ten segments in place of eight in schematic and layout fails f_high, a counter that wraps at 4095 fails logic_bench, a trim that scales the 16 us count by 2 instead of 4 fails logic_bench, and a continuous-mode counter cleared at each boundary, so that every count is one short, fails logic_bench. `signoff run signoff/converter.toml` ends in SIGNOFF PASS: every row is met at every corner and every fault is caught. What is still open is listed in signoff/pending, which CI prints: the drift of a part trimmed only on the tester (7, 67 and 110 mV at tt, ss_cold and ff_hot against a goal of 18 mV), the conversion bench's time, at the edge of its budget of 4 minutes a corner alone (doc/notes/conversion-bench-step.md), the continuous bench's 180 s of CPU at tt, at the edge of its 3 minutes, and the CPU time of the whole CI run, over the plan's 50 core-minutes. None has a row of the sign-off, so signoff does not judge them. CI took 791 s of wall time on an 8-core machine in that run; signoff's spec item of the converter took 465 s and its faults 274 s, with the benches side by side. A second CI run at 3323c1c, after .ci/run's CPU line was mended (in the first it printed 0.0, because the shell's `times` ran in a pipeline's subshell) and the documents updated, passed as well in 801 s of wall time and measured 55.4 core-minutes of CPU for the whole of .ci/run, make all, the tests and the flow included. That is over the plan's 50 core-minutes in all, and it stands in signoff/pending.
+All seven planted faults were caught in that run: the clamps drawn without their deep n-well fail LVS of osc_core (core configuration); the SELF wire of input_mux drawn onto the VIN gate fails LVS of input_mux (frontend configuration); in the converter configuration the enable delay without its MOS capacitor fails wake_overshoot, R1 entered as ten segments in place of eight in schematic and layout fails f_high, a counter that wraps at 4095 fails logic_bench, a trim that scales the 16 us count by 2 instead of 4 fails logic_bench, and a continuous-mode counter cleared at each boundary, so that every count is one short, fails logic_bench. `signoff run signoff/converter.toml` ends in SIGNOFF PASS: every row is met at every corner and every fault is caught. What is still open is listed in signoff/pending, which CI prints: the drift of a part trimmed only on the tester (7, 67 and 110 mV at tt, ss_cold and ff_hot against a goal of 18 mV), the conversion bench's time, at the edge of its budget of 4 minutes a corner alone (doc/notes/conversion-bench-step.md), the continuous bench's 180 s of CPU at tt, at the edge of its 3 minutes, and the CPU time of the whole CI run, over the plan's 50 core-minutes. None has a row of the sign-off, so signoff does not judge them. CI took 791 s of wall time on an 8-core machine in that run; signoff's spec item of the converter took 465 s and its faults 274 s, with the benches side by side. A second CI run at 3323c1c, after .ci/run's CPU line was mended (in the first it printed 0.0, because the shell's `times` ran in a pipeline's subshell) and the documents updated, passed as well in 801 s of wall time and measured 55.4 core-minutes of CPU for the whole of .ci/run, make all, the tests and the flow included. A third run at da9255a, after a logic-bench task was shared between two cases, passed in 827 s and measured 57.3 core-minutes. Both are over the plan's 50 core-minutes in all, which stands in signoff/pending.
 
 The model's own figures, printed by the model bench in the same run under names that say they are the model's and held to no limit:
 
