@@ -6,7 +6,7 @@ PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-LEAVES := input_mux vi_converter tail_mirror osc_core shaper
+LEAVES := input_mux vi_converter tail_mirror osc_core shaper ptat
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
@@ -62,6 +62,7 @@ WSEL ?= 00
 TRIM_GAIN ?= 0
 TRIM_OFFSET ?= 0
 CONT ?= 0
+TSEL ?= 0
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -85,7 +86,7 @@ flow:
 # The arguments are checked before anything is built, so the build runs in a sub-make.
 quote = '$(subst ','\'',$(1))'
 CONVERT_ARGS = --trim-gain=$(call quote,$(TRIM_GAIN)) --trim-offset=$(call quote,$(TRIM_OFFSET)) \
-	--cont=$(call quote,$(CONT)) -- $(call quote,$(VIN)) $(call quote,$(WSEL))
+	--cont=$(call quote,$(CONT)) --tsel=$(call quote,$(TSEL)) -- $(call quote,$(VIN)) $(call quote,$(WSEL))
 
 convert:
 	@$(PYTHON) tools/convert.py --check $(CONVERT_ARGS)

@@ -13,7 +13,7 @@ ven en_src 0 {vdd}
 rtm tm_src tm 50
 vtm tm_src 0 {vdd}
 
-xvco vdda 0 vin vforce en tm clkosc vco
+xvco vdda 0 vin vforce en tm clkosc 0 vco
 xfirst clkosc 0 0 vddd vddd clkosc_buf sky130_fd_sc_hd__clkbuf_1
 ctree clkosc_buf 0 10f
 

@@ -12,7 +12,7 @@ ven en_src 0 pwl(0 0 50n 0 51n {vdd})
 ren en_src en 50
 rtm tm 0 50
 
-xvco vdda 0 vin vforce en tm clkosc vco
+xvco vdda 0 vin vforce en tm clkosc 0 vco
 xfirst clkosc 0 0 vddd vddd clkosc_buf sky130_fd_sc_hd__clkbuf_1
 ctree clkosc_buf 0 10f
 

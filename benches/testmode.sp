@@ -18,10 +18,10 @@ rtm tm_src tm 50
 rwsel1 wsel1 0 50
 rwsel0 wsel0 0 50
 
-* trim codes and CONT on VSS, so COUNT is the raw count of single conversions
+* trim codes, CONT and TSEL on VSS, so COUNT is the raw count of single conversions
 xdut vdda vddd 0 vin vforce refclk en tm wsel1 wsel0 count11 count10 count9 count8 count7 count6
 + count5 count4 count3 count2 count1 count0 done tp
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 seq1 seq0 converter
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 seq1 seq0 0 converter
 ctp tp 0 1p
 ccount11 count11 0 20f
 ccount10 count10 0 20f

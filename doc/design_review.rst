@@ -245,3 +245,43 @@ Two more findings came from writing the logic bench's cases:
 
 - The rule that a host polling once a window reads every count whole holds only when the poll period plus the host's own read time fits in a window. A host polling every 15.1 us with a read of 2.4 us lost one count in 20 to an overwrite. It saw the loss from SEQ. The datasheet states the rule with the read time, and the bench keeps that host as cont_host_read_overruns_window, which requires only that every miss shows in SEQ.
 - A sample taken from the unsynchronised request at every boundary cannot be caught by any of the project's simulations: every sample moves by the same amount, so the counts telescope unchanged, and neither Icarus nor d_cosim models metastability. The two request flip-flops (``req_sync``) are checked only by reading the RTL. A request synchronised at some boundaries and not at others is caught by the sum check, and a missing return synchroniser by the write latency.
+
+Review of the temperature channel plan
+--------------------------------------
+
+A reading of the plan's temperature channel against the specification, the design as built and the kit's PNP models and mismatch slopes added P1 to P5. Nothing was simulated for the reading. This project builds the channel in two steps: the ptat leaf, the mux's third gate, TSEL in conv_ctrl and the channel's counts on the transistors first, and then the host's correction. P2 to P4 belong to the correction and are covered when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - A host variable x = N_T/N_T0 - 1 carries each part's ptat offset times R2/R1 (about 18): 1 mV of forcing-pair offset moves VPTAT by 18 mV and the temperature estimate by 1.5 to 1.8 K, and 3 sigma takes VPTAT at 85 C to 1.235 V.
+     - breaks the temperature estimate on many parts
+     - The host forms t = G0 (N_T - N_T0), in which the part's constants cancel (next issue). ptat's forcing amplifier has a W=32 L=8 pair and long loads, 0.41 mV sigma of offset in 30 samples at tt, so 3 sigma times R2/R1 = 17 is 21 mV. VPTAT is 0.952 V at 27 C and tt.
+     - vptat_range_mismatch (ptat_mismatch, 30 samples at -20, 27 and 85 C: 0.778 to 1.146 V); the temperature estimate over the samples comes with the correction
+   * - P2
+     - After a field update of the codes at 85 C, r - E(r, x) takes the drift out a second time.
+     - wrong result, 10 to 18% of span
+     - Each code set carries t_c, and V = r - [E(r, t) - E(r, t_c)]. Not built yet: this is the host's correction.
+     - the next issue's tools/trim.py tests
+   * - P3
+     - A ptat stuck at zero current gives COUNT 0 with DONE high, which the host would read as a valid temperature.
+     - silent wrong result
+     - ptat's start-up: a MOS capacitor from the mirror gate to the inverted EN kicks the loop at every wake, and a precharged start node pulls the mirror gate down until VPTAT's resistor top passes half its level, then draws nothing. The host's refusals of N_T of 0 or 4095 come with the correction.
+     - vptat_settle at every corner and vptat_settle_mismatch over 30 samples (ptat_startup, from power-down and after a 50 ns EN low pulse); the planted fault ptat_kick_capacitor_on_vss fails vptat_settle
+   * - P4
+     - The compensated-error split did not close at ss_cold and ff_hot.
+     - puts the next issue's row at risk
+     - The split counts the supply once, VPTAT moving at most 2 mV. ptat moves 0.74 mV from 1.62 to 1.98 V at tt (row ptat_supply), but 2.9 mV at ss_cold and 18 mV at ff_hot, where the R2 leg's PMOS has about 0.5 V across it at 1.62 V and 85 C. The corner's own supply is 1.98 V at ff_hot, so the shift from the tester's 1.8 V is the part that counts there. The row itself is the next issue's.
+     - ptat_supply at tt; ptat_mismatch prints the other corners
+   * - P5
+     - A temperature bench shaped like the trim bench, and ptat's start-up with the oscillator in 30 samples, would break the CPU budget.
+     - breaks the CPU budget
+     - The trim bench carries the channel in one more run at the corner and one at the tester (2 us each, ptat starting from its operating point). ptat_startup and ptat_mismatch carry no oscillator. ptat itself sits in the vco and adds its 29 transistors to every transient of the whole circuit, which costs about a third more CPU a run (the midscale deck at tt, 17.2 s against 12.9 s with VPTAT from a source in its place, two runs side by side).
+     - CI wall and CPU time printed by .ci/run; ci_cpu_time and the bench-time rows in signoff/pending

@@ -25,7 +25,7 @@ set_timing_derate -late 1.05
 
 # Drivers and loads
 set_input_transition 1.0 [get_ports REFCLK]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {CLKOSC EN TM CONT WSEL[*] TRIM_GAIN[*] TRIM_OFFSET[*]}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {CLKOSC EN TM CONT TSEL WSEL[*] TRIM_GAIN[*] TRIM_OFFSET[*]}]
 set_load 0.02 [get_ports {COUNT[*] DONE WINDOW SEQ[*]}]
 set_load 1.0 [get_ports TP]
 set_max_fanout 16 [current_design]
@@ -35,8 +35,8 @@ set_max_fanout 16 [current_design]
 set refclk_budget [expr {0.2 * $refclk_period}]
 set oscillator_budget [expr {0.2 * $oscillator_period}]
 
-set_input_delay -clock REFCLK -max $refclk_budget [get_ports {EN TM CONT WSEL[*]}]
-set_input_delay -clock REFCLK -min 0.0 [get_ports {EN TM CONT WSEL[*]}]
+set_input_delay -clock REFCLK -max $refclk_budget [get_ports {EN TM CONT TSEL WSEL[*]}]
+set_input_delay -clock REFCLK -min 0.0 [get_ports {EN TM CONT TSEL WSEL[*]}]
 
 # The host changes the trim codes only while EN is low, several REFCLK cycles
 # before the window opens and latches them, but we still time them like TM.

@@ -7,6 +7,8 @@ from dataclasses import dataclass, replace
 from itertools import product
 from pathlib import Path
 
+import numpy as np
+
 from .edges import frequency, periods, rising_edges
 from .waves import column, read_table
 
@@ -65,6 +67,19 @@ def table_frequency(path, start, stop):
     """Settled frequency of v(clkosc) in one wrdata table."""
     table = read_table(path)
     return settled_frequency(column(table, "time", path), column(table, "v(clkosc)", path), start, stop)
+
+
+def table_mean(path, name, start, stop):
+    """Time average of one node between start and stop in a wrdata table."""
+    table = read_table(path)
+    time, value = column(table, "time", path), column(table, name, path)
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise TrimBenchError(f"{path}: fewer than two points of {name} between {start:g} and {stop:g} s")
+    span = time[inside][-1] - time[inside][0]
+    if span < 0.5 * (stop - start):
+        raise TrimBenchError(f"{path}: {name} covers {span:g} of the {stop - start:g} s asked for")
+    return float(np.trapezoid(value[inside], time[inside]) / span)
 
 
 # Conditions in the ngspice log

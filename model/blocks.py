@@ -43,7 +43,9 @@ rforce vforce_src vforce 1k
 ven en_src 0 {supply}
 ren en_src en 50
 rtm tm 0 50
-xmux vdda 0 vin vforce en tm vg input_mux
+* ptat's buffered output, unselected
+vptat vptat 0 0.95
+xmux vdda 0 vin vforce vptat en tm 0 vg input_mux
 xvi vdda 0 vg en nb_out vi_converter
 vsense nb_out nb 0
 xcore vdda 0 en nb s1 s2 d1 d2 clkosc core

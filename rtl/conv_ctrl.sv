@@ -7,7 +7,9 @@
 // the windows follow one another with no gap, and each COUNT is the difference
 // of two samples of a wrapping counter that is never cleared, so the sum of N
 // counts is exact to one count. SEQ steps with every COUNT written, and a
-// timeout gives COUNT 0 whenever the oscillator does not answer.
+// timeout gives COUNT 0 whenever the oscillator does not answer. TSEL selects
+// the temperature channel, which is always a raw count and waits longer at
+// wake so that the ptat output settles.
 
 `timescale 1ns / 1ps
 
@@ -20,6 +22,7 @@ module conv_ctrl (
     input  logic [15:0] TRIM_GAIN,
     input  logic [11:0] TRIM_OFFSET,
     input  logic        CONT,
+    input  logic        TSEL,
     output logic [11:0] COUNT,
     output logic        DONE,
     output logic        TP,
@@ -40,6 +43,15 @@ module conv_ctrl (
     localparam int READY_TIMEOUT   = 32;
     localparam int ACK_TIMEOUT     = 16;
     localparam int READY_CYCLES    = 8;
+
+    // Added to the wake wait while TSEL is high. VG settles through ptat within
+    // 4.6 us of EN in the worst corner and mismatch sample, and the window then
+    // opens 6.0 us after EN at the earliest.
+    localparam int TSEL_WAKE_CYCLES = 20;
+
+    if (WAKE_CYCLES + TSEL_WAKE_CYCLES > 511) begin : wake_too_long
+        $error("TSEL_WAKE_CYCLES does not fit the 9-bit timer");
+    end
 
     // 14 bits hold a difference of up to 16383 periods, so a 64 us window
     // is read right up to 256 MHz and held at 4095 above 64 MHz; the
@@ -70,24 +82,26 @@ module conv_ctrl (
 
     // Mode synchronisers
 
-    // The mode word is {TM, CONT, WSEL}. CONT is ignored in test mode, so the
-    // tester's single raw conversions do not depend on it, and a change of
-    // CONT with TM high restarts nothing.
-    logic [3:0] mode_meta;
-    logic [3:0] mode_sync;
-    logic [3:0] mode_next;
+    // The mode word is {TSEL, TM, CONT, WSEL}. CONT is ignored in test mode,
+    // so the tester's single raw conversions do not depend on it, and a change
+    // of CONT with TM high restarts nothing. TSEL does not mask CONT, so the
+    // temperature channel also runs back to back, but TM still does when both
+    // are high.
+    logic [4:0] mode_meta;
+    logic [4:0] mode_sync;
+    logic [4:0] mode_next;
 
     always_ff @(posedge REFCLK or negedge EN) begin
         if (!EN) begin
-            mode_meta <= 4'b0000;
-            mode_sync <= 4'b0000;
+            mode_meta <= '0;
+            mode_sync <= '0;
         end else begin
-            mode_meta <= {TM, CONT, WSEL};
+            mode_meta <= {TSEL, TM, CONT, WSEL};
             mode_sync <= mode_meta;
         end
     end
 
-    assign mode_next = {mode_sync[3], mode_sync[2] & ~mode_sync[3], mode_sync[1:0]};
+    assign mode_next = {mode_sync[4:3], mode_sync[2] & ~mode_sync[3], mode_sync[1:0]};
 
     logic tm_sync;
 
@@ -227,7 +241,7 @@ module conv_ctrl (
     logic [2:0]  state;
     logic [8:0]  timer;
     logic        ack_seen;
-    logic [3:0]  mode_used;
+    logic [4:0]  mode_used;
     logic [15:0] gain_used;
     logic [11:0] offset_used;
     logic [11:0] raw_count;
@@ -279,18 +293,23 @@ module conv_ctrl (
     assign count_trimmed = (corrected < 0)         ? 12'd0 :
                            (corrected > 17'sd4095) ? 12'hfff : corrected[11:0];
 
-    // a timeout's 0 and an over-range 4095 pass as they are
+    // a timeout's 0 and an over-range 4095 pass as they are, and so do test
+    // mode and the temperature channel
     logic trim_on;
 
-    assign trim_on = gain_used != 16'd0 && !mode_used[3] && raw_count != 12'd0 && raw_count != 12'hfff;
+    assign trim_on = gain_used != 16'd0 && !mode_used[4] && !mode_used[3] &&
+                     raw_count != 12'd0 && raw_count != 12'hfff;
 
     // Window sequencer
 
     logic [8:0] window_cycles;
+    logic [8:0] wake_cycles;
     logic       mode_changed;
 
     assign window_cycles = (mode_used[1:0] == 2'b00) ? 9'd64 :
                            (mode_used[1:0] == 2'b01) ? 9'd128 : 9'd256;
+
+    assign wake_cycles = mode_used[4] ? 9'(WAKE_CYCLES + TSEL_WAKE_CYCLES) : 9'(WAKE_CYCLES);
 
     assign mode_changed = (state != WAKE) && (state != RESTART) && (mode_next != mode_used);
 
@@ -333,6 +352,11 @@ module conv_ctrl (
                 window_timer <= boundary ? 9'd0 : window_timer + 9'd1;
 
             case (state)
+                // The ready flag never falls once up, so the timeout is taken
+                // only while it is low, and a TSEL wait longer than
+                // READY_TIMEOUT still ends in a window. A change of TSEL in the
+                // wait starts it again as from its first cycle, because the
+                // ptat may only now be on. At EN this is the first cycle anyway.
                 WAKE: begin
                     mode_used    <= mode_next;
                     ack_seen     <= 1'b0;
@@ -340,7 +364,9 @@ module conv_ctrl (
                     last_valid   <= 1'b0;
                     window_timer <= '0;
                     timer        <= timer + 9'd1;
-                    if (timer >= 9'(WAKE_CYCLES - 1) && ready) begin
+                    if (mode_next[4] != mode_used[4]) begin
+                        timer <= 9'd1;
+                    end else if (timer >= wake_cycles - 9'd1 && ready) begin
                         timer       <= '0;
                         gain_used   <= TRIM_GAIN;
                         offset_used <= TRIM_OFFSET;
@@ -353,7 +379,7 @@ module conv_ctrl (
                             state  <= OPEN;
                             WINDOW <= 1'b1;
                         end
-                    end else if (timer == 9'(READY_TIMEOUT - 1)) begin
+                    end else if (timer >= 9'(READY_TIMEOUT - 1) && !ready) begin
                         state <= FINISH;
                         COUNT <= '0;
                         DONE  <= 1'b1;

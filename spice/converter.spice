@@ -6,10 +6,10 @@
 + TRIM_GAIN7 TRIM_GAIN6 TRIM_GAIN5 TRIM_GAIN4 TRIM_GAIN3 TRIM_GAIN2 TRIM_GAIN1 TRIM_GAIN0
 + TRIM_OFFSET11 TRIM_OFFSET10 TRIM_OFFSET9 TRIM_OFFSET8 TRIM_OFFSET7 TRIM_OFFSET6
 + TRIM_OFFSET5 TRIM_OFFSET4 TRIM_OFFSET3 TRIM_OFFSET2 TRIM_OFFSET1 TRIM_OFFSET0
-+ CONT SEQ1 SEQ0
++ CONT SEQ1 SEQ0 TSEL
 
 * analog chain
-xvco VDDA VSS VIN VFORCE EN TM CLKOSC vco
+xvco VDDA VSS VIN VFORCE EN TM CLKOSC TSEL vco
 
 * The oscillator clock first meets a real kit cell, so the shaper sees the
 * load of the logic's first gate. The capacitor stands for the clock tree behind it.
@@ -25,15 +25,15 @@ benpor EN_POR VSS v = time < 1n ? {vdd_digital} : (time < 2n ? 0 : v(EN, VSS))
 ainputs [REFCLK EN_POR TM WSEL1 WSEL0 CLKOSC_BUF]
 + [refclk_d en_d tm_d wsel1_d wsel0_d clkosc_d] conv_ctrl_in
 
-* trim codes and CONT, static while EN is high
+* trim codes, CONT and TSEL, static while EN is high
 atrim [TRIM_GAIN15 TRIM_GAIN14 TRIM_GAIN13 TRIM_GAIN12 TRIM_GAIN11 TRIM_GAIN10 TRIM_GAIN9 TRIM_GAIN8
 +  TRIM_GAIN7 TRIM_GAIN6 TRIM_GAIN5 TRIM_GAIN4 TRIM_GAIN3 TRIM_GAIN2 TRIM_GAIN1 TRIM_GAIN0
 +  TRIM_OFFSET11 TRIM_OFFSET10 TRIM_OFFSET9 TRIM_OFFSET8 TRIM_OFFSET7 TRIM_OFFSET6
-+  TRIM_OFFSET5 TRIM_OFFSET4 TRIM_OFFSET3 TRIM_OFFSET2 TRIM_OFFSET1 TRIM_OFFSET0 CONT]
++  TRIM_OFFSET5 TRIM_OFFSET4 TRIM_OFFSET3 TRIM_OFFSET2 TRIM_OFFSET1 TRIM_OFFSET0 CONT TSEL]
 + [gain15_d gain14_d gain13_d gain12_d gain11_d gain10_d gain9_d gain8_d
 +  gain7_d gain6_d gain5_d gain4_d gain3_d gain2_d gain1_d gain0_d
 +  offset11_d offset10_d offset9_d offset8_d offset7_d offset6_d
-+  offset5_d offset4_d offset3_d offset2_d offset1_d offset0_d cont_d] conv_ctrl_in
++  offset5_d offset4_d offset3_d offset2_d offset1_d offset0_d cont_d tsel_d] conv_ctrl_in
 .model conv_ctrl_in adc_bridge in_low={0.5*vdd_digital} in_high={0.5*vdd_digital}
 + rise_delay=10p fall_delay=10p
 
@@ -43,7 +43,7 @@ acontrol [refclk_d en_d tm_d wsel1_d wsel0_d clkosc_d
 +  gain15_d gain14_d gain13_d gain12_d gain11_d gain10_d gain9_d gain8_d
 +  gain7_d gain6_d gain5_d gain4_d gain3_d gain2_d gain1_d gain0_d
 +  offset11_d offset10_d offset9_d offset8_d offset7_d offset6_d
-+  offset5_d offset4_d offset3_d offset2_d offset1_d offset0_d cont_d]
++  offset5_d offset4_d offset3_d offset2_d offset1_d offset0_d cont_d tsel_d]
 + [count11_d count10_d count9_d count8_d count7_d count6_d
 +  count5_d count4_d count3_d count2_d count1_d count0_d done_d tp_d window_d seq1_d seq0_d]
 + conv_ctrl_rtl

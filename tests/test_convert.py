@@ -149,6 +149,7 @@ def test_zero_codes_tie_every_pin_low():
     (["1.9"], "VIN must be from 0 to 1.8 V"),
     (["1e400"], "VIN must be from 0 to 1.8 V"),
     (["1.0", "--cont=2"], "CONT"),
+    (["1.0", "--tsel=yes"], "TSEL"),
     (["--cont=1", "--check", "--", "-3"], "VIN"),
 ])
 def test_bad_input_refused_before_simulation(guarded, monkeypatch, tmp_path, capsys, arguments, reason):
@@ -290,7 +291,7 @@ def test_deck_drives_the_trim_pins_and_waits_for_the_correction(tmp_path):
 
     instance = text.split("\nxdut ", 1)[1].split("\nctp", 1)[0].replace("\n+", " ").split()
     assert instance[-1] == "converter"
-    assert instance[-32:-4] == convert.trim_pins(0, 0)[0]
+    assert instance[-33:-5] == convert.trim_pins(0, 0)[0]
     assert "vtrim_gain15 trim_gain15_src 0 {vdd_digital}" in text
     assert "rtrim_gain0 trim_gain0 0 50" in text
     assert "vtrim_gain15" not in raw_text
@@ -303,8 +304,9 @@ def instance_pins(text):
 def test_single_deck_ties_cont_low(tmp_path):
     path, _ = convert.deck(1.0, "00", 0, 0, tmp_path)
     text = path.read_text()
-    assert instance_pins(text)[-4:] == ["cont", "seq1", "seq0", "converter"]
+    assert instance_pins(text)[-5:] == ["cont", "seq1", "seq0", "tsel", "converter"]
     assert "rcont cont 0 50" in text.splitlines()
+    assert "rtsel tsel 0 50" in text.splitlines() and "vtsel" not in text
     assert "vcont" not in text
     assert "cseq1 seq1 0 20f" in text and "cseq0 seq0 0 20f" in text
     assert "v(seq1) v(seq0)" in text.split("\nwrdata ", 1)[1]
@@ -317,11 +319,41 @@ def test_cont_deck_drives_cont_high_for_three_windows(tmp_path, wsel, gain, stop
     lines = text.splitlines()
     assert convert.CONT_COUNTS == 3
     assert deck_stop == stop and f"tran 0.2n {stop:g}u 0 0.2n" in text
-    assert instance_pins(text)[-4:] == ["cont", "seq1", "seq0", "converter"]
+    assert instance_pins(text)[-5:] == ["cont", "seq1", "seq0", "tsel", "converter"]
     assert "vcont cont_src 0 {vdd_digital}" in lines and "rcont cont_src cont 50" in lines
     assert "rcont cont 0 50" not in lines
     assert "cseq1 seq1 0 20f" in lines and "cseq0 seq0 0 20f" in lines
     assert "vin vin_src 0 0.5" in lines
+
+
+def test_channel_deck_drives_tsel_high_and_waits_for_ptat(tmp_path, monkeypatch):
+    monkeypatch.setattr(convert, "channel_wake_us", lambda: 4.0)
+    path, stop = convert.deck(1.0, "10", 36700, 395, tmp_path, tsel=True)
+    lines = path.read_text().splitlines()
+    # the count is raw, so no wait for the trim's correction
+    assert stop == 64 + 3.5 + 4.0 and "tran 0.2n 71.5u 0 0.2n" in lines
+    assert "vtsel tsel_src 0 {vdd_digital}" in lines and "rtsel tsel_src tsel 50" in lines
+    assert "rtsel tsel 0 50" not in lines
+    assert any(line.endswith("ptat.spice") for line in lines if line.startswith(".include"))
+
+
+def test_channel_wake_is_read_from_the_rtl(tmp_path):
+    assert convert.channel_wake_us() > 0
+    source = tmp_path / "conv_ctrl.sv"
+    source.write_text("    localparam int TSEL_WAKE_CYCLES = 24;\n")
+    assert convert.channel_wake_us(source) == 6.0
+    source.write_text("    localparam int WAKE_CYCLES = 3;\n")
+    with pytest.raises(ValueError, match="TSEL_WAKE_CYCLES"):
+        convert.channel_wake_us(source)
+    source.write_text("localparam int TSEL_WAKE_CYCLES = 2;\nlocalparam int TSEL_WAKE_CYCLES = 4;\n")
+    with pytest.raises(ValueError, match="exactly once"):
+        convert.channel_wake_us(source)
+
+
+@pytest.mark.parametrize("text", ["2", "", "high", " 1"])
+def test_tsel_other_than_0_or_1_is_refused(text):
+    with pytest.raises(convert.InputError, match="TSEL"):
+        convert.channel(text)
 
 
 # counts held after each SEQ step

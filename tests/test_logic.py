@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -100,16 +101,44 @@ def test_bad_frequencies_fail(frequencies):
 
 # the benches themselves, at the transistor frequencies of the 16 us counts at tt
 
+TSEL_CASES = {"tsel_raw_16us_1v0", "tsel_test_mode_raw_32us", "tsel_test_mode_cont_ignored",
+              "tsel_raised_mid_window", "tsel_lowered_after_done", "tsel_change_with_en_low",
+              "tsel_raised_in_wake_wait", "tsel_wake_wait_from_en", "tsel_wake_wait_from_restart",
+              "cont_tsel_16us_1v0", "cont_tsel_raised_mid_window"}
+
+FREQUENCIES = ["+f_low_hz=8.5e6", "+f_mid_hz=16.6e6", "+f_high_hz=25.2e6"]
+
+
 def test_benches_run_clean(tmp_path):
     run = runner()
     bench = run.compile_bench("conv_ctrl_tb", tmp_path)
     reset = run.compile_bench("conv_ctrl_reset_tb", tmp_path)
-    cases = read_bench_log(run.simulate(bench, ["+f_low_hz=8.5e6", "+f_mid_hz=16.6e6", "+f_high_hz=25.2e6"]))
+    cases = read_bench_log(run.simulate(bench, FREQUENCIES))
     assert cases.misses == []
     assert {"saturation_64us_70mhz", "dead_oscillator", "wsel_change_stalled_clock"} <= set(cases.passed)
     assert {"cont_sum_16us_1v0", "cont_over_range_64us", "cont_host_polls_too_slowly",
             "cont_oscillator_stops_mid_window", "cont_change_in_test_mode"} <= set(cases.passed)
-    assert read_reset_log(run.simulate(reset)).unknowns == 0
+    assert TSEL_CASES <= set(cases.passed)
+    checks = read_reset_log(run.simulate(reset))
+    assert checks.unknowns == 0
+    assert {"power_down_tsel_in_wake", "power_down_tsel_after_done_clocks_stopped"} <= {name for name, _ in checks.checks}
+
+
+# The bench reads TSEL_WAKE_CYCLES from the RTL, whose value follows the
+# ptat's settle time. A longer wait, past the 32-cycle ready timeout, must
+# still pass as the bench stands.
+def test_bench_follows_a_longer_wake_wait(tmp_path, monkeypatch):
+    run = runner()
+    source, found = re.subn(r"localparam int TSEL_WAKE_CYCLES = (\d+);",
+                            lambda match: f"localparam int TSEL_WAKE_CYCLES = {min(508, max(40, int(match[1]) + 24))};",
+                            run.RTL.read_text())
+    assert found == 1
+    rtl = tmp_path / "conv_ctrl.sv"
+    rtl.write_text(source)
+    monkeypatch.setattr(run, "RTL", rtl)
+    cases = read_bench_log(run.simulate(run.compile_bench("conv_ctrl_tb", tmp_path), FREQUENCIES))
+    assert cases.misses == []
+    assert TSEL_CASES <= set(cases.passed)
 
 
 def test_bench_without_frequencies_fails(tmp_path):

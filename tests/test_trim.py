@@ -274,7 +274,7 @@ module trim_harness;
     integer      file, hz, window, code_gain, code_offset;
 
     conv_ctrl dut (.REFCLK(refclk), .EN(en), .TM(1'b0), .WSEL(wsel), .CLKOSC(clkosc),
-                   .TRIM_GAIN(gain), .TRIM_OFFSET(offset), .CONT(1'b0), .COUNT(count), .DONE(done), .TP(),
+                   .TRIM_GAIN(gain), .TRIM_OFFSET(offset), .CONT(1'b0), .TSEL(1'b0), .COUNT(count), .DONE(done), .TP(),
                    .WINDOW(), .SEQ());
 
     always #125 refclk = ~refclk;

@@ -6,8 +6,8 @@ import pytest
 from make_cases import trapezoid
 from measure.trim import (
     Reading, Trim, TrimBenchError, check_conditions, field_trims, load_tester, parse_result,
-    percent_of_span, read_conditions, read_results, settled_frequency, table_frequency, trims, worst,
-    worst_by_input)
+    percent_of_span, read_conditions, read_results, settled_frequency, table_frequency, table_mean, trims,
+    worst, worst_by_input)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -56,6 +56,32 @@ def test_too_few_periods_fail():
 def test_broken_tables_fail(name):
     with pytest.raises(ValueError):
         table_frequency(CASES / name, 0.4e-6, 1.2e-6)
+
+
+def write_node(path, time, value):
+    lines = ["time v(xvco.vptat)"] + [f"{t:.12e} {v:.12e}" for t, v in zip(time, value)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_mean_of_a_node_over_its_window(tmp_path):
+    # 0 V until 0.35 us, then a ramp reaching 0.9 V at 0.4 us and 1.0 V at 1.2 us: the mean from 0.4 to
+    # 1.2 us is 0.95 V
+    time = np.linspace(0, 1.2e-6, 1201)
+    value = np.where(time < 0.35e-6, 0.0, 0.9 + 0.1 * (time - 0.4e-6) / 0.8e-6)
+    write_node(tmp_path / "ptat", time, value)
+    assert table_mean(tmp_path / "ptat", "v(xvco.vptat)", 0.4e-6, 1.2e-6) == pytest.approx(0.95, abs=1e-4)
+    assert table_mean(tmp_path / "ptat", "v(xvco.vptat)", 0.0, 0.3e-6) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_mean_of_a_missing_node_or_window_fails(tmp_path):
+    time = np.linspace(0, 1.2e-6, 13)
+    write_node(tmp_path / "ptat", time, np.full(time.shape, 0.95))
+    with pytest.raises(ValueError):
+        table_mean(tmp_path / "ptat", "v(clkosc)", 0.4e-6, 1.2e-6)
+    with pytest.raises(TrimBenchError, match="covers|fewer"):
+        table_mean(tmp_path / "ptat", "v(xvco.vptat)", 1.1e-6, 2.4e-6)
+    with pytest.raises(ValueError):
+        table_mean(CASES / "trim_clock_garbled.txt", "v(clkosc)", 0.4e-6, 1.2e-6)
 
 
 # conditions in the ngspice log

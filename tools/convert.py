@@ -18,9 +18,10 @@ sys.path.insert(0, str(ROOT))
 from measure.counts import decode  # noqa: E402
 from measure.waves import WaveError, column, read_table  # noqa: E402
 
-# every analog leaf as drawn and extracted, as the sign-off benches simulate them
-EXTRACTED = [ROOT / "build" / "extracted" / name for name in
-             ("input_mux_folded.spice", "vi_converter_folded.spice", "core_wells.spice")]
+# every analog leaf as the sign-off benches simulate it: drawn and extracted, and ptat's schematic
+LEAVES = [ROOT / "build" / "extracted" / name for name in
+          ("input_mux_folded.spice", "vi_converter_folded.spice", "core_wells.spice")]
+LEAVES.append(ROOT / "build" / "xschem" / "ptat.spice")
 WINDOW_US = {"00": 16, "01": 32, "10": 64, "11": 64}
 SUPPLY = 1.8
 # With CONT high we simulate three counts (four window boundaries), because every window
@@ -36,6 +37,8 @@ REFERENCE = re.compile(rb"Reference value\s*:\s*([-+0-9.eE]+)")
 NUMBER = re.compile(r"[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?")
 # A SEQ code must hold this long to count, and COUNT is read this long after SEQ steps.
 HOLD_US = 0.1
+RTL = ROOT / "rtl" / "conv_ctrl.sv"
+REFCLK_US = 0.25
 
 
 class InputError(ValueError):
@@ -76,6 +79,20 @@ def continuous(text):
     return text == "1"
 
 
+def channel(text):
+    if text not in ("0", "1"):
+        raise InputError(f"TSEL must be 0 (VIN) or 1 (the temperature channel), got {text!r}")
+    return text == "1"
+
+
+def channel_wake_us(source=RTL):
+    """The extra wake wait of conv_ctrl while TSEL is high, from its RTL."""
+    found = re.findall(r"localparam\s+int\s+TSEL_WAKE_CYCLES\s*=\s*(\d+)\s*;", Path(source).read_text())
+    if len(found) != 1:
+        raise ValueError(f"{source} does not give TSEL_WAKE_CYCLES exactly once")
+    return int(found[0]) * REFCLK_US
+
+
 def bits(value, width):
     """Two's complement bits of value, most significant first."""
     return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
@@ -96,27 +113,34 @@ def trim_pins(gain, offset):
     return names, lines
 
 
-def deck(vin, wsel, gain, offset, folder, cont=False):
+def deck(vin, wsel, gain, offset, folder, cont=False, tsel=False):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
     converter = (ROOT / "spice" / "converter.spice").read_text().replace("$ROOT", str(ROOT))
     (folder / "converter.spice").write_text(converter)
     # The last COUNT comes about 1.25 us after its window, and the trim's correction may
     # hold it back by up to 5 us more.
     windows = CONT_COUNTS if cont else 1
-    stop = windows * WINDOW_US[wsel] + 3.5 + (TRIM_DELAY_US if gain else 0.0)
+    if tsel:
+        stop = windows * WINDOW_US[wsel] + 3.5 + channel_wake_us()
+    else:
+        stop = windows * WINDOW_US[wsel] + 3.5 + (TRIM_DELAY_US if gain else 0.0)
     high = lambda bit: "{vdd_digital}" if bit == "1" else "0"
     pins, trim = trim_pins(gain, offset)
     if cont:
         mode = ["vcont cont_src 0 {vdd_digital}", "rcont cont_src cont 50"]
     else:
         mode = ["rcont cont 0 50"]
+    if tsel:
+        mode += ["vtsel tsel_src 0 {vdd_digital}", "rtsel tsel_src tsel 50"]
+    else:
+        mode += ["rtsel tsel 0 50"]
     outputs = " ".join(["v(done)", *(f"v(count{bit})" for bit in range(11, -1, -1)), "v(seq1)", "v(seq0)"])
     title = f"{CONT_COUNTS} back-to-back windows" if cont else "one conversion"
     lines = [
         f"* convert: {title} at tt",
         f".lib {kit}/libs.tech/combined/sky130.lib.spice tt",
         f".include {kit}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
-        *[f".include {netlist}" for netlist in EXTRACTED],
+        *[f".include {netlist}" for netlist in LEAVES],
         f".include {ROOT}/spice/vco.spice",
         f".include {folder}/converter.spice",
         f".param vdd={SUPPLY} vdd_digital={SUPPLY}",
@@ -142,7 +166,7 @@ def deck(vin, wsel, gain, offset, folder, cont=False):
         "+ count6 count5 count4 count3 count2 count1 count0 done tp",
         f"+ {' '.join(pins[:GAIN_BITS])}",
         f"+ {' '.join(pins[GAIN_BITS:])}",
-        "+ cont seq1 seq0 converter",
+        "+ cont seq1 seq0 tsel converter",
         "ctp tp 0 1p",
         *[f"ccount{bit} count{bit} 0 20f" for bit in range(12)],
         "cdone done 0 20f",
@@ -253,7 +277,9 @@ def held_counts(waves, steps, vdd):
     return results
 
 
-def unit(gain, count):
+def unit(gain, count, tsel=False):
+    if tsel:
+        return "raw count of VPTAT, TSEL is high"
     if gain == 0:
         return "raw count, TRIM_GAIN is 0"
     if count in (0, 4095):
@@ -272,6 +298,8 @@ def main(argv=None):
                         help=f"TRIM_OFFSET code in mV, {OFFSET_RANGE[0]} to {OFFSET_RANGE[1]}")
     parser.add_argument("--cont", default="0",
                         help=f"1 for {CONT_COUNTS} back-to-back windows, 0 for one conversion")
+    parser.add_argument("--tsel", default="0",
+                        help="1 to convert the temperature channel (VPTAT) in place of VIN, as a raw count")
     parser.add_argument("--check", action="store_true",
                         help="check the arguments and stop, writing nothing")
     arguments = parser.parse_args(argv)
@@ -282,6 +310,7 @@ def main(argv=None):
         gain = code(arguments.trim_gain, "TRIM_GAIN", GAIN_RANGE)
         offset = code(arguments.trim_offset, "TRIM_OFFSET", OFFSET_RANGE)
         cont = continuous(arguments.cont)
+        tsel = channel(arguments.tsel)
     except InputError as error:
         print(f"convert: {error}", file=sys.stderr)
         return 2
@@ -299,11 +328,16 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     table = folder / "convert.txt"
     table.unlink(missing_ok=True)
-    path, stop = deck(vin, wsel, gain, offset, folder, cont)
+    try:
+        path, stop = deck(vin, wsel, gain, offset, folder, cont, tsel)
+    except (OSError, ValueError) as error:
+        print(f"convert: {error}", file=sys.stderr)
+        return 1
     log = folder / "convert.log"
 
     windows = f"{CONT_COUNTS} back-to-back windows" if cont else "window"
-    print(f"VIN = {vin:.3f} V, {windows} of {WINDOW_US[wsel]} us, TRIM_GAIN = {gain}, "
+    source = "VPTAT (TSEL = 1)" if tsel else f"VIN = {vin:.3f} V"
+    print(f"{source}, {windows} of {WINDOW_US[wsel]} us, TRIM_GAIN = {gain}, "
           f"TRIM_OFFSET = {offset}", flush=True)
     start = time.monotonic()
     try:
@@ -341,10 +375,10 @@ def main(argv=None):
             print(f"window {number}: COUNT = {count} at {moment * 1e6:.2f} us, SEQ = {seq}")
         counts = [count for _, count, _ in results]
         mean = sum(counts) / len(counts)
-        print(f"mean COUNT = {mean:.2f} over {len(counts)} windows ({unit(gain, round(mean))})")
+        print(f"mean COUNT = {mean:.2f} over {len(counts)} windows ({unit(gain, round(mean), tsel)})")
     else:
         seq, count, _ = results[0]
-        print(f"COUNT = {count} ({unit(gain, count)})")
+        print(f"COUNT = {count} ({unit(gain, count, tsel)})")
         print(f"SEQ = {seq}")
     print("DONE = 1")
     return 0

@@ -22,7 +22,8 @@ CORNERS = ["ss_cold"] + [corner["name"] for corner in
 # bench, its configuration, and the figures that go into the report
 BENCHES = [
     ("input_mux", "benches/crossings/blocks.toml",
-     ["path_difference_mv", "ron_vin_ohm", "ron_vforce_ohm", "powerdown_na"]),
+     ["path_difference_mv", "ptat_path_difference_mv", "ron_vin_ohm", "ron_vforce_ohm", "ron_vptat_ohm",
+      "powerdown_na"]),
     ("vi_converter", "benches/crossings/blocks.toml",
      ["i_low_ua", "i_high_ua", "i_ratio", "vgs_low_mv", "vds_high_mv", "inl_pct", "supply_pct", "pd_ua",
       "wake_ns", "mirror_cap_pf"]),

@@ -1,9 +1,9 @@
-"""Plots of the main curves from a finished run: transfer, wake-up, supply, and the model's
+"""Plots of the main curves from a finished run: transfer, wake-up, supply, VPTAT, and the model's
 counts and jitter estimate.
 
 Usage: python3 tools/plot.py RUNS OUT
-RUNS holds transfer/<corner>/, startup/<corner>/, supply/<corner>/ and model/<corner>/ as
-signoff leaves them (for example build/signoff/converter/spec); the PNG files go to OUT.
+RUNS holds transfer/<corner>/, startup/<corner>/, supply/<corner>/, ptat_mismatch/<corner>/ and
+model/<corner>/ as signoff leaves them (for example build/signoff/converter/spec); the PNG files go to OUT.
 """
 
 import csv
@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure.edges import frequency, rising_edges  # noqa: E402
+from measure.post import ptat_mismatch  # noqa: E402
 from measure.post import supply as supply_bench  # noqa: E402
 from measure.post.transfer import LEVELS, WINDOW  # noqa: E402
 from measure.waves import read_table  # noqa: E402
@@ -87,6 +88,26 @@ def supply(runs, out):
     figure.savefig(out / "supply.png")
 
 
+def vptat(runs, out):
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=110)
+    temperatures = ptat_mismatch.TEMPERATURES
+    samples = sorted((runs / "ptat_mismatch").glob("tt_sample_*"))
+    for number, folder in enumerate(samples):
+        levels = ptat_mismatch.read_levels(folder / "ptat_mismatch.txt")
+        axes.plot(temperatures, [levels[("vptat", float(t))] for t in temperatures], color="0.8",
+                  linewidth=0.6, label=f"{len(samples)} samples at tt" if number == 0 else None)
+    for corner in CORNERS:
+        levels = ptat_mismatch.read_levels(runs / "ptat_mismatch" / corner / "ptat_mismatch.txt")
+        axes.plot(temperatures, [levels[("vptat", float(t))] for t in temperatures], "o-", label=corner)
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("VPTAT (V)")
+    axes.set_title("VPTAT, ptat schematic, at each corner's supply")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "vptat.png")
+
+
 def read_csv(path):
     with open(path) as source:
         rows = list(csv.DictReader(source))
@@ -137,6 +158,7 @@ def main():
     transfer(runs, out)
     startup(runs, out)
     supply(runs, out)
+    vptat(runs, out)
     counts(runs, out)
     jitter(runs, out)
 

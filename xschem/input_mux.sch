@@ -195,7 +195,7 @@ C {lab_pin.sym} 1120 1680 0 0 {name=l131 lab=VSS}
 C {lab_pin.sym} 1120 1650 0 0 {name=l132 lab=VSS}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 100 0 0 {name=MNT W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {VPTAT gate: half the VIN gate, since ptat drives VPTAT from its buffer} 1540 40 0 0 0.2 0.2 {}
+T {VPTAT gate: half the VIN gate, since ptat drives VPTAT from its buffer; about 4.3 kohm at tt and up to 11 kohm at ss_cold over 0.75 to 1.25 V, which only slows the settling} 1540 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1480 100 0 0 {name=l133 lab=SELT}
 C {lab_pin.sym} 1520 70 0 0 {name=l134 lab=VPTAT}
 C {lab_pin.sym} 1520 130 0 0 {name=l135 lab=VG}

@@ -7,7 +7,7 @@ conv_ctrl development bench
 .param tosc_start=1.2u
 
 * stand-in oscillator
-.subckt vco VDDA VSS VIN VFORCE EN TM CLKOSC
+.subckt vco VDDA VSS VIN VFORCE EN TM CLKOSC TSEL
 vosc osc VSS pulse(0 {vdd} {tosc_start} 0.3n 0.3n {0.5/fosc-0.3n} {1/fosc})
 rosc osc CLKOSC 200
 .ends vco
@@ -30,10 +30,10 @@ rtm tm_s TM 50
 rwsel1 wsel1_s WSEL1 50
 rwsel0 wsel0_s WSEL0 50
 
-* trim codes and CONT on VSS, so COUNT is the raw count of single conversions
+* trim codes, CONT and TSEL on VSS, so COUNT is the raw count of single conversions of VIN
 xdut VDDA VDDD 0 VIN VFORCE REFCLK EN TM WSEL1 WSEL0 COUNT11 COUNT10 COUNT9 COUNT8 COUNT7 COUNT6
 + COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0 DONE TP
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 SEQ1 SEQ0 converter
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 SEQ1 SEQ0 0 converter
 
 * pin loads
 ccount11 COUNT11 0 20f

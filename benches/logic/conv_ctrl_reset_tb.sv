@@ -8,10 +8,11 @@ module conv_ctrl_reset_tb;
     localparam real OSC_PERIOD    = 50.0;
 
     // Two instances power up side by side: one with both clocks held low,
-    // one with both running. TM, WSEL, CONT and the trim codes are left
+    // one with both running. TM, WSEL, CONT, TSEL and the trim codes are left
     // unknown until the first conversion, as an undriven pin would be. The
     // running instance never gets trim codes, so its trimmed counts in
-    // continuous mode are unknown until EN clears them.
+    // continuous mode are unknown until EN clears them, while its temperature
+    // counts are raw and known.
 
     logic        refclk_stopped = 1'b0;
     logic        osc_stopped    = 1'b0;
@@ -21,6 +22,7 @@ module conv_ctrl_reset_tb;
     logic [15:0] gain_stopped;
     logic [11:0] offset_stopped;
     logic        cont_stopped;
+    logic        tsel_stopped;
     logic [11:0] count_stopped;
     logic        done_stopped, tp_stopped, window_stopped;
     logic [1:0]  seq_stopped;
@@ -33,6 +35,7 @@ module conv_ctrl_reset_tb;
     logic [15:0] gain_running;
     logic [11:0] offset_running;
     logic        cont_running;
+    logic        tsel_running;
     logic [11:0] count_running;
     logic        done_running, tp_running, window_running;
     logic [1:0]  seq_running;
@@ -46,6 +49,7 @@ module conv_ctrl_reset_tb;
         .TRIM_GAIN   (gain_stopped),
         .TRIM_OFFSET (offset_stopped),
         .CONT        (cont_stopped),
+        .TSEL        (tsel_stopped),
         .COUNT       (count_stopped),
         .DONE        (done_stopped),
         .TP          (tp_stopped),
@@ -62,6 +66,7 @@ module conv_ctrl_reset_tb;
         .TRIM_GAIN   (gain_running),
         .TRIM_OFFSET (offset_running),
         .CONT        (cont_running),
+        .TSEL        (tsel_running),
         .COUNT       (count_running),
         .DONE        (done_running),
         .TP          (tp_running),
@@ -132,6 +137,7 @@ module conv_ctrl_reset_tb;
         clear_of_running;
         tm_running   = 1'b1;
         cont_running = 1'b0;
+        tsel_running = 1'b0;
         wsel_running = 2'b00;
         clear_of_running;
         en_running = 1'b1;
@@ -170,6 +176,30 @@ module conv_ctrl_reset_tb;
         #999;
         check_running("power_down_cont_at_boundary");
 
+        // The temperature channel in back-to-back windows, EN low first in
+        // its longer wake wait, then mid-window past its second count
+        clear_of_running;
+        tsel_running = 1'b1;
+        clear_of_running;
+        en_running = 1'b1;
+        #((5 + running.TSEL_WAKE_CYCLES / 2) * REFCLK_PERIOD);
+        en_running = 1'b0;
+        #1;
+        check_running("power_down_tsel_in_wake");
+        #999;
+        check_running("power_down_tsel_in_wake");
+
+        clear_of_running;
+        en_running = 1'b1;
+        wait (window_running === 1'b1);
+        #(2 * 64 * REFCLK_PERIOD + 32 * REFCLK_PERIOD);
+        en_running = 1'b0;
+        #1;
+        check_running("power_down_tsel_cont_clocks_running");
+        #999;
+        check_running("power_down_tsel_cont_clocks_running");
+        tsel_running = 1'b0;
+
         // again, but both clocks stop high before EN falls
         clear_of_running;
         en_running = 1'b1;
@@ -188,6 +218,7 @@ module conv_ctrl_reset_tb;
         clear_of_stopped;
         tm_stopped     = 1'b1;
         cont_stopped   = 1'b0;
+        tsel_stopped   = 1'b0;
         wsel_stopped   = 2'b00;
         gain_stopped   = 16'd36700;
         offset_stopped = 12'd395;
@@ -224,6 +255,23 @@ module conv_ctrl_reset_tb;
         check_stopped("power_down_cont_clocks_stopped");
         #999;
         check_stopped("power_down_cont_clocks_stopped");
+
+        // last, a temperature conversion with the codes loaded to DONE, the clocks stop low, EN falls
+        run_stopped = 1;
+        clear_of_stopped;
+        cont_stopped = 1'b0;
+        tsel_stopped = 1'b1;
+        clear_of_stopped;
+        en_stopped = 1'b1;
+        wait (done_stopped === 1'b1);
+        wait (!refclk_stopped && !osc_stopped);
+        run_stopped = 0;
+        #100;
+        en_stopped = 1'b0;
+        #1;
+        check_stopped("power_down_tsel_after_done_clocks_stopped");
+        #999;
+        check_stopped("power_down_tsel_after_done_clocks_stopped");
 
         $display("TOTAL %0d checks, %0d unknown bits", checks, unknowns);
         $finish(0);

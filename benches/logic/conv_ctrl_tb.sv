@@ -37,6 +37,7 @@ module conv_ctrl_tb;
     logic [15:0] TRIM_GAIN   = 16'd0;
     logic [11:0] TRIM_OFFSET = 12'd0;
     logic        CONT = 1'b0;
+    logic        TSEL = 1'b0;
     logic [11:0] COUNT;
     logic        DONE;
     logic        TP;
@@ -58,6 +59,7 @@ module conv_ctrl_tb;
         .TRIM_GAIN   (TRIM_GAIN),
         .TRIM_OFFSET (TRIM_OFFSET),
         .CONT        (CONT),
+        .TSEL        (TSEL),
         .COUNT       (COUNT),
         .DONE        (DONE),
         .TP          (TP),
@@ -264,9 +266,19 @@ module conv_ctrl_tb;
         return (wsel == 2'b00) ? 64 : (wsel == 2'b01) ? 128 : 256;
     endfunction
 
+    // The temperature channel's extra wake wait is the design's own constant,
+    // which follows the ptat's settle time, so the bench reads it from there.
+    function automatic int tsel_wait_cycles();
+        return dut.TSEL_WAKE_CYCLES;
+    endfunction
+
+    function automatic int wake_cycles();
+        return 3 + (TSEL ? tsel_wait_cycles() : 0);
+    endfunction
+
     // wake wait, ready timeout and drain timeout around the window, with some slack
     function automatic int done_limit(input logic [1:0] wsel);
-        return 2 + 32 + window_cycles(wsel) + 16 + 8;
+        return 2 + 32 + (TSEL ? tsel_wait_cycles() : 0) + window_cycles(wsel) + 16 + 8;
     endfunction
 
     task automatic expect_done(input logic [1:0] wsel);
@@ -309,7 +321,9 @@ module conv_ctrl_tb;
 
     // the window opens after the wake wait and after 8 oscillator cycles
     task automatic check_open;
-        if (t_window_rise - t_en < 3.0 * REFCLK_PERIOD)
+        if (window_rises == 0)
+            miss("WINDOW never opened");
+        else if (t_window_rise - t_en < wake_cycles() * REFCLK_PERIOD)
             miss($sformatf("window opened %0.1f ns after EN", t_window_rise - t_en));
         else if (osc_at_open < 8)
             miss($sformatf("window opened after %0d oscillator cycles", osc_at_open));
@@ -1029,28 +1043,32 @@ module conv_ctrl_tb;
     int  cont_phases_done   = 0;
     int  single_phases_done = 0;
 
-    // Back-to-back windows at eight start phases, untrimmed or trimmed
+    // Back-to-back windows at eight start phases, untrimmed or trimmed. The
+    // temperature channel (tsel) gives raw counts whatever codes are loaded.
     task automatic cont_run(input string name, input real hz, input logic [1:0] wsel, input int windows,
                             input int phases, input logic [15:0] gain, input logic [11:0] offset,
-                            input bit keep_errors);
-        bit     seen;
-        int     worst = 0;
-        real    error, error_low = 1e9, error_high = -1e9;
-        longint periods = 0;
-        int     delay_low = 1000, delay_high = -1000;
+                            input logic tsel, input bit keep_errors);
+        bit          seen;
+        int          worst = 0;
+        real         error, error_low = 1e9, error_high = -1e9;
+        longint      periods = 0;
+        int          delay_low = 1000, delay_high = -1000;
+        logic [15:0] gain_applied;
+        gain_applied = tsel ? 16'd0 : gain;
         begin_case(name);
         for (int phase = 0; phase < phases; phase++) begin
             power_down;
             load_codes(gain, offset);
+            TSEL = tsel;
             wake_at(1'b0, 1'b1, wsel, hz, phase_delay(hz, phase));
-            watch_start(wsel, gain, offset);
-            watch_wait_open(64, seen);
+            watch_start(wsel, gain_applied, offset);
+            watch_wait_open(64 + (tsel ? tsel_wait_cycles() : 0), seen);
             watch_until(windows);
             if (case_miss == "" && watch_counts.size() >= 16) begin
                 error = mean_of_16_error(hz, wsel);
                 if (error < error_low) error_low = error;
                 if (error > error_high) error_high = error;
-                if (gain == 16'd0 && (error > 2.0 / 16.0 || error < -2.0 / 16.0))
+                if (gain_applied == 16'd0 && (error > 2.0 / 16.0 || error < -2.0 / 16.0))
                     miss($sformatf("mean of 16 counts off by %0.3f", error));
             end
             if (watch_worst > worst) worst = watch_worst;
@@ -1069,7 +1087,7 @@ module conv_ctrl_tb;
                 cont_phases_done++;
             end
         end
-        if (gain == 16'd0)
+        if (gain_applied == 16'd0)
             case_note = $sformatf("%0d phases x %0d windows of %0.2f cycles at %0.5f MHz, %0d periods a run, running sum off the edges by at most %0d at every window, mean of 16 off by %+0.3f to %+0.3f",
                                   phases, windows, cycles_in_window(hz, wsel), hz * 1e-6, periods, worst,
                                   error_low, error_high);
@@ -1077,6 +1095,7 @@ module conv_ctrl_tb;
             case_note = $sformatf("%0d phases x %0d windows of %0.2f cycles at %0.5f MHz, each count the trim of a raw count that keeps the running sum within 1, delays %0d to %0d cycles",
                                   phases, windows, cycles_in_window(hz, wsel), hz * 1e-6, delay_low, delay_high);
         power_down;
+        TSEL = 1'b0;
         load_codes(16'd0, 12'd0);
         end_case;
     endtask
@@ -1513,6 +1532,282 @@ module conv_ctrl_tb;
         end_case;
     endtask
 
+    // Temperature channel
+
+    // The trim codes stay loaded in these cases, so that a raw count and a
+    // trimmed one differ by some hundreds.
+
+    task automatic change_channel(input logic tsel, output realtime t_change);
+        at_clear_time;
+        TSEL     = tsel;
+        t_change = $realtime;
+    endtask
+
+    task automatic check_channel_count(input real hz, input logic [1:0] wsel);
+        if (TSEL) check_count(hz, wsel);
+        else      check_trimmed(hz, wsel, PART_GAIN, PART_OFFSET, -1, -1);
+    endtask
+
+    // a raw count skips the multiply, so DONE comes no later than untrimmed
+    task automatic check_raw_delay;
+        realtime delay;
+        delay = t_done_rise - t_window_fall;
+        if (done_rises == 0 || window_falls == 0)
+            return;
+        if (raw_done_delay < 0.0)
+            miss("no untrimmed DONE to compare with");
+        else if (delay > raw_done_delay)
+            miss($sformatf("DONE %0.2f us after the window, untrimmed %0.2f us", delay * 1e-3, raw_done_delay * 1e-3));
+        else
+            case_note = {case_note, $sformatf(", DONE %0.2f us after the window", delay * 1e-3)};
+    endtask
+
+    task automatic check_reopen(input realtime t_change);
+        if (window_rises == 0)
+            miss("WINDOW never opened after the change");
+        else if (t_window_rise - t_change < wake_cycles() * REFCLK_PERIOD)
+            miss($sformatf("WINDOW opened %0.0f ns after the change", t_window_rise - t_change));
+    endtask
+
+    task automatic end_temperature_case;
+        power_down;
+        TSEL = 1'b0;
+        load_codes(16'd0, 12'd0);
+        end_case;
+    endtask
+
+    // TSEL high gives the raw count whatever the codes, in test mode too,
+    // where TP runs and CONT is still ignored
+    task automatic temperature_conversion(input string name, input real hz, input logic tm, input logic cont,
+                                          input logic [1:0] wsel);
+        begin_case(name);
+        power_down;
+        load_codes(PART_GAIN, PART_OFFSET);
+        TSEL = 1'b1;
+        wake_at(tm, cont, wsel, hz, SETTLE_DELAY);
+        expect_done(wsel);
+        check_open;
+        check_window(wsel);
+        check_count(hz, wsel);
+        check_raw_delay;
+        if (!tm) check_tp_idle;
+        else if (tp_rises == 0) miss("TP idle in test mode");
+        wait_cycles(64 + 40);
+        check_one_done;
+        if (window_rises != 1) miss($sformatf("%0d windows", window_rises));
+        else if (SEQ !== 2'd1) miss($sformatf("SEQ %0d after one conversion", SEQ));
+        end_temperature_case;
+    endtask
+
+    // TSEL changed halfway through a single conversion: it restarts, and the
+    // new count is raw or trimmed as TSEL now says
+    task automatic tsel_change_in_window(input string name, input real hz, input logic tsel);
+        bit      seen;
+        realtime t_change;
+        begin_case(name);
+        power_down;
+        load_codes(PART_GAIN, PART_OFFSET);
+        TSEL = ~tsel;
+        wake(1'b0, 2'b00, hz);
+        wait_window(40 + wake_cycles(), seen);
+        if (!seen) miss("WINDOW never opened");
+        wait_cycles(32);
+        window_falls = 0;
+        window_rises = 0;
+        change_channel(tsel, t_change);
+        wait_cycles(4);
+        check_restart(t_change, 1'b0);
+        expect_trimmed_done(2'b00);
+        check_reopen(t_change);
+        check_window(2'b00);
+        check_channel_count(hz, 2'b00);
+        wait_cycles(4);
+        check_one_done;
+        end_temperature_case;
+    endtask
+
+    task automatic tsel_change_after_done(input string name, input real hz, input logic tsel);
+        realtime t_change;
+        begin_case(name);
+        power_down;
+        load_codes(PART_GAIN, PART_OFFSET);
+        TSEL = ~tsel;
+        wake(1'b0, 2'b00, hz);
+        expect_trimmed_done(2'b00);
+        check_channel_count(hz, 2'b00);
+        window_rises = 0;
+        change_channel(tsel, t_change);
+        wait_cycles(4);
+        if (done_falls == 0 || t_done_fall < t_change || t_done_fall - t_change > RESTART_LIMIT)
+            miss("DONE did not drop at the change");
+        expect_trimmed_done(2'b00);
+        check_reopen(t_change);
+        check_window(2'b00);
+        check_channel_count(hz, 2'b00);
+        end_temperature_case;
+    endtask
+
+    // TSEL toggled with EN low leaves the outputs cleared, and the next
+    // conversion takes TSEL as it is when EN rises, with no restart. TSEL
+    // ends high in the first run and low in the second.
+    task automatic tsel_change_with_en_low(input real hz);
+        string notes[2];
+        begin_case("tsel_change_with_en_low");
+        for (int run = 0; run < 2; run++) begin
+            power_down;
+            load_codes(PART_GAIN, PART_OFFSET);
+            for (int toggle = 0; toggle < 3; toggle++) begin
+                at_clear_time;
+                TSEL = ~TSEL;
+                wait_cycles(3);
+                if (WINDOW !== 1'b0 || DONE !== 1'b0 || COUNT !== 12'd0 || SEQ !== 2'd0)
+                    miss($sformatf("WINDOW %b, DONE %b, COUNT %0d, SEQ %0d with EN low", WINDOW, DONE, COUNT, SEQ));
+            end
+            window_rises = 0;
+            done_rises   = 0;
+            done_falls   = 0;
+            wake(1'b0, 2'b00, hz);
+            expect_trimmed_done(2'b00);
+            check_open;
+            check_window(2'b00);
+            check_channel_count(hz, 2'b00);
+            wait_cycles(4);
+            if (window_rises != 1 || done_rises != 1 || done_falls != 0)
+                miss($sformatf("%0d windows, DONE rose %0d and fell %0d times with TSEL %b", window_rises,
+                               done_rises, done_falls, TSEL));
+            notes[run] = $sformatf("TSEL %b: %s, window %0.0f ns after EN", TSEL, case_note, t_window_rise - t_en);
+        end
+        case_note = {notes[0], "; ", notes[1]};
+        end_temperature_case;
+    endtask
+
+    // TSEL rises after EN while the oscillator is still starting, so the wait
+    // starts again from the change and the ptat gets its whole settle time
+    task automatic tsel_raised_in_wake(input real hz);
+        realtime t_change;
+        begin_case("tsel_raised_in_wake_wait");
+        power_down;
+        load_codes(PART_GAIN, PART_OFFSET);
+        wake_at(1'b0, 1'b0, 2'b00, hz, 2000.0);
+        change_channel(1'b1, t_change);
+        if (window_rises != 0) miss("WINDOW opened before TSEL rose");
+        expect_done(2'b00);
+        check_reopen(t_change);
+        check_window(2'b00);
+        check_count(hz, 2'b00);
+        wait_cycles(4);
+        check_one_done;
+        if (case_miss == "")
+            case_note = {case_note, $sformatf(", window %0.0f ns after TSEL rose", t_window_rise - t_change)};
+        end_temperature_case;
+    endtask
+
+    // With the oscillator ready before the wake wait ends, the window opens
+    // exactly TSEL_WAKE_CYCLES later with TSEL high, from EN and from a
+    // restart, and no later with TSEL low. At 40 MHz a REFCLK cycle holds ten
+    // oscillator periods, so every run sees the same phases.
+    localparam real WAKE_TEST_HZ = 40e6;
+
+    task automatic tsel_wake_from_en;
+        bit      seen;
+        realtime opened[2];
+        realtime extra;
+        begin_case("tsel_wake_wait_from_en");
+        for (int tsel = 0; tsel < 2; tsel++) begin
+            power_down;
+            TSEL = tsel[0];
+            wake_at(1'b0, 1'b0, 2'b00, WAKE_TEST_HZ, 10.0);
+            wait_window(40 + wake_cycles(), seen);
+            if (!seen) miss($sformatf("WINDOW never opened with TSEL %0d", tsel));
+            opened[tsel] = t_window_rise - t_en;
+        end
+        extra = opened[1] - opened[0];
+
+        // two reset synchroniser flip-flops, then the 3-cycle wake wait
+        if (opened[0] > 5 * REFCLK_PERIOD)
+            miss($sformatf("window %0.0f ns after EN with TSEL low", opened[0]));
+        else if (extra < tsel_wait_cycles() * REFCLK_PERIOD - 0.001 ||
+                 extra > tsel_wait_cycles() * REFCLK_PERIOD + 0.001)
+            miss($sformatf("window %0.0f ns later with TSEL high, not %0d REFCLK periods", extra, tsel_wait_cycles()));
+        else
+            case_note = $sformatf("window %0.0f ns after EN, %0.0f ns later with TSEL high", opened[0], extra);
+        end_temperature_case;
+    endtask
+
+    // The reference is a change of WSEL at TSEL low. TSEL raised, or held high
+    // across a change of WSEL, adds the wait, and TSEL lowered does not.
+    task automatic tsel_wake_from_restart;
+        bit      seen;
+        realtime t_change;
+        realtime reopened[4];
+        realtime extra;
+        logic    tsel_from[4] = '{1'b0, 1'b1, 1'b0, 1'b1};
+        logic    tsel_to[4]   = '{1'b0, 1'b1, 1'b1, 1'b0};
+        begin_case("tsel_wake_wait_from_restart");
+        foreach (tsel_from[run]) begin
+            power_down;
+            TSEL = tsel_from[run];
+            wake_at(1'b0, 1'b0, 2'b00, WAKE_TEST_HZ, 10.0);
+            wait_window(40 + wake_cycles(), seen);
+            if (!seen) miss("WINDOW never opened");
+            wait_cycles(32);
+            at_clear_time;
+            if (tsel_from[run] == tsel_to[run]) WSEL = 2'b01;
+            else                                 TSEL = tsel_to[run];
+            t_change     = $realtime;
+            window_rises = 0;
+            wait_cycles(4);
+            wait_window(40 + wake_cycles(), seen);
+            if (!seen || window_rises == 0) miss("WINDOW never opened after the change");
+            reopened[run] = t_window_rise - t_change;
+        end
+        extra = tsel_wait_cycles() * REFCLK_PERIOD;
+
+        if (reopened[1] - reopened[0] < extra - 0.001 || reopened[1] - reopened[0] > extra + 0.001)
+            miss($sformatf("window %0.0f ns after a change of WSEL at TSEL high, %0.0f ns at TSEL low",
+                           reopened[1], reopened[0]));
+        else if (reopened[2] - reopened[0] < extra - 0.001 || reopened[2] - reopened[0] > extra + 0.001)
+            miss($sformatf("window %0.0f ns after TSEL rose, %0.0f ns after a change of WSEL", reopened[2], reopened[0]));
+        else if (reopened[3] - reopened[0] < -0.001 || reopened[3] - reopened[0] > 0.001)
+            miss($sformatf("window %0.0f ns after TSEL fell, %0.0f ns after a change of WSEL", reopened[3], reopened[0]));
+        else
+            case_note = $sformatf("window %0.0f ns after a change of WSEL or a fall of TSEL, %0.0f ns after a rise of TSEL or a change of WSEL at TSEL high",
+                                  reopened[0], reopened[2]);
+        end_temperature_case;
+    endtask
+
+    // back-to-back windows, TSEL changed in a window: the run restarts on the
+    // other channel, raw or trimmed
+    task automatic cont_tsel_changed_in_window(input string name, input real hz, input logic tsel);
+        bit      seen;
+        realtime t_change;
+        string   kind;
+        kind = tsel ? "raw" : "trimmed";
+        begin_case(name);
+        power_down;
+        load_codes(PART_GAIN, PART_OFFSET);
+        TSEL = ~tsel;
+        wake_at(1'b0, 1'b1, 2'b00, hz, SETTLE_DELAY);
+        watch_start(2'b00, TSEL ? 16'd0 : PART_GAIN, PART_OFFSET);
+        watch_wait_open(64 + wake_cycles(), seen);
+        at_time(boundary_time(2) + 40 * REFCLK_PERIOD);
+        watch_until(2);
+        window_falls = 0;
+        done_falls   = 0;
+        change_channel(tsel, t_change);
+        wait_cycles(4);
+        check_restart(t_change, 1'b1);
+        watch_start(2'b00, TSEL ? 16'd0 : PART_GAIN, PART_OFFSET);
+        watch_wait_open(64 + wake_cycles(), seen);
+        if (seen && watch_t0 - t_change < wake_cycles() * REFCLK_PERIOD)
+            miss($sformatf("first boundary %0.0f ns after the change", watch_t0 - t_change));
+        watch_until(4);
+        if (case_miss == "")
+            case_note = $sformatf("DONE fell %0.0f ns after the change, first boundary %0.0f ns after it, then 4 %s counts",
+                                  t_done_fall - t_change, watch_t0 - t_change, kind);
+        end_temperature_case;
+    endtask
+
     // Run
 
     initial begin
@@ -1591,16 +1886,30 @@ module conv_ctrl_tb;
 
         trim_codes_changed;
 
+        // Temperature channel
+        temperature_conversion("tsel_raw_16us_1v0", f_mid, 1'b0, 1'b0, 2'b00);
+        temperature_conversion("tsel_raw_64us_1v3", f_high, 1'b0, 1'b0, 2'b10);
+        temperature_conversion("tsel_test_mode_raw_32us", f_mid, 1'b1, 1'b0, 2'b01);
+        temperature_conversion("tsel_test_mode_cont_ignored", f_mid, 1'b1, 1'b1, 2'b00);
+        tsel_change_in_window("tsel_raised_mid_window", f_mid, 1'b1);
+        tsel_change_in_window("tsel_lowered_mid_window", f_mid, 1'b0);
+        tsel_change_after_done("tsel_raised_after_done", f_mid, 1'b1);
+        tsel_change_after_done("tsel_lowered_after_done", f_mid, 1'b0);
+        tsel_change_with_en_low(f_mid);
+        tsel_raised_in_wake(f_mid);
+        tsel_wake_from_en;
+        tsel_wake_from_restart;
+
         // Continuous mode
         f_cont = off_grid(f_mid, 2'b00);
-        cont_run("cont_sum_16us_1v0", f_cont, 2'b00, 20, 8, 16'd0, 12'd0, 1'b1);
+        cont_run("cont_sum_16us_1v0", f_cont, 2'b00, 20, 8, 16'd0, 12'd0, 1'b0, 1'b1);
         single_fixed_error("single_fixed_error_16us_1v0", f_cont, 2'b00, 8);
         mean_of_16_compared("cont_against_single_mean_of_16", f_cont, 2'b00, 8);
-        cont_run("cont_sum_32us_0v7", off_grid(f_low, 2'b01), 2'b01, 16, 2, 16'd0, 12'd0, 1'b0);
-        cont_run("cont_past_4096_periods_64us_1v3", off_grid(f_high, 2'b11), 2'b11, 18, 2, 16'd0, 12'd0, 1'b0);
+        cont_run("cont_sum_32us_0v7", off_grid(f_low, 2'b01), 2'b01, 16, 2, 16'd0, 12'd0, 1'b0, 1'b0);
+        cont_run("cont_past_4096_periods_64us_1v3", off_grid(f_high, 2'b11), 2'b11, 18, 2, 16'd0, 12'd0, 1'b0, 1'b0);
         cont_over_range("cont_over_range_64us", off_grid(f_high, 2'b10), 70e6);
-        cont_run("cont_trim_16us_1v0", f_cont, 2'b00, 16, 2, PART_GAIN, PART_OFFSET, 1'b0);
-        cont_run("cont_trim_64us_1v3", off_grid(f_high, 2'b10), 2'b10, 8, 2, PART_GAIN, PART_OFFSET, 1'b0);
+        cont_run("cont_trim_16us_1v0", f_cont, 2'b00, 16, 2, PART_GAIN, PART_OFFSET, 1'b0, 1'b0);
+        cont_run("cont_trim_64us_1v3", off_grid(f_high, 2'b10), 2'b10, 8, 2, PART_GAIN, PART_OFFSET, 1'b0, 1'b0);
 
         // A count is held one window, so the host's poll period and its
         // 2.4 us read together must fit in 16 us to read every count.
@@ -1618,6 +1927,10 @@ module conv_ctrl_tb;
         restart_into_cont("cont_tm_lowered_mid_window", f_cont, 1'b1, 5);
         cont_wsel_changed_in_window(f_cont);
         cont_en_glitch_in_window(f_cont);
+        cont_run("cont_tsel_16us_1v0", f_cont, 2'b00, 16, 2, PART_GAIN, PART_OFFSET, 1'b1, 1'b0);
+        cont_run("cont_tsel_64us_1v3", off_grid(f_high, 2'b10), 2'b10, 16, 2, PART_GAIN, PART_OFFSET, 1'b1, 1'b0);
+        cont_tsel_changed_in_window("cont_tsel_raised_mid_window", f_cont, 1'b1);
+        cont_tsel_changed_in_window("cont_tsel_lowered_mid_window", f_cont, 1'b0);
         cont_in_test_mode(f_cont);
         seq_single(f_mid);
 

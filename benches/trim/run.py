@@ -5,6 +5,7 @@ import subprocess
 import sys
 import time
 from dataclasses import dataclass
+from statistics import mean
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -12,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.trim import (  # noqa: E402
     Reading, TrimBenchError, check_conditions, field_trims, parse_result, percent_of_span,
-    load_tester, read_results, table_frequency, trims, worst, worst_by_input)
+    load_tester, read_results, table_frequency, table_mean, trims, worst, worst_by_input)
 from model.ngspice import Simulator  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
@@ -30,6 +31,10 @@ TESTER_VDD = 1.8
 TIME_STEP = "0.1n"
 STOP_S = 1.2e-6
 SETTLED_S = 0.4e-6
+# When TSEL rises, ptat's buffer charges VG from 0 V, and at tt it took 0.8 us to come within
+# 1 mV and stay, so the temperature channel's window starts later.
+CHANNEL_STOP_S = 2.0e-6
+CHANNEL_SETTLED_S = 1.2e-6
 
 PHASES = range(8)
 WSEL = {16: 0, 32: 1, 64: 2}
@@ -46,6 +51,11 @@ class Run:
     test_mode: bool
     vin_mv: int
     vforce_mv: int
+    channel: bool = False
+
+    @property
+    def span(self):
+        return (CHANNEL_SETTLED_S, CHANNEL_STOP_S) if self.channel else (SETTLED_S, STOP_S)
 
 
 def label(millivolts):
@@ -66,6 +76,12 @@ def normal_run(vin_mv):
     return Run(f"vin_{label(vin_mv)}", False, vin_mv, parked(vin_mv))
 
 
+# The temperature channel starts with EN already high, so ptat begins at its operating point
+# (ptat_startup covers its start-up). VIN sits at 0 V until TSEL rises, which holds the
+# oscillator stopped as in the restart bench, and leaves it stopped if TSEL never takes over.
+CHANNEL_RUN = Run("ptat", False, 0, 1300, channel=True)
+
+
 # ngspice
 
 def deck_body(deck, runs, tester_conditions):
@@ -78,7 +94,7 @@ def deck_body(deck, runs, tester_conditions):
             f".param vdd_digital={TESTER_VDD:g}",
         ]
     lines += [
-        ".param vin=1.0 vforce=1.0 test_mode=0",
+        ".param vin=1.0 vforce=1.0 test_mode=0 channel=0",
         "",
         "vdda vdda 0 {vdd}",
         "vddd vddd 0 {vdd_digital}",
@@ -86,12 +102,14 @@ def deck_body(deck, runs, tester_conditions):
         "rin vin_src vin 10k",
         "vforce vforce_src 0 {vforce}",
         "rforce vforce_src vforce 1k",
-        "ven en_src 0 pwl(0 0 20n 0 21n {vdd})",
+        "ven en_src 0 pwl(0 {channel*vdd} 20n {channel*vdd} 21n {vdd})",
         "ren en_src en 50",
         "vtm tm_src 0 {test_mode*vdd_digital}",
         "rtm tm_src tm 50",
+        "vtsel tsel_src 0 pwl(0 0 20n 0 21n {channel*vdd_digital})",
+        "rtsel tsel_src tsel 50",
         "",
-        "xvco vdda 0 vin vforce en tm clkosc vco",
+        "xvco vdda 0 vin vforce en tm clkosc tsel vco",
         "* first gate of the logic and the clock net behind it",
         "xfirst clkosc 0 0 vddd vddd clkosc_buf sky130_fd_sc_hd__clkbuf_1",
         "ctree clkosc_buf 0 10f",
@@ -100,17 +118,19 @@ def deck_body(deck, runs, tester_conditions):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(clkosc)",
+        "save v(clkosc) v(xvco.vptat)",
     ]
     for run in runs:
+        saved = "v(clkosc) v(xvco.vptat)" if run.channel else "v(clkosc)"
         lines += [
             f"alterparam test_mode={int(run.test_mode)}",
+            f"alterparam channel={int(run.channel)}",
             f"alterparam vin={run.vin_mv / 1000:.4f}",
             f"alterparam vforce={run.vforce_mv / 1000:.4f}",
             "reset",
-            f"tran {TIME_STEP} {STOP_S:g}",
+            f"tran {TIME_STEP} {run.span[1]:g}",
             "print @vdda[dc] @vddd[dc] @vin[dc] @vforce[dc] @vtm[dc]",
-            f"wrdata {deck}_{run.name} v(clkosc)",
+            f"wrdata {deck}_{run.name} {saved}",
         ]
     lines.append(".endc")
     return "\n".join(lines)
@@ -128,8 +148,10 @@ def simulate(simulator, deck, runs, temperature, vdd, vdd_digital, tester_condit
         "vtm": vdd_digital if run.test_mode else 0.0,
     } for run in runs]
     check_conditions(log, expected)
-    return {run.name: table_frequency(simulator.folder / f"{deck}_{run.name}", SETTLED_S, STOP_S)
-            for run in runs}
+    frequencies = {run.name: table_frequency(simulator.folder / f"{deck}_{run.name}", *run.span) for run in runs}
+    vptat = {run.name: table_mean(simulator.folder / f"{deck}_{run.name}", "v(xvco.vptat)", *run.span)
+             for run in runs if run.channel}
+    return frequencies, vptat
 
 
 # Icarus
@@ -158,9 +180,9 @@ class Session:
         self.known = {}
         self.counts = {}
 
-    def convert(self, frequency_hz, window_us, test_mode, gain, offset, phase):
+    def convert(self, frequency_hz, window_us, test_mode, gain, offset, phase, channel=False):
         period_ns = 1e9 / frequency_hz
-        request = f"{period_ns:.9f} {WSEL[window_us]} {int(test_mode)} {gain} {offset} {phase}"
+        request = f"{period_ns:.9f} {WSEL[window_us]} {int(test_mode)} {int(channel)} {gain} {offset} {phase}"
         if request in self.known:
             return self.known[request]
 
@@ -208,6 +230,21 @@ class Session:
 
 def forced_counts(session, frequency_hz, gain=0, offset=0):
     return [session.convert(frequency_hz, TRIM_WINDOW_US, True, gain, offset, phase) for phase in PHASES]
+
+
+def channel_counts(session, frequency_hz, codes):
+    """Temperature-channel COUNTs at 64 us over the phases, with the codes loaded, and the misses
+    where a COUNT differs from the same conversion with no codes (TSEL gives the raw count)."""
+    counts, misses = [], 0
+    for phase in PHASES:
+        count = session.convert(frequency_hz, TRIM_WINDOW_US, False, codes.gain, codes.offset, phase, channel=True)
+        raw = session.convert(frequency_hz, TRIM_WINDOW_US, False, 0, 0, phase, channel=True)
+        counts.append(count)
+        if count != raw:
+            misses += 1
+            print(f"arithmetic miss: TSEL with codes {codes.gain} and {codes.offset} gives COUNT {count}, "
+                  f"the raw count is {raw}")
+    return counts, misses
 
 
 def readings(session, frequencies, codes, window_us):
@@ -261,14 +298,15 @@ def run(sessions):
     # ngspice at the corner's conditions, then at the tester's
     forced_runs = [forced_run("a", v_a), forced_run("b", v_b), forced_run("field", v_field)]
     normal_runs = [normal_run(vin_mv) for vin_mv in INPUTS_MV]
-    corner_frequencies = simulate(simulator, "corner", forced_runs + normal_runs, temperature, vdd, vdd_digital)
+    corner_frequencies, corner_vptat = simulate(simulator, "corner", forced_runs + normal_runs + [CHANNEL_RUN],
+                                                temperature, vdd, vdd_digital)
     at_tester = (abs(temperature - TESTER_TEMP) < 1e-9 and abs(vdd - TESTER_VDD) < 1e-9
                  and abs(vdd_digital - TESTER_VDD) < 1e-9)
     if at_tester:
-        tester_frequencies = corner_frequencies
+        tester_frequencies, tester_vptat = corner_frequencies, corner_vptat
     else:
-        tester_frequencies = simulate(simulator, "tester", forced_runs[:2], TESTER_TEMP, TESTER_VDD, TESTER_VDD,
-                                      tester_conditions=True)
+        tester_frequencies, tester_vptat = simulate(simulator, "tester", forced_runs[:2] + [CHANNEL_RUN], TESTER_TEMP,
+                                                    TESTER_VDD, TESTER_VDD, tester_conditions=True)
     analog_s = time.monotonic() - started
     normal = {vin_mv: corner_frequencies[normal_run(vin_mv).name] for vin_mv in INPUTS_MV}
 
@@ -295,6 +333,11 @@ def run(sessions):
     tester_64 = readings(session, normal, tester_trims, 64)
     field_64 = readings(session, normal, updated, 64)
     misses = arithmetic_misses(session, normal, self_64 + self_16 + tester_64 + field_64)
+
+    # temperature channel with the tester's codes loaded, at the corner and at the tester
+    n_t, channel_misses = channel_counts(session, corner_frequencies["ptat"], tester_trims[0])
+    n_t0, tester_channel_misses = channel_counts(session, tester_frequencies["ptat"], tester_trims[0])
+    misses += channel_misses + tester_channel_misses
     session.close()
 
     # figures, printed only once every step has passed
@@ -331,6 +374,16 @@ def run(sessions):
         figures[f"f_{label(vin_mv)}_mhz"] = normal[vin_mv] / 1e6
     figures["arithmetic_misses"] = misses
 
+    figures.update({
+        "n_t": n_t[0],
+        "n_t0": n_t0[0],
+        "vptat_mv": corner_vptat["ptat"] * 1000,
+        "tester_vptat_mv": tester_vptat["ptat"] * 1000,
+        "f_ptat_mhz": corner_frequencies["ptat"] / 1e6,
+    })
+    if not at_tester:
+        figures["n_t_per_k"] = (mean(n_t) - mean(n_t0)) / (temperature - TESTER_TEMP)
+
     print(f"trim points {v_a} and {v_b} mV, field point {v_field} mV, corner {corner}")
     print(f"test-mode counts over eight phases: N_A {sorted(set(counts_a))}, N_B {sorted(set(counts_b))}, "
           f"at the tester N_A {sorted(set(tester_a))}, N_B {sorted(set(tester_b))}")
@@ -340,6 +393,8 @@ def run(sessions):
           f"at 16 us: {worst_16.error_mv:+d} mV at {worst_16.input_mv} mV, phase {worst_16.phase}")
     print(f"worst after the tester's trim: {drift.error_mv:+d} mV at {drift.input_mv} mV; after the field "
           f"update: {field.error_mv:+d} mV at {field.input_mv} mV")
+    print(f"temperature channel over eight phases: N_T {sorted(set(n_t))} at {temperature:g} C and {vdd:g} V, "
+          f"N_T0 {sorted(set(n_t0))} at the tester")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"wall time: {time.monotonic() - started:.0f} s, of which ngspice {analog_s:.0f} s, "

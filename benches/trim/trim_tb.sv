@@ -23,10 +23,11 @@ module trim_tb;
     logic        TP;
     logic        WINDOW;
     logic        CONT = 1'b0;
+    logic        TSEL = 1'b0;
     logic [1:0]  SEQ;
 
     conv_ctrl dut (
-        .REFCLK, .EN, .TM, .WSEL, .CLKOSC, .TRIM_GAIN, .TRIM_OFFSET, .CONT,
+        .REFCLK, .EN, .TM, .WSEL, .CLKOSC, .TRIM_GAIN, .TRIM_OFFSET, .CONT, .TSEL,
         .COUNT, .DONE, .TP, .WINDOW, .SEQ
     );
 
@@ -58,7 +59,7 @@ module trim_tb;
 
     // Requests
 
-    // A request is "ID PERIOD_NS WSEL TM TRIM_GAIN TRIM_OFFSET PHASE" and gets the answer
+    // A request is "ID PERIOD_NS WSEL TM TSEL TRIM_GAIN TRIM_OFFSET PHASE" and gets the answer
     // "RESULT ID DONE COUNT" at once, so that later requests can use earlier counts. EN
     // rises a fixed time after a REFCLK edge and the first oscillator edge (1 + PHASE/8)
     // periods later, so the eight phases walk the oscillator once across REFCLK.
@@ -69,6 +70,7 @@ module trim_tb;
     real    period;
     int     wsel;
     int     test_mode;
+    int     channel;
     int     gain;
     int     offset;
     int     phase;
@@ -81,9 +83,10 @@ module trim_tb;
         EN = 1'b0;
 
         while ($fgets(line, STDIN)) begin
-            fields = $sscanf(line, "%d %f %d %d %d %d %d", id, period, wsel, test_mode, gain, offset, phase);
+            fields = $sscanf(line, "%d %f %d %d %d %d %d %d", id, period, wsel, test_mode, channel, gain, offset,
+                             phase);
             // the oscillator must see the power-down gap to stop
-            if (fields != 7 || period <= 0.0 || period >= OFF_NS || phase < 0 || phase > 7) begin
+            if (fields != 8 || period <= 0.0 || period >= OFF_NS || phase < 0 || phase > 7) begin
                 $display("BAD REQUEST %s", line);
                 $fflush(STDOUT);
                 $finish(0);
@@ -94,6 +97,7 @@ module trim_tb;
             #(OFF_NS);
 
             TM          = test_mode[0];
+            TSEL        = channel[0];
             WSEL        = wsel[1:0];
             TRIM_GAIN   = gain[15:0];
             TRIM_OFFSET = offset[11:0];

@@ -11,10 +11,14 @@ The conversion control turns the oscillator clock CLKOSC into a 12-bit count. A 
 | TM | in | test mode, enables TP |
 | WSEL[1:0] | in | window length (00: 64, 01: 128, 1x: 256 REFCLK cycles) |
 | CLKOSC | in | oscillator clock |
+| TRIM_GAIN[15:0], TRIM_OFFSET[11:0] | in, static | trim codes, 0 gain leaves COUNT raw |
+| CONT | in, static | back-to-back windows (doc/notes/continuous-mode-host-polling.md) |
+| TSEL | in, static | temperature channel, raw count and a longer wake (doc/notes/conv_ctrl-temperature-channel.md) |
 | COUNT[11:0] | out | result, 0 while EN is low |
 | DONE | out | result valid, low while EN is low |
 | TP | out | CLKOSC divided by 16 when TM is high, low otherwise |
 | WINDOW | out | the window in the REFCLK domain, for benches only |
+| SEQ[1:0] | out | COUNTs written since EN rose, modulo 4 |
 
 ## Normal conversion
 
@@ -41,7 +45,7 @@ Static timing needs these paths declared asynchronous (REFCLK and CLKOSC as asyn
 | From | To | Kind |
 |---|---|---|
 | EN | ref_reset_sync, osc_reset_sync, mode_meta | asynchronous reset, released through two flip-flops |
-| TM, WSEL | mode_meta | two-flip-flop synchroniser |
+| TM, WSEL, CONT, TSEL | mode_meta | two-flip-flop synchroniser |
 | osc_ready | ready_return[0] | two-flip-flop synchroniser |
 | WINDOW | gate_sync[0] | two-flip-flop synchroniser |
 | gate_sync[1] | ack_return[0] | two-flip-flop synchroniser |
