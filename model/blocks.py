@@ -4,6 +4,7 @@ Every deck instances input_mux, vi_converter and core by name, as the vco does, 
 loads, VIN through 10 kohm and CLKOSC loaded by the logic's first gate. Only the fixture on S1, S2,
 D1 and D2 changes from deck to deck."""
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -138,20 +139,27 @@ def timing_capacitance(simulator, supply, point, tag):
     return figures.capacitance(*(vector(table, key, name) for key in ("frequency", "v(s1)", "v(s2)")))
 
 
+def switching_stop(rise):
+    """Stop time of the switching run: three switchings take about 4.5 rises of ramp and three delays of
+    up to half a rise each. It is a whole number of steps, because ngspice ended a run whose stop time
+    fell half a step after the last one with a step of 2.5e-23 s and "timestep too small"."""
+    steps = math.ceil((7 * rise + 20e-9) / SWITCH_STEP)
+    return steps * SWITCH_STEP
+
+
 def switching_delay(simulator, supply, point, capacitance, tag):
     """Time that S1 - S2 spends past the fold while the pair switches.
 
     The run starts from the DC state half way up the ramp and goes on through three switchings,
     of which the last two are measured (figures.switching_delay)."""
     name = f"switching_{tag}_{level_name(point.vin)}"
-    # three switchings take about 4.5 rises of ramp and three delays of up to half a rise each
     rise = capacitance * point.fold.swing / point.current
-    stop = 7 * rise + 20e-9
+    stop = switching_stop(rise)
     simulator.run(
         name, "pair switching three times from half way up the ramp",
         fixture(supply, point.vin)
         + f"istart s1 s2 pwl(0 {point.fold.start_current:.6e} 0.1n 0)\n" + CONTROL_HEAD + "\n"
-        + f"save v(s1) v(s2)\ntran {SWITCH_STEP:g} {stop:.4e} 0 {SWITCH_STEP:g}\n"
+        + f"save v(s1) v(s2)\ntran {SWITCH_STEP:g} {stop:.6e} 0 {SWITCH_STEP:g}\n"
         + f"wrdata {name} v(s1) v(s2)\n.endc\n")
     table = simulator.table(name)
     try:

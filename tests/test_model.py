@@ -5,6 +5,7 @@ import pytest
 
 import model
 from model import bench, figures, oscillator
+from model.blocks import SWITCH_STEP, switching_stop
 from model.figures import FigureError
 from model.ngspice import SimulationError, check_log, read_table, vector
 
@@ -216,3 +217,13 @@ def test_model_needs_the_run_environment(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(SimulationError):
         model.frequencies([1.0], tmp_path)
+
+
+@pytest.mark.parametrize("rise", [2.39907e-08, 2.96e-08, 1e-08, 3.3333e-08])
+def test_switching_run_stops_on_a_whole_step(rise):
+    stop = switching_stop(rise)
+    steps = stop / SWITCH_STEP
+    assert abs(steps - round(steps)) < 1e-6
+    assert 7 * rise + 20e-9 <= stop < 7 * rise + 20e-9 + SWITCH_STEP
+    # the text that goes into the deck is a whole number of steps too
+    assert abs(float(f"{stop:.6e}") / SWITCH_STEP - round(steps)) < 1e-6

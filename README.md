@@ -1,14 +1,15 @@
 # seafoam-count
 
-seafoam-count is a voltage-to-count converter for a duty-cycled sensor hub on SKY130. When EN rises it wakes, turns a sensor voltage of 0.7 to 1.3 V into a frequency, counts that frequency over a window of 16, 32 or 64 us timed by a 4 MHz reference clock, reports a 12-bit count with DONE, and sleeps again when EN falls. The oscillator stores its first half-cycle as charge on its timing capacitor while it is powered down, so its period is within 1% of final 110 to 210 ns after EN. A test mode takes the input from a force pin and brings the oscillator divided by 16 out on TP. A two-point trim, found on the tester from two test-mode counts and loaded on the TRIM_GAIN and TRIM_OFFSET pins, turns the count into the input in millivolts. With CONT high the windows follow one another with no gap and the oscillator's phase is carried from each window to the next, so the mean of N counts resolves 1/N of a count, and SEQ[1:0] tells the host each new COUNT.
+seafoam-count is a voltage-to-count converter for a duty-cycled sensor hub on SKY130. When EN rises it wakes, turns a sensor voltage of 0.7 to 1.3 V into a frequency, counts that frequency over a window of 16, 32 or 64 us timed by a 4 MHz reference clock, reports a 12-bit count with DONE, and sleeps again when EN falls. The oscillator stores its first half-cycle as charge on its timing capacitor while it is powered down, so its period is within 1% of final 110 to 210 ns after EN. A test mode takes the input from a force pin and brings the oscillator divided by 16 out on TP. A two-point trim, found on the tester from two test-mode counts and loaded on the TRIM_GAIN and TRIM_OFFSET pins, turns the count into the input in millivolts. With CONT high the windows follow one another with no gap and the oscillator's phase is carried from each window to the next, so the mean of N counts resolves 1/N of a count, and SEQ[1:0] tells the host each new COUNT. With TSEL high the converter counts its own PTAT voltage (VPTAT, about 0.95 V at 27 C and 2.9 mV/K) in place of VIN, as a raw count from which a host can follow the die's temperature.
 
 ```
- VIN ---10k--+   (every analog block below is drawn, and the benches simulate its extraction)
-             [input_mux]--VG--[vi_converter]--NB-->+---------------------- core -----------------------+
- VFORCE --1k-+    EN, TM                           | [tail_mirror]==S1,S2==[osc_core]--D1,D2--[shaper]--+--CLKOSC
-                  analog blocks on VDDA            |                       (MIM timing cap)             |    |
-                                                   +----------------------------------------------------+    |
- REFCLK, EN, TM, WSEL[1:0], CONT, TRIM_GAIN[15:0], TRIM_OFFSET[11:0] ---> [conv_ctrl] <----------------------+
+ VIN ---10k----+   (every analog block below but ptat is drawn, and the benches simulate its extraction)
+ VFORCE --1k---+
+ [ptat]-VPTAT--+-[input_mux]--VG--[vi_converter]--NB-->+---------------------- core -----------------------+
+                  EN, TM, TSEL                         | [tail_mirror]==S1,S2==[osc_core]--D1,D2--[shaper]--+--CLKOSC
+                  analog blocks on VDDA                |                       (MIM timing cap)             |    |
+                                                       +----------------------------------------------------+    |
+ REFCLK, EN, TM, WSEL[1:0], CONT, TSEL, TRIM_GAIN[15:0], TRIM_OFFSET[11:0] ---> [conv_ctrl] <--------------------+
                                                         COUNT[11:0], DONE, SEQ[1:0], TP on VDDD
 ```
 
@@ -115,6 +116,7 @@ CI (`.ci/run`) installs the packages, runs `make all`, `make test`, then `signof
 | TRIM_GAIN[15:0] | digital in, static | 0 to 65535 | trim gain in mV per 64 us count, 2^-16 mV a step; 0 leaves COUNT raw |
 | TRIM_OFFSET[11:0] | digital in, static | -2048 to 2047 | trim offset in mV, two's complement |
 | CONT | digital in, static | | back-to-back windows with the oscillator's phase carried; ignored in test mode |
+| TSEL | digital in, static | | converts VPTAT in place of VIN or VFORCE (over TM); COUNT is the raw count |
 | COUNT[11:0] | digital out | 20 fF | count of the last window, or the input in mV when trimmed; saturates at 4095, 0 in power-down and after a timeout |
 | DONE | digital out | 20 fF | COUNT is valid |
 | SEQ[1:0] | digital out | 20 fF | COUNTs written since EN rose, modulo 4 |

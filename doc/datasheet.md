@@ -1,8 +1,8 @@
 # seafoam-count voltage-to-count converter
 
-seafoam-count turns a sensor voltage of 0.7 to 1.3 V into a 12-bit count on SKY130. When EN rises, the analog chain wakes from zero current and its oscillator settles within 500 ns. The conversion control counts the oscillator over a window of 16, 32 or 64 us timed by a 4 MHz reference clock, then raises DONE with the count. When EN falls, everything returns to power-down, where the analog chain draws a few nA at typical. The count rises with the input, about 270 counts over the input range for a 16 us window at typical. A test mode takes the input from a force pin and brings the oscillator divided by 16 out on TP, so that a tester can check the oscillator and the counter separately. With the part's two trim codes loaded, COUNT reads the input in millivolts, within 3% of the input span at each corner. In continuous mode (CONT high) the windows follow one another with no gap and the oscillator's phase is carried from one to the next, so the mean of N counts resolves 1/N of a count.
+seafoam-count turns a sensor voltage of 0.7 to 1.3 V into a 12-bit count on SKY130. When EN rises, the analog chain wakes from zero current and its oscillator settles within 500 ns. The conversion control counts the oscillator over a window of 16, 32 or 64 us timed by a 4 MHz reference clock, then raises DONE with the count. When EN falls, everything returns to power-down, where the analog chain draws a few nA at typical. The count rises with the input, about 270 counts over the input range for a 16 us window at typical. A test mode takes the input from a force pin and brings the oscillator divided by 16 out on TP, so that a tester can check the oscillator and the counter separately. With the part's two trim codes loaded, COUNT reads the input in millivolts, within 3% of the input span at each corner. In continuous mode (CONT high) the windows follow one another with no gap and the oscillator's phase is carried from one to the next, so the mean of N counts resolves 1/N of a count. With TSEL high the converter reads its own temperature: an on-die PTAT voltage takes the place of VIN, and COUNT is its raw count.
 
-The IP contains an input mux, a source-degenerated V-I converter, a tail mirror, a source-coupled NMOS relaxation oscillator with a MIM timing capacitor, a shaper, and the conversion control in SystemVerilog. Every analog block is drawn: the oscillator, its tail mirror and the shaper as one cell, the core (6905 um2), and beside it the input mux (218 um2) and the V-I converter (4350 um2). Every transistor figure below comes from their extracted netlists.
+The IP contains an input mux, a source-degenerated V-I converter, a tail mirror, a source-coupled NMOS relaxation oscillator with a MIM timing capacitor, a shaper, a PTAT voltage generator (ptat) for the temperature channel, and the conversion control in SystemVerilog. Every analog block but ptat is drawn: the oscillator, its tail mirror and the shaper as one cell, the core (6905 um2), and beside it the input mux (218 um2, with its three gates) and the V-I converter (4350 um2). Every transistor figure below comes from their extracted netlists, with ptat from its schematic.
 
 ## Pins
 
@@ -20,6 +20,7 @@ The IP contains an input mux, a source-degenerated V-I converter, a tail mirror,
 | TRIM_GAIN[15:0] | digital in, static | | trim gain in mV per 64 us count, 2^-16 mV a step, unsigned; 0 leaves COUNT raw |
 | TRIM_OFFSET[11:0] | digital in, static | | trim offset in mV, two's complement |
 | CONT | digital in, static | | back-to-back windows with the oscillator's phase carried; ignored when TM is high |
+| TSEL | digital in, static | | converts the on-die temperature voltage VPTAT in place of VIN or VFORCE (over TM); COUNT is the raw count |
 | COUNT[11:0] | digital out | 20 fF | count of the last window, or the input in mV when trimmed; saturates at 4095, 0 in power-down and after a timeout |
 | DONE | digital out | 20 fF | COUNT is valid |
 | SEQ[1:0] | digital out | 20 fF | number of COUNTs written since EN rose, modulo 4 |
@@ -39,7 +40,7 @@ Every figure below was simulated at three corners: tt (typical devices, 1.8 V, 2
 
 ## Conversion
 
-A conversion starts when EN rises. The conversion control waits for 8 oscillator cycles and at least 3 REFCLK cycles, so that no window opens before the oscillator has settled, then opens the window for 64, 128 or 256 REFCLK cycles. The window gates a 12-bit counter in the oscillator's clock domain. Once the gate has come back to the REFCLK domain low, the count is copied into COUNT and DONE rises. COUNT and DONE hold until EN falls or TM, WSEL or CONT changes.
+A conversion starts when EN rises. The conversion control waits for 8 oscillator cycles and at least 3 REFCLK cycles, so that no window opens before the oscillator has settled, then opens the window for 64, 128 or 256 REFCLK cycles. The window gates a 12-bit counter in the oscillator's clock domain. Once the gate has come back to the REFCLK domain low, the count is copied into COUNT and DONE rises. COUNT and DONE hold until EN falls or TM, WSEL, CONT or TSEL changes.
 
 ```
             _______________________________________________________________________
@@ -54,7 +55,7 @@ DONE   _________________________________________________________________________
 COUNT  ==== 0 ==========================================================================X= N ==
 ```
 
-The count is the oscillator frequency times the window to within 2 counts (conversion rows below). COUNT is 0 with DONE high when the oscillator gave no ready flag within 32 REFCLK cycles of the wake wait, or its gate did not return within 16 REFCLK cycles of the window's end, so a host never waits for ever. A change of TM, WSEL or CONT while EN is high lowers DONE at once and starts a fresh conversion, and a count never spans two windows. DONE rises 1.0 us after the window closes for a raw count and 4.5 us after it when the count is trimmed (logic bench, RTL).
+The count is the oscillator frequency times the window to within 2 counts (conversion rows below). COUNT is 0 with DONE high when the oscillator gave no ready flag within 32 REFCLK cycles of the wake wait, or its gate did not return within 16 REFCLK cycles of the window's end, so a host never waits for ever. A change of TM, WSEL, CONT or TSEL while EN is high lowers DONE at once and starts a fresh conversion, and a count never spans two windows. DONE rises 1.0 us after the window closes for a raw count and 4.5 us after it when the count is trimmed (logic bench, RTL).
 
 ## Continuous mode
 
@@ -137,6 +138,57 @@ A host that can put two known voltages on VFORCE takes the drift out by repeatin
 The retrim holds for as long as the temperature and supply stay where it was done. Its accuracy is that of the trimmed_error rows in the table above, which trim each corner at its own conditions: at most 7, 11 and 13 mV at tt, ss_cold and ff_hot with 64 us windows, against 7, 67 and 110 mV for a part trimmed only on the tester (trim bench, CI at 9a9d80b).
 
 The one-point update takes one test-mode conversion of 1.000 V on VFORCE (64 us) and moves TRIM_OFFSET so that it reads 1000 mV (`field_offset` in tools/trim.py). It takes out most of the offset's drift, but it keeps the gain of 27 C, which was 6.6% off at ff_hot in the CI run at 4ba51eb, and it shifts the whole line by the trim line's own bow at 1.0 V (-5 to -13 mV), which then shows at both ends. At tt, where nothing drifted, it turns 7 mV into 12 mV, so it is worth doing only where a two-point retrim cannot be done.
+
+## Temperature channel
+
+With TSEL high the converter counts an on-die voltage that rises with temperature, VPTAT, in place of VIN. ptat makes it from the difference of two base-emitter voltages. Two banks of vertical PNPs (sky130_fd_pr__pnp_05v5_W3p40L3p40), one unit and eight in parallel, carry equal currents from a PMOS mirror, and a forcing amplifier holds the unit's emitter and the top of R1, in series with the bank, at one voltage. That puts kT/q ln 8 across R1. A third leg of the mirror drives R2 = 17 R1, and a unity-gain buffer copies the top of R2 onto VPTAT, which the input mux passes to VG:
+
+```
+VPTAT = (R2/R1) (kT/q ln 8 + Vos)
+```
+
+Vos is the forcing amplifier's offset, multiplied by 17 here. The resistor and bank ratios set VPTAT, not the absolute value of any part, so it is about 0.95 V at 27 C on every process and rises by about 2.9 mV/K. ptat runs whenever EN is high and draws 5.6 to 8.9 uA of VDDA, which the active-current figures include. With EN low its mirror is off, its emitters and VPTAT are held at VSS, and it draws a few nA. A MOS capacitor from the mirror gate to the inverted EN kicks the loop at each wake, and a start node pulls the mirror gate down until VPTAT is half way up, then draws nothing, so ptat never stays at zero current.
+
+The mux gives TSEL priority over TM, so TP still shows the oscillator in test mode. conv_ctrl treats TSEL as it treats TM: it is latched with the mode, a change while EN is high restarts the conversion, and COUNT is the raw count whatever trim codes are loaded. With TSEL high the wake wait is 20 REFCLK cycles (5 us) longer, so the window opens at least 6.0 us after EN, by which time VG has settled through ptat's start-up. CONT works with TSEL as with VIN, so a host can take back-to-back temperature counts. With TM high as well, conversions are single.
+
+| TSEL | TM | Input | COUNT | CONT |
+|---|---|---|---|---|
+| 0 | 0 | VIN | trimmed when TRIM_GAIN is not 0 | single or back to back |
+| 0 | 1 | VFORCE | raw | ignored |
+| 1 | 0 | VPTAT | raw | single or back to back |
+| 1 | 1 | VPTAT | raw | ignored |
+
+```
+            ________________________________________________________________________
+EN     ____|
+TSEL   ====X (static)
+           |<------ at least 6.0 us ------>|<------- 16, 32 or 64 us ------->|
+                                            __________________________________
+window ____________________________________|                                  |________
+                 (VG settled through ptat)                                    |<-1.0 us->|
+                                                                                          _____
+DONE   __________________________________________________________________________________|
+COUNT  ==== 0 ===========================================================================X= N_T
+```
+
+The channel's own figures (rows of signoff/converter.toml, ptat from its schematic, the rest extracted, CI at 4f4390a):
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| VG settled within 1 mV from EN, TSEL high (vptat_settle) | at most 6000 ns | VPTAT_SETTLE |
+| the same over 30 mismatch samples at tt (vptat_settle_mismatch) | at most 6000 ns | VPTAT_SETTLE_MC | | |
+| VPTAT at the corner's own temperature and supply (vptat_range) | 0.75 to 1.25 V | VPTAT_RANGE |
+| VPTAT at -20, 27 and 85 C over 30 samples at tt (vptat_range_mismatch) | 0.75 to 1.25 V | VPTAT_RANGE_MC | | |
+| ptat's VDDA current (ptat_current) | at most 10 uA | PTAT_CURRENT |
+| VPTAT from 1.62 to 1.98 V (ptat_supply) | at most 2 mV at tt | PTAT_SUPPLY |
+| N_T, 64 us count at the corner (trim bench, no row) | | N_T |
+| N_T0, 64 us count at 27 C and 1.8 V on the corner's process (trim bench, no row) | | N_T0 |
+
+The count of VPTAT rises by CPK_SS counts per kelvin between the tester's conditions and ss_cold and by CPK_FF towards ff_hot. That is VPTAT's slope, the converter's own drift in the same direction, and the supply step to each corner's own supply. One count at 64 us is then well under a tenth of a kelvin. The channel gives a count and not yet a temperature: the host's arithmetic that turns N_T and the tester's N_T0 into a temperature, and corrects a reading with it, comes with the next part of the temperature channel, and its accuracy is not stated here. The 30-sample spread of VPTAT at 27 C is about ±25 mV, mostly the amplifier's offset times 17 (0.41 mV sigma), which that arithmetic takes out by working from the change since the tester.
+
+ptat is not drawn yet, so every figure here is on its schematic. Its supply rejection is 0.74 mV at tt, but VPTAT moves 2.9 mV from 1.62 to 1.98 V at ss_cold and 18 mV at ff_hot, where its R2 leg has only about 0.5 V across its PMOS at 1.62 V and 85 C (ptat_mismatch at each corner, printed, with no row outside tt).
+
+![VPTAT against temperature](img/vptat.png)
 
 ## Characteristics
 
