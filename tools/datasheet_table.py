@@ -20,6 +20,8 @@ SOURCES = {
     "logic": "RTL",
     "flow": "routed logic",
     "trim": "extracted leaves and RTL",
+    "ptat_startup": "ptat schematic, extracted leaves",
+    "ptat_mismatch": "ptat schematic",
 }
 TRANSISTORS = "extracted leaves"
 # benches with no corners, whose figure signoff files under tt
@@ -38,7 +40,7 @@ def values(path):
         for record in csv.DictReader(handle):
             if record["value"] == "":
                 continue
-            table[record["row"]][record["where"]] = float(record["value"])
+            table[record["row"]].setdefault(record["where"], []).append(float(record["value"]))
     return table
 
 
@@ -48,6 +50,13 @@ def number(value):
     if value != 0 and (abs(value) < 0.01 or abs(value) >= 1e5):
         return f"{value:.2g}"
     return f"{value:.4g}"
+
+
+def spread(values):
+    """One value as it is, several (a figure printed once for each temperature) as their range."""
+    if len(values) == 1:
+        return number(values[0])
+    return f"{number(min(values))} to {number(max(values))}"
 
 
 def limit(row):
@@ -69,19 +78,26 @@ def main():
     for row in rows():
         bench = row["figure"].split(".")[0]
         found = measured.get(row["name"], {})
-        if "samples" in row:
-            statistic = next(iter(found.values()), None)
+        if "samples" in row and "statistic" in row:
+            statistic = next(iter(found.values()), [None])[0]
             cells = ["", number(statistic), ""]
+        elif "samples" in row:
+            # every sample must hold, so the range over the samples is what counts
+            every = [value for where in found.values() for value in where]
+            cells = [number(min(every)) if every else "not measured",
+                     f"{len(found)} samples at tt" if every else "",
+                     number(max(every)) if every else ""]
         else:
             present = [found[corner] for corner in CORNERS if corner in found]
+            every = [value for values in present for value in values]
             if len(present) == 1 and "tt" in found:
                 # a row stated at the typical corner, or a bench that runs once with no corners
                 once = " (one run)" if bench in NO_CORNERS else " (tt only)"
-                cells = ["", number(found["tt"]) + once, ""]
+                cells = ["", spread(found["tt"]) + once, ""]
             else:
-                cells = [number(min(present)) if present else "not measured",
-                         number(found.get("tt")),
-                         number(max(present)) if present else ""]
+                cells = [number(min(every)) if every else "not measured",
+                         spread(found["tt"]) if "tt" in found else "",
+                         number(max(every)) if every else ""]
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         print(f"| {name} | {limit(row)} | {row.get('unit', '')} | {' | '.join(cells)} | "
               f"{SOURCES.get(bench, TRANSISTORS)} | {bench}, {run} |")

@@ -80,7 +80,7 @@ CONT is latched with TM and WSEL, and a change of CONT while EN is high restarts
 
 ### Resolution of averaged counts
 
-The logic bench (conv_ctrl in Icarus, CI at 9a9d80b) counts an oscillator at 16.644 MHz, the model's frequency at 1.0 V and tt moved so that a 16 us window holds 266.30 cycles, at eight start phases against REFCLK.
+The logic bench (conv_ctrl in Icarus, CI at c42e7c8) counts an oscillator at 16.644 MHz, the model's frequency at 1.0 V and tt moved so that a 16 us window holds 266.30 cycles, at eight start phases against REFCLK.
 
 | Mean of 16 counts, 16 us windows | Error against f x window |
 |---|---|
@@ -91,15 +91,15 @@ A count at 16 us is about 2.2 mV at tt (the transfer bench's 1.3 V and 0.7 V cou
 
 ### Transistor run
 
-The continuous bench simulates the whole converter at tt with the logic in d_cosim for three back-to-back 16 us windows at 1.0 V. The counts are 264, 265 and 265, and the second and third sum to exactly the 530 CLKOSC cycles counted over the same two windows (row continuous_sum, 0 counts against at most 1). Each COUNT came 1.0 us after its boundary (continuous bench, extracted leaves, CI at 9a9d80b). The bench costs about 3 minutes of CPU, so it runs at tt only, and the checks over 16 or more windows at eight start phases are the logic bench's.
+The continuous bench simulates the whole converter at tt with the logic in d_cosim for three back-to-back 16 us windows at 1.0 V. The counts are 264, 265 and 265, and the second and third sum to exactly the 530 CLKOSC cycles counted over the same two windows (row continuous_sum, 0 counts against at most 1). Each COUNT came 1.0 us after its boundary (continuous bench, extracted leaves, CI at c42e7c8). The bench costs about 3 minutes of CPU, so it runs at tt only, and the checks over 16 or more windows at eight start phases are the logic bench's.
 
 ### Energy per count
 
-The analog chain draws 205 uA from VDDA at 1.3 V input and tt (power bench, CI at 9a9d80b), the most over the input range. In continuous mode each 16 us count therefore costs 1.8 V x 205 uA x 16 us = 5.9 nJ, and a 64 us count 23.6 nJ. A single 16 us conversion keeps EN high for about 18 us (the window opens about 1.0 us after EN, and DONE follows its close by 1.0 us), 6.7 nJ. The conversion control's VDDD energy is not in these figures, because the logic runs in d_cosim without supply current.
+The analog chain draws 214 uA from VDDA at 1.3 V input and tt (power bench, CI at c42e7c8), the most over the input range, of which ptat takes about 7 uA. In continuous mode each 16 us count therefore costs 1.8 V x 214 uA x 16 us = 6.2 nJ, and a 64 us count 24.6 nJ. A single 16 us conversion keeps EN high for about 18 us (the window opens about 1.0 us after EN, and DONE follows its close by 1.0 us), 6.9 nJ. A 64 us temperature conversion keeps EN high for about 71 us, 27 nJ. The conversion control's VDDD energy is not in these figures, because the logic runs in d_cosim without supply current.
 
 ## Trim
 
-The raw count of one input spreads by about ±40% over process and temperature: at 1.0 V a 16 us count is 180 at ss_cold, 264 at tt and 406 at ff_hot (conversion bench, CI at 9a9d80b). The trim maps each part's count onto its input in millivolts with two codes, which the tester finds from two test-mode conversions and the host keeps in its trim register.
+The raw count of one input spreads by about ±40% over process and temperature: at 1.0 V a 16 us count is 180 at ss_cold, 264 at tt and 406 at ff_hot (conversion bench, CI at c42e7c8). The trim maps each part's count onto its input in millivolts with two codes, which the tester finds from two test-mode conversions and the host keeps in its trim register.
 
 With TRIM_GAIN not 0 and TM low, conv_ctrl corrects the count N of a 16, 32 or 64 us window before DONE rises:
 
@@ -113,7 +113,7 @@ The trim points are fixed at V_A = 0.780 V and V_B = 1.230 V for every part. Tha
 
 ### Trimmed accuracy
 
-The trim bench takes the oscillator's frequencies from the transistors (every analog leaf extracted) and counts and corrects them with conv_ctrl in Icarus, every conversion at eight start phases of the oscillator against REFCLK, with the worst kept. Each figure below is the worst error |COUNT - VIN| over the seven inputs 0.7 to 1.3 V (CI at 9a9d80b, named under Characteristics).
+The trim bench takes the oscillator's frequencies from the transistors (every analog leaf extracted) and counts and corrects them with conv_ctrl in Icarus, every conversion at eight start phases of the oscillator against REFCLK, with the worst kept. Each figure below is the worst error |COUNT - VIN| over the seven inputs 0.7 to 1.3 V (CI at c42e7c8, named under Characteristics).
 
 | Trim | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -135,7 +135,7 @@ A host that can put two known voltages on VFORCE takes the drift out by repeatin
 3. Work out the codes with the tester's arithmetic (step 12 of the tester procedure). `python3 tools/trim.py field N_A N_B` does this and checks the counts and codes against the field ranges: N_A 390 to 1190, N_B 925 to 2480, 0.34 to 0.84 mV a count and 310 to 510 mV. These are the trim bench's figures at the three corners' own temperatures and supplies, widened as the tester's are. The tester's ranges would refuse a good part at -20 C or 85 C. A count of 0 or 4095, or N_B not above N_A, points to a broken part or a wrong VFORCE, and the host keeps its old codes.
 4. With EN low, load the new codes, set TM low and convert as usual.
 
-The retrim holds for as long as the temperature and supply stay where it was done. Its accuracy is that of the trimmed_error rows in the table above, which trim each corner at its own conditions: at most 7, 11 and 13 mV at tt, ss_cold and ff_hot with 64 us windows, against 7, 67 and 110 mV for a part trimmed only on the tester (trim bench, CI at 9a9d80b).
+The retrim holds for as long as the temperature and supply stay where it was done. Its accuracy is that of the trimmed_error rows in the table above, which trim each corner at its own conditions: at most 7, 11 and 13 mV at tt, ss_cold and ff_hot with 64 us windows, against 7, 67 and 110 mV for a part trimmed only on the tester (trim bench, CI at c42e7c8).
 
 The one-point update takes one test-mode conversion of 1.000 V on VFORCE (64 us) and moves TRIM_OFFSET so that it reads 1000 mV (`field_offset` in tools/trim.py). It takes out most of the offset's drift, but it keeps the gain of 27 C, which was 6.6% off at ff_hot in the CI run at 4ba51eb, and it shifts the whole line by the trim line's own bow at 1.0 V (-5 to -13 mV), which then shows at both ends. At tt, where nothing drifted, it turns 7 mV into 12 mV, so it is worth doing only where a two-point retrim cannot be done.
 
@@ -171,68 +171,76 @@ DONE   _________________________________________________________________________
 COUNT  ==== 0 ===========================================================================X= N_T
 ```
 
-The channel's own figures (rows of signoff/converter.toml, ptat from its schematic, the rest extracted, CI at 4f4390a):
+The channel's own figures (rows of signoff/converter.toml, ptat from its schematic and the other leaves extracted, CI at c42e7c8; the counts from the trim bench in the same run):
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| VG settled within 1 mV from EN, TSEL high (vptat_settle) | at most 6000 ns | VPTAT_SETTLE |
-| the same over 30 mismatch samples at tt (vptat_settle_mismatch) | at most 6000 ns | VPTAT_SETTLE_MC | | |
-| VPTAT at the corner's own temperature and supply (vptat_range) | 0.75 to 1.25 V | VPTAT_RANGE |
-| VPTAT at -20, 27 and 85 C over 30 samples at tt (vptat_range_mismatch) | 0.75 to 1.25 V | VPTAT_RANGE_MC | | |
-| ptat's VDDA current (ptat_current) | at most 10 uA | PTAT_CURRENT |
-| VPTAT from 1.62 to 1.98 V (ptat_supply) | at most 2 mV at tt | PTAT_SUPPLY |
-| N_T, 64 us count at the corner (trim bench, no row) | | N_T |
-| N_T0, 64 us count at 27 C and 1.8 V on the corner's process (trim bench, no row) | | N_T0 |
+| VG settled within 1 mV from EN, TSEL high, worse of a wake from power-down and one after a 50 ns EN low pulse (vptat_settle) | at most 6000 ns | 3074 | 4496 | 2645 |
+| the same over 30 mismatch samples at tt (vptat_settle_mismatch) | at most 6000 ns | 3031 to 3118 | | |
+| VPTAT at the corner's own temperature and supply (vptat_range) | 0.75 to 1.25 V | 0.952 | 0.813 | 1.126 |
+| VPTAT at -20, 27 and 85 C at the corner's process and supply (vptat_range_temperature) | 0.75 to 1.25 V | 0.813 to 1.122 | 0.813 to 1.112 | 0.816 to 1.126 |
+| VPTAT at -20, 27 and 85 C over 30 samples at tt (vptat_range_mismatch) | 0.75 to 1.25 V | 0.782 to 1.142 | | |
+| ptat's VDDA current (ptat_current) | at most 10 uA | 7.21 | 5.64 | 8.85 |
+| VPTAT from 1.62 to 1.98 V (ptat_supply) | at most 2 mV at tt | 0.74 | (2.9) | (18) |
+| N_T, 64 us count at the corner's own conditions (trim bench, no row) | | 974 | 475 | 1959 |
+| N_T0, 64 us count at 27 C and 1.8 V on the corner's process (trim bench, no row) | | 974 | 729 | 1335 |
 
-The count of VPTAT rises by CPK_SS counts per kelvin between the tester's conditions and ss_cold and by CPK_FF towards ff_hot. That is VPTAT's slope, the converter's own drift in the same direction, and the supply step to each corner's own supply. One count at 64 us is then well under a tenth of a kelvin. The channel gives a count and not yet a temperature: the host's arithmetic that turns N_T and the tester's N_T0 into a temperature, and corrects a reading with it, comes with the next part of the temperature channel, and its accuracy is not stated here. The 30-sample spread of VPTAT at 27 C is about ±25 mV, mostly the amplifier's offset times 17 (0.41 mV sigma), which that arithmetic takes out by working from the change since the tester.
+The count of VPTAT rises by 5.4 counts per kelvin between the tester's conditions and ss_cold and by 10.7 towards ff_hot (trim bench, n_t_per_k). That is VPTAT's slope, the converter's own drift in the same direction, and the supply step to each corner's own supply. One count at 64 us is then well under a tenth of a kelvin. The channel gives a count and not yet a temperature: the host's arithmetic that turns N_T and the tester's N_T0 into a temperature, and corrects a reading with it, comes with the next part of the temperature channel, and its accuracy is not stated here. The 30-sample spread of VPTAT at 27 C is about ±25 mV (0.921 to 0.972 V in ptat_startup over the samples), mostly the amplifier's offset times 17 (0.41 mV sigma), which that arithmetic takes out by working from the change since the tester.
 
-ptat is not drawn yet, so every figure here is on its schematic. Its supply rejection is 0.74 mV at tt, but VPTAT moves 2.9 mV from 1.62 to 1.98 V at ss_cold and 18 mV at ff_hot, where its R2 leg has only about 0.5 V across its PMOS at 1.62 V and 85 C (ptat_mismatch at each corner, printed, with no row outside tt).
+ptat is not drawn yet, so every figure here is on its schematic. Its supply rejection is 0.74 mV at tt, but VPTAT moves 2.9 mV from 1.62 to 1.98 V at ss_cold and 18 mV at ff_hot, where its R2 leg has only about 0.5 V across its PMOS at 1.62 V and 85 C (ptat_mismatch at each corner, printed in brackets above, with no row outside tt).
 
 ![VPTAT against temperature](img/vptat.png)
 
 ## Characteristics
 
-Every figure in this section comes from one CI run, `.ci/run` on 2026-12-25 in a fresh clone at commit 9a9d80b, "Continuous mode: conv_ctrl with CONT and SEQ, ..." (the run named "CI at 9a9d80b" below), through `signoff run signoff/converter.toml`. The table is generated by `python3 tools/datasheet_table.py build/signoff/converter/spec/values.csv "CI at 9a9d80b"` from that run; it is not typed by hand. Every other figure is the same as in the CI run at a53f9ff, before the continuous mode, to the digits that the README gave for that run. The test pin's error (0.00079% then) and the flow's slack moved, since the logic changed.
+Every figure in this section comes from one CI run, `.ci/run` on 2026-12-26 in a fresh clone at commit c42e7c8, the temperature channel with the model's stop-time repair (the run named "CI at c42e7c8" below), through `signoff run signoff/converter.toml`. The table is generated by `python3 tools/datasheet_table.py build/signoff/converter/spec/values.csv "CI at c42e7c8"` from that run; it is not typed by hand. Against the CI run at 9a9d80b, before the temperature channel, every count, frequency and error of VIN is the same to the digits printed here. What moved: the active current by ptat's 7 uA (205 to 214 uA), the power-down current at tt (0.0008 to 0.024 uA, measured 1 us after EN falls while the chain with ptat still settles, 4 nA after 6 us in a longer run of the same deck outside CI), the test pin's error (0.00006 to 0.00053%), the mismatch spread (0.0107 to 0.0102) and the model's agreement in the third digit, and the flow's slack, since the logic changed. The row vptat_range_temperature was added after this run and is not in it.
 
-Sources: **extracted leaves** means a transistor-level ngspice run in which every analog leaf is the drawn layout as extracted by Magic, with each device's fingers folded into one instance (layout/well_junction.py): input_mux, vi_converter, and the core (osc_core, tail_mirror and shaper with their wiring) with the clamp wells' junction added. Only the logic's first gate (a sky130_fd_sc_hd__clkbuf_1) is simulated from the kit's SPICE netlist, which is why signoff's own table calls these rows "met on the schematic". **model** means the Python model in model/, built from block simulations of the same netlists at the same corner. **RTL** means conv_ctrl in Icarus. **extracted leaves and RTL** means the trim bench: frequencies from transistor runs as for the extracted leaves, counted and corrected by conv_ctrl in Icarus. **routed logic** means conv_ctrl after the stock OpenROAD flow, timed at the Liberty corners ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate. Min and Max are over the three corners; a row that the specification states at the typical corner says "tt only", and a bench that runs once with no corners says "one run".
+Sources: **extracted leaves** means a transistor-level ngspice run in which every drawn analog leaf is the layout as extracted by Magic, with each device's fingers folded into one instance (layout/well_junction.py): input_mux, vi_converter, and the core (osc_core, tail_mirror and shaper with their wiring) with the clamp wells' junction added. ptat is not drawn yet and is simulated from its schematic wherever the vco runs. **ptat schematic** marks the benches of the channel itself. Only the logic's first gate (a sky130_fd_sc_hd__clkbuf_1) is simulated from the kit's SPICE netlist, which is why signoff's own table calls these rows "met on the schematic". **model** means the Python model in model/, built from block simulations of the same netlists at the same corner. **RTL** means conv_ctrl in Icarus. **extracted leaves and RTL** means the trim bench: frequencies from transistor runs as for the extracted leaves, counted and corrected by conv_ctrl in Icarus. **routed logic** means conv_ctrl after the stock OpenROAD flow, timed at the Liberty corners ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate. Min and Max are over the three corners; a row that the specification states at the typical corner says "tt only", and a bench that runs once with no corners says "one run".
 
 | Row | Limit | Unit | Min | Typical (tt) | Max | Source | Bench, run |
 |---|---|---|---|---|---|---|---|
-| f_high | at least 16 | MHz | 17.55 | 25.2 | 38.52 | extracted leaves | transfer, CI at 9a9d80b |
-| f_ratio | at least 2.5 |  | 2.746 | 2.964 | 3.299 | extracted leaves | transfer, CI at 9a9d80b |
-| linearity | at most 3 | % of span | 1.135 | 1.135 | 2.3 | extracted leaves | transfer, CI at 9a9d80b |
-| input_headroom | at least 150 | mV | 307.7 | 619.8 | 945.7 | extracted leaves | transfer, CI at 9a9d80b |
-| settle | at most 500 | ns | 112.9 | 150.4 | 210.3 | extracted leaves | startup, CI at 9a9d80b |
-| supply_shift | at most 4 | % | 0.9733 | 1.296 | 1.731 | extracted leaves | supply, CI at 9a9d80b |
-| active_current | at most 450 | uA |  | 205.1 (tt only) |  | extracted leaves | power, CI at 9a9d80b |
-| powerdown_current | at most 1 | uA | 6.3e-05 | 0.0008 | 0.1187 | extracted leaves | power, CI at 9a9d80b |
-| test_pin | at most 0.5 | % |  | 5.9e-05 (tt only) |  | extracted leaves | testmode, CI at 9a9d80b |
-| conversion_typical | at most 2 | LSB |  | 0.6421 (tt only) |  | extracted leaves | conversion, CI at 9a9d80b |
-| conversion | at most 2 | LSB | 0.1043 | 0.6421 | 0.6421 | extracted leaves | conversion, CI at 9a9d80b |
-| count_rises | at least 1 | LSB | 95 | 128 | 182 | extracted leaves | conversion, CI at 9a9d80b |
-| window_after_settle | at least 0 | ns | 885.3 | 886.8 | 1097 | extracted leaves | conversion, CI at 9a9d80b |
-| model_agreement | at most 3 | % | 0.4502 | 0.565 | 0.6565 | model | model, CI at 9a9d80b |
-| logic_bench | at most 0 |  |  | 0 (one run) |  | RTL | logic, CI at 9a9d80b |
-| logic_reset | at most 0 |  |  | 0 (one run) |  | RTL | logic, CI at 9a9d80b |
-| flow_violations | at most 0 |  |  | 0 (one run) |  | routed logic | flow, CI at 9a9d80b |
-| flow_setup_slow | at least 0 | ns |  | 12.24 (one run) |  | routed logic | flow, CI at 9a9d80b |
-| flow_hold_slow | at least 0 | ns |  | 0.1515 (one run) |  | routed logic | flow, CI at 9a9d80b |
-| flow_setup_fast | at least 0 | ns |  | 14.71 (one run) |  | routed logic | flow, CI at 9a9d80b |
-| flow_hold_fast | at least 0 | ns |  | 0.1014 (one run) |  | routed logic | flow, CI at 9a9d80b |
-| mismatch_spread (stretch) | at most 0.0166667 |  |  | 0.01069 |  | extracted leaves | midscale, CI at 9a9d80b |
-| resolution (stretch) | at least 9 | bits | 11.1 | 11.4 | 11.72 | model | model, CI at 9a9d80b |
-| wake_overshoot | at most 100 | mV | 46.05 | 50.79 | 54.43 | extracted leaves | startup, CI at 9a9d80b |
-| restart_settle | at most 500 | ns | 137.6 | 242.5 | 373.9 | extracted leaves | restart, CI at 9a9d80b |
-| model_low_agreement | at most 3 | % | 0.6612 | 0.7626 | 0.8656 | model | model, CI at 9a9d80b |
-| model_high_agreement | at most 3 | % | 0.1237 | 0.5221 | 0.6925 | model | model, CI at 9a9d80b |
-| trimmed_error | at most 3 | % of span | 1.167 | 1.167 | 2.167 | extracted leaves and RTL | trim, CI at 9a9d80b |
-| trimmed_error_16us | at most 3 | % of span | 1.333 | 1.333 | 2.333 | extracted leaves and RTL | trim, CI at 9a9d80b |
-| continuous_sum | at most 1 | counts |  | 0 (tt only) |  | extracted leaves | continuous, CI at 9a9d80b |
-| trim_arithmetic | at most 0 |  | 0 | 0 | 0 | extracted leaves and RTL | trim, CI at 9a9d80b |
+| f_high | at least 16 | MHz | 17.54 | 25.2 | 38.52 | extracted leaves | transfer, CI at c42e7c8 |
+| f_ratio | at least 2.5 |  | 2.746 | 2.964 | 3.299 | extracted leaves | transfer, CI at c42e7c8 |
+| linearity | at most 3 | % of span | 1.134 | 1.134 | 2.295 | extracted leaves | transfer, CI at c42e7c8 |
+| input_headroom | at least 150 | mV | 307.7 | 619.8 | 945.7 | extracted leaves | transfer, CI at c42e7c8 |
+| settle | at most 500 | ns | 112.8 | 150.4 | 210.3 | extracted leaves | startup, CI at c42e7c8 |
+| supply_shift | at most 4 | % | 0.9732 | 1.296 | 1.731 | extracted leaves | supply, CI at c42e7c8 |
+| active_current | at most 450 | uA |  | 213.7 (tt only) |  | extracted leaves | power, CI at c42e7c8 |
+| powerdown_current | at most 1 | uA | 0.02126 | 0.02429 | 0.1852 | extracted leaves | power, CI at c42e7c8 |
+| test_pin | at most 0.5 | % |  | 0.00053 (tt only) |  | extracted leaves | testmode, CI at c42e7c8 |
+| conversion_typical | at most 2 | LSB |  | 0.6429 (tt only) |  | extracted leaves | conversion, CI at c42e7c8 |
+| conversion | at most 2 | LSB | 0.1027 | 0.6429 | 0.6429 | extracted leaves | conversion, CI at c42e7c8 |
+| count_rises | at least 1 | LSB | 95 | 128 | 182 | extracted leaves | conversion, CI at c42e7c8 |
+| window_after_settle | at least 0 | ns | 885.3 | 886.8 | 1096 | extracted leaves | conversion, CI at c42e7c8 |
+| model_agreement | at most 3 | % | 0.4499 | 0.568 | 0.6566 | model | model, CI at c42e7c8 |
+| logic_bench | at most 0 |  |  | 0 (one run) |  | RTL | logic, CI at c42e7c8 |
+| logic_reset | at most 0 |  |  | 0 (one run) |  | RTL | logic, CI at c42e7c8 |
+| flow_violations | at most 0 |  |  | 0 (one run) |  | routed logic | flow, CI at c42e7c8 |
+| flow_setup_slow | at least 0 | ns |  | 12.27 (one run) |  | routed logic | flow, CI at c42e7c8 |
+| flow_hold_slow | at least 0 | ns |  | 0.1613 (one run) |  | routed logic | flow, CI at c42e7c8 |
+| flow_setup_fast | at least 0 | ns |  | 14.71 (one run) |  | routed logic | flow, CI at c42e7c8 |
+| flow_hold_fast | at least 0 | ns |  | 0.1029 (one run) |  | routed logic | flow, CI at c42e7c8 |
+| mismatch_spread (stretch) | at most 0.0166667 |  |  | 0.01019 |  | extracted leaves | midscale, CI at c42e7c8 |
+| resolution (stretch) | at least 9 | bits | 11.1 | 11.4 | 11.72 | model | model, CI at c42e7c8 |
+| wake_overshoot | at most 100 | mV | 46.07 | 50.79 | 54.42 | extracted leaves | startup, CI at c42e7c8 |
+| restart_settle | at most 500 | ns | 137.6 | 242.5 | 373.9 | extracted leaves | restart, CI at c42e7c8 |
+| model_low_agreement | at most 3 | % | 0.6604 | 0.7637 | 0.8662 | model | model, CI at c42e7c8 |
+| model_high_agreement | at most 3 | % | 0.1247 | 0.5218 | 0.6931 | model | model, CI at c42e7c8 |
+| trimmed_error | at most 3 | % of span | 1.167 | 1.167 | 2.167 | extracted leaves and RTL | trim, CI at c42e7c8 |
+| trimmed_error_16us | at most 3 | % of span | 1.333 | 1.333 | 2.333 | extracted leaves and RTL | trim, CI at c42e7c8 |
+| continuous_sum | at most 1 | counts |  | 0 (tt only) |  | extracted leaves | continuous, CI at c42e7c8 |
+| trim_arithmetic | at most 0 |  | 0 | 0 | 0 | extracted leaves and RTL | trim, CI at c42e7c8 |
+| vptat_settle | at most 6000 | ns | 2645 | 3074 | 4496 | ptat schematic, extracted leaves | ptat_startup, CI at c42e7c8 |
+| vptat_settle_mismatch | at most 6000 | ns | 3031 | 30 samples at tt | 3118 | ptat schematic, extracted leaves | ptat_startup, CI at c42e7c8 |
+| vptat_range | at least 0.75 and at most 1.25 | V | 0.8127 | 0.9523 | 1.126 | ptat schematic, extracted leaves | ptat_startup, CI at c42e7c8 |
+| vptat_range_temperature | at least 0.75 and at most 1.25 | V | not measured |  |  | ptat schematic | ptat_mismatch, CI at c42e7c8 |
+| vptat_range_mismatch | at least 0.75 and at most 1.25 | V | 0.7816 | 30 samples at tt | 1.142 | ptat schematic | ptat_mismatch, CI at c42e7c8 |
+| ptat_current | at most 10 | uA | 5.643 | 7.206 | 8.852 | ptat schematic, extracted leaves | ptat_startup, CI at c42e7c8 |
+| ptat_supply | at most 2 | mV |  | 0.743 (tt only) |  | ptat schematic | ptat_mismatch, CI at c42e7c8 |
 
 The mismatch row is sigma over mean of the 1.0 V-input frequency over 30 fixed-seed samples at tt; its limit, 0.0167, is 5% for 3 sigma. The resolution row rests on the model's noise estimate (see Curves) and is a stretch figure.
 
-The conversion bench reads these counts for 16 us windows (extracted leaves, CI at 9a9d80b):
+The conversion bench reads these counts for 16 us windows (extracted leaves, CI at c42e7c8):
 
 | Input | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -305,12 +313,13 @@ The ranges of steps 11 and 12 come from the trim bench's test-mode counts at the
 
 ## Pending
 
-`signoff run signoff/converter.toml` ends in SIGNOFF PASS in the CI run named above: every row of the table is met and its five planted faults are caught, among them R1 of the V-I converter entered as ten segments in place of eight in schematic and layout, which fails f_high, and a continuous-mode counter cleared at each boundary, which fails logic_bench. `signoff run signoff/core.toml` ends in SIGNOFF PASS in the same run, with its layout fault caught. `signoff run signoff/frontend.toml`, the drawn input mux and V-I converter, ends in SIGNOFF PASS in the same run, with its DRC, LVS, rows and planted wiring slip. Four items stand on signoff/pending, all the project's own, which no sign-off row measures:
+`signoff run signoff/converter.toml` ends in SIGNOFF PASS in the CI run named above: every row of the table is met and its six planted faults are caught, among them R1 of the V-I converter entered as ten segments in place of eight in schematic and layout, which fails f_high, and ptat's kick capacitor tied to VSS, which fails vptat_settle. `signoff run signoff/core.toml` ends in SIGNOFF PASS in the same run, with its layout fault caught. `signoff run signoff/frontend.toml`, the drawn input mux with its three gates and the V-I converter, ends in SIGNOFF PASS in the same run, with its DRC, LVS, rows and planted wiring slip. Five items stand on signoff/pending, all the project's own, which no sign-off row measures:
 
-- **Drift after the tester's trim.** A part trimmed at 27 C and 1.8 V reads up to 67 mV low at ss_cold and 110 mV high at ff_hot (trim_drift_mv, Trimmed accuracy above), against a goal of 18 mV. A two-point retrim where the part is used meets the trimmed-error rows.
-- **Conversion bench time.** With the extracted fingers folded, the conversion bench takes 4.0 minutes alone at ff_hot and 3.6 at tt, at the edge of its budget of 4 minutes a corner (doc/notes/conversion-bench-step.md).
-- **Continuous bench time.** The three back-to-back windows take 180 s of ngspice CPU at tt, at the edge of the 3 minutes that the plan gives every bench other than the conversion, model and trim benches.
-- **CI CPU time.** The whole of `.ci/run` took 55.4 core-minutes of CPU in the CI run at 3323c1c, the build, the tests and the flow included, over the plan's 50 core-minutes in all.
+- **Drift after the tester's trim.** A part trimmed at 27 C and 1.8 V reads up to 67 mV low at ss_cold and 110 mV high at ff_hot (trim_drift_mv, Trimmed accuracy above), against a goal of 18 mV. A two-point retrim where the part is used meets the trimmed-error rows. The host's correction from the temperature channel is not built yet.
+- **Conversion bench time.** The conversion bench took 372 to 470 s a corner in CI beside the other benches, over its budget of 4 minutes a corner. ptat, simulated in every run of the whole circuit, adds about a third to each.
+- **Continuous bench time.** The three back-to-back windows took 286 s in CI at tt, over the 3 minutes that the plan gives every bench other than the conversion, model and trim benches.
+- **Temperature channel's CPU.** The trim bench took 143, 166 and 180 s a corner in CI, against 69, 78 and 87 s in the CI run at a5dc568, over the plan's one minute more a corner at ss_cold and ff_hot. Its two channel runs take about 30 s of that, and ptat in the other runs the rest.
+- **CI CPU time.** The whole of `.ci/run` took 88.3 core-minutes of CPU in the CI run named above, the build, the tests and the flow included, over the plan's 50 core-minutes in all.
 
 Limits of what was run, written down so that none is taken for more than it is:
 
@@ -321,3 +330,5 @@ Limits of what was run, written down so that none is taken for more than it is:
 - The continuous mode runs on transistors at tt and 1.0 V only, for three windows. Its checks at other rates, over 16 or more windows and eight start phases, run on the RTL with an ideal clock. No simulation of the project models metastability, so a sample taken without its two synchroniser flip-flops would pass every bench (doc/design_review.rst, Review of the modes plan).
 - The conversion rows are checked at 0.7, 1.0 and 1.3 V only; the counts in between come from the transfer curve and the model.
 - The trim bench counts ideal clocks at the transistors' settled frequencies, so the oscillator's wake, its noise and any drift within a window are not in the trimmed figures, and the tester's ranges rest on three process corners at 27 C; the crossings were not run at 27 C.
+- ptat is simulated from its schematic, with no wiring capacitance of its own. The crossings and `make wake-mismatch` were last run before it was added to the vco, and were not run again.
+- The temperature channel is read on transistors at the three corners and at the tester's conditions in the trim bench, with ptat starting from its operating point there; its start-up is ptat_startup's, which carries no oscillator. Nothing turns its count into a temperature yet.
