@@ -355,8 +355,9 @@ module conv_ctrl (
                 // The ready flag never falls once up, so the timeout is taken
                 // only while it is low, and a TSEL wait longer than
                 // READY_TIMEOUT still ends in a window. A change of TSEL in the
-                // wait starts it again as from its first cycle, because the
-                // ptat may only now be on. At EN this is the first cycle anyway.
+                // wait starts it again as from its first cycle, because VG has
+                // only now been switched to VPTAT. At EN this is the first
+                // cycle anyway.
                 WAKE: begin
                     mode_used    <= mode_next;
                     ack_seen     <= 1'b0;

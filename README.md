@@ -15,7 +15,7 @@ seafoam-count is a voltage-to-count converter for a duty-cycled sensor hub on SK
 
 ## Results
 
-The figures below come from the CI run of 2026-12-26 in a fresh clone at commit c42e7c8, the temperature channel with the model's stop-time repair (its build/signoff/*/spec/values.csv and the benches' logs). Every count, frequency and error of VIN is the same as in the CI run at 9a9d80b, before the temperature channel. Every analog leaf but ptat is drawn, and every transistor bench simulates the extracted leaves: input_mux and vi_converter as Magic extracted them with each device's fingers folded, and the core (osc_core, tail_mirror and shaper with their wiring) likewise with the clamp wells' junction added. ptat, not drawn yet, is simulated from its schematic, and so is the logic's first gate, a kit cell. Signoff's own table calls these rows "on the schematic" because that cell is not extracted. Corners: tt is 1.8 V and 27 C. ss_cold is slow process, 1.62 V and -20 C with high resistors and capacitors. ff_hot is fast process, 1.98 V and 85 C with low resistors and capacitors. Rows that the specification states at the typical corner run at tt only.
+The figures below come from the CI run of 2026-12-26 in a fresh clone at commit f81e652, the temperature channel with all its rows (its build/signoff/*/spec/values.csv and the benches' logs). The CI run at c42e7c8 just before it, without the row vptat_range_temperature, gave the same value for every other row. Every count, frequency and error of VIN is the same as in the CI run at 9a9d80b, before the temperature channel. Every analog leaf but ptat is drawn, and every transistor bench simulates the extracted leaves: input_mux and vi_converter as Magic extracted them with each device's fingers folded, and the core (osc_core, tail_mirror and shaper with their wiring) likewise with the clamp wells' junction added. ptat, not drawn yet, is simulated from its schematic, and so is the logic's first gate, a kit cell. Signoff's own table calls these rows "on the schematic" because that cell is not extracted. Corners: tt is 1.8 V and 27 C. ss_cold is slow process, 1.62 V and -20 C with high resistors and capacitors. ff_hot is fast process, 1.98 V and 85 C with low resistors and capacitors. Rows that the specification states at the typical corner run at tt only.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source and bench |
 |---|---|---|---|---|---|
@@ -51,6 +51,7 @@ The figures below come from the CI run of 2026-12-26 in a fresh clone at commit 
 | vptat_settle (project row, VG within 1 mV from EN with TSEL high) | at most 6000 ns | 3074 | 4496 | 2645 | ptat schematic, extracted leaves, ptat_startup |
 | vptat_settle_mismatch (project row, 30 samples at tt) | at most 6000 ns | 3031 to 3118 | | | ptat schematic, extracted leaves, ptat_startup |
 | vptat_range (project row, VPTAT at the corner's conditions) | 0.75 to 1.25 V | 0.952 | 0.813 | 1.126 | ptat schematic, ptat_startup |
+| vptat_range_temperature (project row, -20, 27 and 85 C at the corner's process and supply) | 0.75 to 1.25 V | 0.813 to 1.122 | 0.813 to 1.112 | 0.816 to 1.126 | ptat schematic, ptat_mismatch |
 | vptat_range_mismatch (project row, -20, 27 and 85 C, 30 samples at tt) | 0.75 to 1.25 V | 0.782 to 1.142 | | | ptat schematic, ptat_mismatch |
 | ptat_current (project row) | at most 10 uA | 7.21 | 5.64 | 8.85 | ptat schematic, ptat_startup |
 | ptat_supply (project row, VPTAT from 1.62 to 1.98 V) | at most 2 mV at tt | 0.74 | (2.9) | (18) | ptat schematic, ptat_mismatch |
@@ -79,7 +80,7 @@ The drawn blocks have their own configurations, and both end in SIGNOFF PASS in 
 
 In the earlier CI run at a5dc568 the frontend configuration ended in SIGNOFF FAIL, because signoff refused the mux's path difference of a few uV as not printed in mV. The bench now declares the figure as printed (commit d792157).
 
-All eight planted faults were caught in that run: the clamps drawn without their deep n-well fail LVS of osc_core (core configuration); the SELF wire of input_mux drawn onto the VIN gate fails LVS of input_mux (frontend configuration); in the converter configuration the enable delay without its MOS capacitor fails wake_overshoot, R1 entered as ten segments in place of eight in schematic and layout fails f_high, a counter that wraps at 4095 fails logic_bench, a trim that scales the 16 us count by 2 instead of 4 fails logic_bench, a continuous-mode counter cleared at each boundary, so that every count is one short, fails logic_bench, and ptat's kick capacitor tied to VSS, so that a wake after a short EN low pulse never settles, fails vptat_settle. `signoff run signoff/converter.toml` ends in SIGNOFF PASS: every row is met at every corner and every fault is caught. What is still open is listed in signoff/pending, which CI prints: the drift of a part trimmed only on the tester (7, 67 and 110 mV at tt, ss_cold and ff_hot against a goal of 18 mV), the conversion bench's time (372 to 470 s a corner in CI, over its 4 minutes), the continuous bench's time (286 s in CI, over its 3 minutes), the trim bench's growth with the temperature channel (143 to 180 s a corner in CI, over the plan's one minute more a corner), and the CPU time of the whole CI run, over the plan's 50 core-minutes. None has a row of the sign-off, so signoff does not judge them. ptat, simulated wherever the vco runs, adds about a third to the CPU of every whole-circuit run (doc/design_review.rst, P5). CI took 1234 s of wall time and 88.3 core-minutes of CPU on an 8-core machine in that run, against 827 s and 57.3 core-minutes in the run at da9255a before the temperature channel; signoff's spec item of the converter took 757 s and its faults 422 s, with the benches side by side. The first CI run of the channel, at 4f4390a, failed: the model bench stopped at tt and ss_cold on a switching run whose stop time fell half a step after its last step (doc/notes/model-switching-stop-time.md). It took 1202 s and 81.3 core-minutes with those benches cut short.
+All eight planted faults were caught in that run, as in the run at c42e7c8: the clamps drawn without their deep n-well fail LVS of osc_core (core configuration); the SELF wire of input_mux drawn onto the VIN gate fails LVS of input_mux (frontend configuration); in the converter configuration the enable delay without its MOS capacitor fails wake_overshoot, R1 entered as ten segments in place of eight in schematic and layout fails f_high, a counter that wraps at 4095 fails logic_bench, a trim that scales the 16 us count by 2 instead of 4 fails logic_bench, a continuous-mode counter cleared at each boundary, so that every count is one short, fails logic_bench, and ptat's kick capacitor tied to VSS, so that a wake after a short EN low pulse never settles, fails vptat_settle. `signoff run signoff/converter.toml` ends in SIGNOFF PASS: every row is met at every corner and every fault is caught. What is still open is listed in signoff/pending, which CI prints: the drift of a part trimmed only on the tester (7, 67 and 110 mV at tt, ss_cold and ff_hot against a goal of 18 mV), the conversion bench's time (337 to 426 s a corner in CI, over its 4 minutes), the continuous bench's time (269 s in CI, over its 3 minutes), the trim bench's growth with the temperature channel (120 to 160 s a corner in CI, over the plan's one minute more a corner), and the CPU time of the whole CI run, over the plan's 50 core-minutes. None has a row of the sign-off, so signoff does not judge them. ptat, simulated wherever the vco runs, adds about a third to the CPU of every whole-circuit run (doc/design_review.rst, P5). CI took 1179 s of wall time and 80.6 core-minutes of CPU on an 8-core machine in that run (1234 s and 88.3 core-minutes at c42e7c8), against 827 s and 57.3 core-minutes in the run at da9255a before the temperature channel; signoff's spec item of the converter took 697 s and its faults 424 s, with the benches side by side. The first CI run of the channel, at 4f4390a, failed: the model bench stopped at tt and ss_cold on a switching run whose stop time fell half a step after its last step (doc/notes/model-switching-stop-time.md). It took 1202 s and 81.3 core-minutes with those benches cut short.
 
 The model's own figures, printed by the model bench in the same run under names that say they are the model's and held to no limit:
 

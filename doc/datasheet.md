@@ -80,7 +80,7 @@ CONT is latched with TM and WSEL, and a change of CONT while EN is high restarts
 
 ### Resolution of averaged counts
 
-The logic bench (conv_ctrl in Icarus, CI at c42e7c8) counts an oscillator at 16.644 MHz, the model's frequency at 1.0 V and tt moved so that a 16 us window holds 266.30 cycles, at eight start phases against REFCLK.
+The logic bench (conv_ctrl in Icarus, CI at f81e652) counts an oscillator at 16.644 MHz, the model's frequency at 1.0 V and tt moved so that a 16 us window holds 266.30 cycles, at eight start phases against REFCLK.
 
 | Mean of 16 counts, 16 us windows | Error against f x window |
 |---|---|
@@ -91,15 +91,15 @@ A count at 16 us is about 2.2 mV at tt (the transfer bench's 1.3 V and 0.7 V cou
 
 ### Transistor run
 
-The continuous bench simulates the whole converter at tt with the logic in d_cosim for three back-to-back 16 us windows at 1.0 V. The counts are 264, 265 and 265, and the second and third sum to exactly the 530 CLKOSC cycles counted over the same two windows (row continuous_sum, 0 counts against at most 1). Each COUNT came 1.0 us after its boundary (continuous bench, extracted leaves, CI at c42e7c8). The bench costs about 3 minutes of CPU, so it runs at tt only, and the checks over 16 or more windows at eight start phases are the logic bench's.
+The continuous bench simulates the whole converter at tt with the logic in d_cosim for three back-to-back 16 us windows at 1.0 V. The counts are 264, 265 and 265, and the second and third sum to exactly the 530 CLKOSC cycles counted over the same two windows (row continuous_sum, 0 counts against at most 1). Each COUNT came 1.0 us after its boundary (continuous bench, extracted leaves, CI at f81e652). The bench costs about 3 minutes of CPU, so it runs at tt only, and the checks over 16 or more windows at eight start phases are the logic bench's.
 
 ### Energy per count
 
-The analog chain draws 214 uA from VDDA at 1.3 V input and tt (power bench, CI at c42e7c8), the most over the input range, of which ptat takes about 7 uA. In continuous mode each 16 us count therefore costs 1.8 V x 214 uA x 16 us = 6.2 nJ, and a 64 us count 24.6 nJ. A single 16 us conversion keeps EN high for about 18 us (the window opens about 1.0 us after EN, and DONE follows its close by 1.0 us), 6.9 nJ. A 64 us temperature conversion keeps EN high for about 71 us, 27 nJ. The conversion control's VDDD energy is not in these figures, because the logic runs in d_cosim without supply current.
+The analog chain draws 214 uA from VDDA at 1.3 V input and tt (power bench, CI at f81e652), the most over the input range, of which ptat takes about 7 uA. In continuous mode each 16 us count therefore costs 1.8 V x 214 uA x 16 us = 6.2 nJ, and a 64 us count 24.6 nJ. A single 16 us conversion keeps EN high for about 18 us (the window opens about 1.0 us after EN, and DONE follows its close by 1.0 us), 6.9 nJ. A 64 us temperature conversion keeps EN high for about 71 us, 27 nJ. The conversion control's VDDD energy is not in these figures, because the logic runs in d_cosim without supply current.
 
 ## Trim
 
-The raw count of one input spreads by about ±40% over process and temperature: at 1.0 V a 16 us count is 180 at ss_cold, 264 at tt and 406 at ff_hot (conversion bench, CI at c42e7c8). The trim maps each part's count onto its input in millivolts with two codes, which the tester finds from two test-mode conversions and the host keeps in its trim register.
+The raw count of one input spreads by about ±40% over process and temperature: at 1.0 V a 16 us count is 180 at ss_cold, 264 at tt and 406 at ff_hot (conversion bench, CI at f81e652). The trim maps each part's count onto its input in millivolts with two codes, which the tester finds from two test-mode conversions and the host keeps in its trim register.
 
 With TRIM_GAIN not 0 and TM low, conv_ctrl corrects the count N of a 16, 32 or 64 us window before DONE rises:
 
@@ -113,7 +113,7 @@ The trim points are fixed at V_A = 0.780 V and V_B = 1.230 V for every part. Tha
 
 ### Trimmed accuracy
 
-The trim bench takes the oscillator's frequencies from the transistors (every analog leaf extracted) and counts and corrects them with conv_ctrl in Icarus, every conversion at eight start phases of the oscillator against REFCLK, with the worst kept. Each figure below is the worst error |COUNT - VIN| over the seven inputs 0.7 to 1.3 V (CI at c42e7c8, named under Characteristics).
+The trim bench takes the oscillator's frequencies from the transistors (every analog leaf extracted) and counts and corrects them with conv_ctrl in Icarus, every conversion at eight start phases of the oscillator against REFCLK, with the worst kept. Each figure below is the worst error |COUNT - VIN| over the seven inputs 0.7 to 1.3 V (CI at f81e652, named under Characteristics).
 
 | Trim | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -135,7 +135,7 @@ A host that can put two known voltages on VFORCE takes the drift out by repeatin
 3. Work out the codes with the tester's arithmetic (step 12 of the tester procedure). `python3 tools/trim.py field N_A N_B` does this and checks the counts and codes against the field ranges: N_A 390 to 1190, N_B 925 to 2480, 0.34 to 0.84 mV a count and 310 to 510 mV. These are the trim bench's figures at the three corners' own temperatures and supplies, widened as the tester's are. The tester's ranges would refuse a good part at -20 C or 85 C. A count of 0 or 4095, or N_B not above N_A, points to a broken part or a wrong VFORCE, and the host keeps its old codes.
 4. With EN low, load the new codes, set TM low and convert as usual.
 
-The retrim holds for as long as the temperature and supply stay where it was done. Its accuracy is that of the trimmed_error rows in the table above, which trim each corner at its own conditions: at most 7, 11 and 13 mV at tt, ss_cold and ff_hot with 64 us windows, against 7, 67 and 110 mV for a part trimmed only on the tester (trim bench, CI at c42e7c8).
+The retrim holds for as long as the temperature and supply stay where it was done. Its accuracy is that of the trimmed_error rows in the table above, which trim each corner at its own conditions: at most 7, 11 and 13 mV at tt, ss_cold and ff_hot with 64 us windows, against 7, 67 and 110 mV for a part trimmed only on the tester (trim bench, CI at f81e652).
 
 The one-point update takes one test-mode conversion of 1.000 V on VFORCE (64 us) and moves TRIM_OFFSET so that it reads 1000 mV (`field_offset` in tools/trim.py). It takes out most of the offset's drift, but it keeps the gain of 27 C, which was 6.6% off at ff_hot in the CI run at 4ba51eb, and it shifts the whole line by the trim line's own bow at 1.0 V (-5 to -13 mV), which then shows at both ends. At tt, where nothing drifted, it turns 7 mV into 12 mV, so it is worth doing only where a two-point retrim cannot be done.
 
@@ -171,7 +171,7 @@ DONE   _________________________________________________________________________
 COUNT  ==== 0 ===========================================================================X= N_T
 ```
 
-The channel's own figures (rows of signoff/converter.toml, ptat from its schematic and the other leaves extracted, CI at c42e7c8; the counts from the trim bench in the same run):
+The channel's own figures (rows of signoff/converter.toml, ptat from its schematic and the other leaves extracted, CI at f81e652; the counts from the trim bench in the same run):
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -193,54 +193,54 @@ ptat is not drawn yet, so every figure here is on its schematic. Its supply reje
 
 ## Characteristics
 
-Every figure in this section comes from one CI run, `.ci/run` on 2026-12-26 in a fresh clone at commit c42e7c8, the temperature channel with the model's stop-time repair (the run named "CI at c42e7c8" below), through `signoff run signoff/converter.toml`. The table is generated by `python3 tools/datasheet_table.py build/signoff/converter/spec/values.csv "CI at c42e7c8"` from that run; it is not typed by hand. Against the CI run at 9a9d80b, before the temperature channel, every count, frequency and error of VIN is the same to the digits printed here. What moved: the active current by ptat's 7 uA (205 to 214 uA), the power-down current at tt (0.0008 to 0.024 uA, measured 1 us after EN falls while the chain with ptat still settles, 4 nA after 6 us in a longer run of the same deck outside CI), the test pin's error (0.00006 to 0.00053%), the mismatch spread (0.0107 to 0.0102) and the model's agreement in the third digit, and the flow's slack, since the logic changed. The row vptat_range_temperature was added after this run and is not in it.
+Every figure in this section comes from one CI run, `.ci/run` on 2026-12-26 in a fresh clone at commit f81e652, the temperature channel with the row vptat_range_temperature (the run named "CI at f81e652" below), through `signoff run signoff/converter.toml`. The CI run at c42e7c8 before it gave the same value for every other row. The table is generated by `python3 tools/datasheet_table.py build/signoff/converter/spec/values.csv "CI at f81e652"` from that run; it is not typed by hand. Against the CI run at 9a9d80b, before the temperature channel, every count, frequency and error of VIN is the same to the digits printed here. What moved: the active current by ptat's 7 uA (205 to 214 uA), the power-down current at tt (0.0008 to 0.024 uA, measured 1 us after EN falls while the chain with ptat still settles, 4 nA after 6 us in a longer run of the same deck outside CI), the test pin's error (0.00006 to 0.00053%), the mismatch spread (0.0107 to 0.0102) and the model's agreement in the third digit, and the flow's slack, since the logic changed.
 
 Sources: **extracted leaves** means a transistor-level ngspice run in which every drawn analog leaf is the layout as extracted by Magic, with each device's fingers folded into one instance (layout/well_junction.py): input_mux, vi_converter, and the core (osc_core, tail_mirror and shaper with their wiring) with the clamp wells' junction added. ptat is not drawn yet and is simulated from its schematic wherever the vco runs. **ptat schematic** marks the benches of the channel itself. Only the logic's first gate (a sky130_fd_sc_hd__clkbuf_1) is simulated from the kit's SPICE netlist, which is why signoff's own table calls these rows "met on the schematic". **model** means the Python model in model/, built from block simulations of the same netlists at the same corner. **RTL** means conv_ctrl in Icarus. **extracted leaves and RTL** means the trim bench: frequencies from transistor runs as for the extracted leaves, counted and corrected by conv_ctrl in Icarus. **routed logic** means conv_ctrl after the stock OpenROAD flow, timed at the Liberty corners ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate. Min and Max are over the three corners; a row that the specification states at the typical corner says "tt only", and a bench that runs once with no corners says "one run".
 
 | Row | Limit | Unit | Min | Typical (tt) | Max | Source | Bench, run |
 |---|---|---|---|---|---|---|---|
-| f_high | at least 16 | MHz | 17.54 | 25.2 | 38.52 | extracted leaves | transfer, CI at c42e7c8 |
-| f_ratio | at least 2.5 |  | 2.746 | 2.964 | 3.299 | extracted leaves | transfer, CI at c42e7c8 |
-| linearity | at most 3 | % of span | 1.134 | 1.134 | 2.295 | extracted leaves | transfer, CI at c42e7c8 |
-| input_headroom | at least 150 | mV | 307.7 | 619.8 | 945.7 | extracted leaves | transfer, CI at c42e7c8 |
-| settle | at most 500 | ns | 112.8 | 150.4 | 210.3 | extracted leaves | startup, CI at c42e7c8 |
-| supply_shift | at most 4 | % | 0.9732 | 1.296 | 1.731 | extracted leaves | supply, CI at c42e7c8 |
-| active_current | at most 450 | uA |  | 213.7 (tt only) |  | extracted leaves | power, CI at c42e7c8 |
-| powerdown_current | at most 1 | uA | 0.02126 | 0.02429 | 0.1852 | extracted leaves | power, CI at c42e7c8 |
-| test_pin | at most 0.5 | % |  | 0.00053 (tt only) |  | extracted leaves | testmode, CI at c42e7c8 |
-| conversion_typical | at most 2 | LSB |  | 0.6429 (tt only) |  | extracted leaves | conversion, CI at c42e7c8 |
-| conversion | at most 2 | LSB | 0.1027 | 0.6429 | 0.6429 | extracted leaves | conversion, CI at c42e7c8 |
-| count_rises | at least 1 | LSB | 95 | 128 | 182 | extracted leaves | conversion, CI at c42e7c8 |
-| window_after_settle | at least 0 | ns | 885.3 | 886.8 | 1096 | extracted leaves | conversion, CI at c42e7c8 |
-| model_agreement | at most 3 | % | 0.4499 | 0.568 | 0.6566 | model | model, CI at c42e7c8 |
-| logic_bench | at most 0 |  |  | 0 (one run) |  | RTL | logic, CI at c42e7c8 |
-| logic_reset | at most 0 |  |  | 0 (one run) |  | RTL | logic, CI at c42e7c8 |
-| flow_violations | at most 0 |  |  | 0 (one run) |  | routed logic | flow, CI at c42e7c8 |
-| flow_setup_slow | at least 0 | ns |  | 12.27 (one run) |  | routed logic | flow, CI at c42e7c8 |
-| flow_hold_slow | at least 0 | ns |  | 0.1613 (one run) |  | routed logic | flow, CI at c42e7c8 |
-| flow_setup_fast | at least 0 | ns |  | 14.71 (one run) |  | routed logic | flow, CI at c42e7c8 |
-| flow_hold_fast | at least 0 | ns |  | 0.1029 (one run) |  | routed logic | flow, CI at c42e7c8 |
-| mismatch_spread (stretch) | at most 0.0166667 |  |  | 0.01019 |  | extracted leaves | midscale, CI at c42e7c8 |
-| resolution (stretch) | at least 9 | bits | 11.1 | 11.4 | 11.72 | model | model, CI at c42e7c8 |
-| wake_overshoot | at most 100 | mV | 46.07 | 50.79 | 54.42 | extracted leaves | startup, CI at c42e7c8 |
-| restart_settle | at most 500 | ns | 137.6 | 242.5 | 373.9 | extracted leaves | restart, CI at c42e7c8 |
-| model_low_agreement | at most 3 | % | 0.6604 | 0.7637 | 0.8662 | model | model, CI at c42e7c8 |
-| model_high_agreement | at most 3 | % | 0.1247 | 0.5218 | 0.6931 | model | model, CI at c42e7c8 |
-| trimmed_error | at most 3 | % of span | 1.167 | 1.167 | 2.167 | extracted leaves and RTL | trim, CI at c42e7c8 |
-| trimmed_error_16us | at most 3 | % of span | 1.333 | 1.333 | 2.333 | extracted leaves and RTL | trim, CI at c42e7c8 |
-| continuous_sum | at most 1 | counts |  | 0 (tt only) |  | extracted leaves | continuous, CI at c42e7c8 |
-| trim_arithmetic | at most 0 |  | 0 | 0 | 0 | extracted leaves and RTL | trim, CI at c42e7c8 |
-| vptat_settle | at most 6000 | ns | 2645 | 3074 | 4496 | ptat schematic, extracted leaves | ptat_startup, CI at c42e7c8 |
-| vptat_settle_mismatch | at most 6000 | ns | 3031 | 30 samples at tt | 3118 | ptat schematic, extracted leaves | ptat_startup, CI at c42e7c8 |
-| vptat_range | at least 0.75 and at most 1.25 | V | 0.8127 | 0.9523 | 1.126 | ptat schematic, extracted leaves | ptat_startup, CI at c42e7c8 |
-| vptat_range_temperature | at least 0.75 and at most 1.25 | V | not measured |  |  | ptat schematic | ptat_mismatch, CI at c42e7c8 |
-| vptat_range_mismatch | at least 0.75 and at most 1.25 | V | 0.7816 | 30 samples at tt | 1.142 | ptat schematic | ptat_mismatch, CI at c42e7c8 |
-| ptat_current | at most 10 | uA | 5.643 | 7.206 | 8.852 | ptat schematic, extracted leaves | ptat_startup, CI at c42e7c8 |
-| ptat_supply | at most 2 | mV |  | 0.743 (tt only) |  | ptat schematic | ptat_mismatch, CI at c42e7c8 |
+| f_high | at least 16 | MHz | 17.54 | 25.2 | 38.52 | extracted leaves | transfer, CI at f81e652 |
+| f_ratio | at least 2.5 |  | 2.746 | 2.964 | 3.299 | extracted leaves | transfer, CI at f81e652 |
+| linearity | at most 3 | % of span | 1.134 | 1.134 | 2.295 | extracted leaves | transfer, CI at f81e652 |
+| input_headroom | at least 150 | mV | 307.7 | 619.8 | 945.7 | extracted leaves | transfer, CI at f81e652 |
+| settle | at most 500 | ns | 112.8 | 150.4 | 210.3 | extracted leaves | startup, CI at f81e652 |
+| supply_shift | at most 4 | % | 0.9732 | 1.296 | 1.731 | extracted leaves | supply, CI at f81e652 |
+| active_current | at most 450 | uA |  | 213.7 (tt only) |  | extracted leaves | power, CI at f81e652 |
+| powerdown_current | at most 1 | uA | 0.02126 | 0.02429 | 0.1852 | extracted leaves | power, CI at f81e652 |
+| test_pin | at most 0.5 | % |  | 0.00053 (tt only) |  | extracted leaves | testmode, CI at f81e652 |
+| conversion_typical | at most 2 | LSB |  | 0.6429 (tt only) |  | extracted leaves | conversion, CI at f81e652 |
+| conversion | at most 2 | LSB | 0.1027 | 0.6429 | 0.6429 | extracted leaves | conversion, CI at f81e652 |
+| count_rises | at least 1 | LSB | 95 | 128 | 182 | extracted leaves | conversion, CI at f81e652 |
+| window_after_settle | at least 0 | ns | 885.3 | 886.8 | 1096 | extracted leaves | conversion, CI at f81e652 |
+| model_agreement | at most 3 | % | 0.4499 | 0.568 | 0.6566 | model | model, CI at f81e652 |
+| logic_bench | at most 0 |  |  | 0 (one run) |  | RTL | logic, CI at f81e652 |
+| logic_reset | at most 0 |  |  | 0 (one run) |  | RTL | logic, CI at f81e652 |
+| flow_violations | at most 0 |  |  | 0 (one run) |  | routed logic | flow, CI at f81e652 |
+| flow_setup_slow | at least 0 | ns |  | 12.27 (one run) |  | routed logic | flow, CI at f81e652 |
+| flow_hold_slow | at least 0 | ns |  | 0.1613 (one run) |  | routed logic | flow, CI at f81e652 |
+| flow_setup_fast | at least 0 | ns |  | 14.71 (one run) |  | routed logic | flow, CI at f81e652 |
+| flow_hold_fast | at least 0 | ns |  | 0.1029 (one run) |  | routed logic | flow, CI at f81e652 |
+| mismatch_spread (stretch) | at most 0.0166667 |  |  | 0.01019 |  | extracted leaves | midscale, CI at f81e652 |
+| resolution (stretch) | at least 9 | bits | 11.1 | 11.4 | 11.72 | model | model, CI at f81e652 |
+| wake_overshoot | at most 100 | mV | 46.07 | 50.79 | 54.42 | extracted leaves | startup, CI at f81e652 |
+| restart_settle | at most 500 | ns | 137.6 | 242.5 | 373.9 | extracted leaves | restart, CI at f81e652 |
+| model_low_agreement | at most 3 | % | 0.6604 | 0.7637 | 0.8662 | model | model, CI at f81e652 |
+| model_high_agreement | at most 3 | % | 0.1247 | 0.5218 | 0.6931 | model | model, CI at f81e652 |
+| trimmed_error | at most 3 | % of span | 1.167 | 1.167 | 2.167 | extracted leaves and RTL | trim, CI at f81e652 |
+| trimmed_error_16us | at most 3 | % of span | 1.333 | 1.333 | 2.333 | extracted leaves and RTL | trim, CI at f81e652 |
+| continuous_sum | at most 1 | counts |  | 0 (tt only) |  | extracted leaves | continuous, CI at f81e652 |
+| trim_arithmetic | at most 0 |  | 0 | 0 | 0 | extracted leaves and RTL | trim, CI at f81e652 |
+| vptat_settle | at most 6000 | ns | 2645 | 3074 | 4496 | ptat schematic, extracted leaves | ptat_startup, CI at f81e652 |
+| vptat_settle_mismatch | at most 6000 | ns | 3031 | 30 samples at tt | 3118 | ptat schematic, extracted leaves | ptat_startup, CI at f81e652 |
+| vptat_range | at least 0.75 and at most 1.25 | V | 0.8127 | 0.9523 | 1.126 | ptat schematic, extracted leaves | ptat_startup, CI at f81e652 |
+| vptat_range_temperature | at least 0.75 and at most 1.25 | V | 0.8127 | 0.8129 to 1.122 | 1.126 | ptat schematic | ptat_mismatch, CI at f81e652 |
+| vptat_range_mismatch | at least 0.75 and at most 1.25 | V | 0.7816 | 30 samples at tt | 1.142 | ptat schematic | ptat_mismatch, CI at f81e652 |
+| ptat_current | at most 10 | uA | 5.643 | 7.206 | 8.852 | ptat schematic, extracted leaves | ptat_startup, CI at f81e652 |
+| ptat_supply | at most 2 | mV |  | 0.743 (tt only) |  | ptat schematic | ptat_mismatch, CI at f81e652 |
 
 The mismatch row is sigma over mean of the 1.0 V-input frequency over 30 fixed-seed samples at tt; its limit, 0.0167, is 5% for 3 sigma. The resolution row rests on the model's noise estimate (see Curves) and is a stretch figure.
 
-The conversion bench reads these counts for 16 us windows (extracted leaves, CI at c42e7c8):
+The conversion bench reads these counts for 16 us windows (extracted leaves, CI at f81e652):
 
 | Input | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -316,10 +316,10 @@ The ranges of steps 11 and 12 come from the trim bench's test-mode counts at the
 `signoff run signoff/converter.toml` ends in SIGNOFF PASS in the CI run named above: every row of the table is met and its six planted faults are caught, among them R1 of the V-I converter entered as ten segments in place of eight in schematic and layout, which fails f_high, and ptat's kick capacitor tied to VSS, which fails vptat_settle. `signoff run signoff/core.toml` ends in SIGNOFF PASS in the same run, with its layout fault caught. `signoff run signoff/frontend.toml`, the drawn input mux with its three gates and the V-I converter, ends in SIGNOFF PASS in the same run, with its DRC, LVS, rows and planted wiring slip. Five items stand on signoff/pending, all the project's own, which no sign-off row measures:
 
 - **Drift after the tester's trim.** A part trimmed at 27 C and 1.8 V reads up to 67 mV low at ss_cold and 110 mV high at ff_hot (trim_drift_mv, Trimmed accuracy above), against a goal of 18 mV. A two-point retrim where the part is used meets the trimmed-error rows. The host's correction from the temperature channel is not built yet.
-- **Conversion bench time.** The conversion bench took 372 to 470 s a corner in CI beside the other benches, over its budget of 4 minutes a corner. ptat, simulated in every run of the whole circuit, adds about a third to each.
-- **Continuous bench time.** The three back-to-back windows took 286 s in CI at tt, over the 3 minutes that the plan gives every bench other than the conversion, model and trim benches.
-- **Temperature channel's CPU.** The trim bench took 143, 166 and 180 s a corner in CI, against 69, 78 and 87 s in the CI run at a5dc568, over the plan's one minute more a corner at ss_cold and ff_hot. Its two channel runs take about 30 s of that, and ptat in the other runs the rest.
-- **CI CPU time.** The whole of `.ci/run` took 88.3 core-minutes of CPU in the CI run named above, the build, the tests and the flow included, over the plan's 50 core-minutes in all.
+- **Conversion bench time.** The conversion bench took 337 to 426 s a corner in CI beside the other benches, over its budget of 4 minutes a corner. ptat, simulated in every run of the whole circuit, adds about a third to each.
+- **Continuous bench time.** The three back-to-back windows took 269 s in CI at tt, over the 3 minutes that the plan gives every bench other than the conversion, model and trim benches.
+- **Temperature channel's CPU.** The trim bench took 120, 148 and 160 s a corner in CI, against 69, 78 and 87 s in the CI run at a5dc568, over the plan's one minute more a corner at ss_cold and ff_hot. Its two channel runs take about 30 s of that, and ptat in the other runs the rest.
+- **CI CPU time.** The whole of `.ci/run` took 80.6 core-minutes of CPU in the CI run named above (88.3 in the run at c42e7c8), the build, the tests and the flow included, over the plan's 50 core-minutes in all.
 
 Limits of what was run, written down so that none is taken for more than it is:
 

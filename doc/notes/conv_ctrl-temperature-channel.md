@@ -23,9 +23,9 @@ CONT is not masked by TSEL, so a host can read the temperature as back-to-back c
 
 ## Wake wait
 
-The window normally opens three REFCLK cycles after the reset synchronisers release, or once the oscillator is ready if that is later. With TSEL high the wait is TSEL_WAKE_CYCLES longer (16 cycles, 4 us, until the ptat's settle time is known), so that VPTAT has settled before the window opens. The same longer wait follows a restart with TSEL high. A change of TSEL inside the wait starts the wait again, because a ptat that runs only with TSEL may have just been switched on.
+The window normally opens three REFCLK cycles after the reset synchronisers release, or once the oscillator is ready if that is later. With TSEL high the wait is TSEL_WAKE_CYCLES longer (20 cycles, 5 us, from ptat's worst settle of 4.5 us in ptat_startup), so that VPTAT has settled before the window opens. The same longer wait follows a restart with TSEL high. A change of TSEL inside the wait starts the wait again, because VG has only then been switched to VPTAT and must settle through ptat's buffer.
 
-In the logic bench, with a 40 MHz oscillator that is ready before the wait ends, the window opens 1190 ns after EN with TSEL low and 5190 ns with TSEL high. After a change of WSEL it reopens 2190 ns later with TSEL low and 6190 ns with TSEL high, and a rise of TSEL inside a window gives the 6190 ns too.
+In the logic bench, with a 40 MHz oscillator that is ready before the wait ends, the window opens 1190 ns after EN with TSEL low and 6190 ns with TSEL high. After a change of WSEL it reopens 2190 ns later with TSEL low and 7190 ns with TSEL high, and a rise of TSEL inside a window gives the 7190 ns too. Over 50 phases of EN against REFCLK, 5 ns apart, the window opened between 6.0 and 6.25 us after EN with TSEL high (an Icarus sweep outside the bench, run of 2026-12-26).
 
 ## Changes of TSEL
 

@@ -69,10 +69,14 @@ Every figure is on the schematics (`--schematic`), with `signoff sim signoff/con
 | ptat_supply_mv | 0.74 | 2.92 | 18.4 | 0.38 to 1.09 |
 | temperature_error_k | 0.32 | 2.74 | 0.47 | 0.24 to 1.16 |
 
-The nominal slope is 2.945 mV/K, from the tt run above. The temperature error at tt is the curvature of VPTAT against a straight line through 27 C. At ss_cold it also holds the slope of another process, which the host's arithmetic does not see in this bench.
+Since then the bench's wakes last 8 us and its step is 5 ns; in the CI run at c42e7c8 vptat_settle was 3074, 4496 and 2645 ns, and 3031 to 3118 ns over the samples. The nominal slope is 2.945 mV/K, from the tt run above. The temperature error at tt is the curvature of VPTAT against a straight line through 27 C. At ss_cold it also holds the slope of another process, which the host's arithmetic does not see in this bench.
 
 ## Limits
 
 The supply figure holds at tt, where its row is. At ff_hot and 1.62 V, MR is near the edge of saturation (VPTAT is 1.12 V at 85 C, leaving about 0.5 V across MR), and VPTAT moves 18 mV from 1.62 to 1.98 V. At ss_cold it moves 2.9 mV. A part at 85 C and 1.62 V will read a lower temperature by several kelvin than one at 1.98 V until the R2 leg has more headroom, for example from a lower VPTAT or a wider MR.
 
 The worst wake is 4.5 us at ss_cold, against the aim of about 4 us.
+
+## The schematic file
+
+xschem/ptat.sch was first written out by a throwaway script while the devices were sized, and that script was not kept. The schematic is the source now and is edited as a schematic, like the other leaves.
