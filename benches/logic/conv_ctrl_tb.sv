@@ -262,6 +262,11 @@ module conv_ctrl_tb;
 
     // Checks
 
+    // times that the REFCLK grid sets exactly, so only rounding may part them
+    function automatic bit not_exactly(input realtime span, input realtime expected);
+        return span < expected - 0.001 || span > expected + 0.001;
+    endfunction
+
     function automatic int window_cycles(input logic [1:0] wsel);
         return (wsel == 2'b00) ? 64 : (wsel == 2'b01) ? 128 : 256;
     endfunction
@@ -292,8 +297,7 @@ module conv_ctrl_tb;
         length = t_window_fall - t_window_rise;
         if (window_falls == 0)
             miss("WINDOW never closed");
-        else if (length < window_cycles(wsel) * REFCLK_PERIOD - 0.001 ||
-                 length > window_cycles(wsel) * REFCLK_PERIOD + 0.001)
+        else if (not_exactly(length, window_cycles(wsel) * REFCLK_PERIOD))
             miss($sformatf("window %0.3f ns, not %0d REFCLK periods", length, window_cycles(wsel)));
     endtask
 
@@ -1726,8 +1730,7 @@ module conv_ctrl_tb;
         // two reset synchroniser flip-flops, then the 3-cycle wake wait
         if (opened[0] > 5 * REFCLK_PERIOD)
             miss($sformatf("window %0.0f ns after EN with TSEL low", opened[0]));
-        else if (extra < tsel_wait_cycles() * REFCLK_PERIOD - 0.001 ||
-                 extra > tsel_wait_cycles() * REFCLK_PERIOD + 0.001)
+        else if (not_exactly(extra, tsel_wait_cycles() * REFCLK_PERIOD))
             miss($sformatf("window %0.0f ns later with TSEL high, not %0d REFCLK periods", extra, tsel_wait_cycles()));
         else
             case_note = $sformatf("window %0.0f ns after EN, %0.0f ns later with TSEL high", opened[0], extra);
@@ -1763,12 +1766,12 @@ module conv_ctrl_tb;
         end
         extra = tsel_wait_cycles() * REFCLK_PERIOD;
 
-        if (reopened[1] - reopened[0] < extra - 0.001 || reopened[1] - reopened[0] > extra + 0.001)
+        if (not_exactly(reopened[1] - reopened[0], extra))
             miss($sformatf("window %0.0f ns after a change of WSEL at TSEL high, %0.0f ns at TSEL low",
                            reopened[1], reopened[0]));
-        else if (reopened[2] - reopened[0] < extra - 0.001 || reopened[2] - reopened[0] > extra + 0.001)
+        else if (not_exactly(reopened[2] - reopened[0], extra))
             miss($sformatf("window %0.0f ns after TSEL rose, %0.0f ns after a change of WSEL", reopened[2], reopened[0]));
-        else if (reopened[3] - reopened[0] < -0.001 || reopened[3] - reopened[0] > 0.001)
+        else if (not_exactly(reopened[3] - reopened[0], 0.0))
             miss($sformatf("window %0.0f ns after TSEL fell, %0.0f ns after a change of WSEL", reopened[3], reopened[0]));
         else
             case_note = $sformatf("window %0.0f ns after a change of WSEL or a fall of TSEL, %0.0f ns after a rise of TSEL or a change of WSEL at TSEL high",
