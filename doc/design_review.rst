@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any circuit was drawn, by working concrete cases through it at the worst corner. A second reading added S1 to S3. Each finding below has its failing case, its severity, what the design does about it, and the bench or run in this project that covers it. Where that bench belongs to a part not built yet, the row says so.
+The plan was read against the specification before any circuit was drawn, by working concrete cases through it at the worst corner. A second reading added S1 to S3, and a reading of the RTL as built added S4. Each finding below has its failing case, its severity, what the design does about it, and the bench or run in this project that covers it. Where that bench belongs to a part not built yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -82,6 +82,11 @@ The plan was read against the specification before any circuit was drawn, by wor
      - the extracted rows would not show the real core
      - One cell, core, places and wires the three blocks inside a substrate guard ring (layout/core.tcl). DRC, LVS and extraction run on it, and every bench of the converter simulates its extraction.
      - `signoff run signoff/core.toml`; every bench of `signoff run signoff/converter.toml`
+   * - S4
+     - EN high while VDDD rises leaves conv_ctrl in any state, FINISH among them: DONE high, COUNT meaningless.
+     - wrong result until EN falls
+     - No power-on reset; both Pins tables require EN low at power-up.
+     - none: every bench resets the logic
 
 Review of the layout plan
 -------------------------

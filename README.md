@@ -26,7 +26,7 @@ The figures below come from the CI run of 2026-12-26 in a fresh clone at commit 
 | settle (1% of final period, from EN) | at most 500 ns | 150 | 210 | 113 | extracted leaves, startup |
 | supply_shift (1.62 to 1.98 V) | at most 4% | 1.30 | 1.73 | 0.97 | extracted leaves, supply |
 | active_current (1.3 V input, ptat on) | at most 450 uA | 214 | | | extracted leaves, power |
-| powerdown_current | at most 1 uA | 0.024 | 0.021 | 0.185 | extracted leaves, power |
+| powerdown_current (EN, TM and TSEL low, 1 us after EN falls) | at most 1 uA | 0.024 | 0.021 | 0.185 | extracted leaves, power |
 | test_pin (16 f(TP) against f(CLKOSC)) | at most 0.5% | 0.0005 | | | extracted leaves, testmode |
 | conversion_typical, conversion (COUNT error) | at most 2 LSB | 0.64 | 0.10 | 0.42 | extracted leaves, conversion |
 | count_rises (smallest COUNT step) | at least 1 LSB | 128 | 95 | 182 | extracted leaves, conversion |
@@ -120,7 +120,7 @@ CI (`.ci/run`) installs the packages, runs `make all`, `make test`, then `signof
 | VIN | analog in | 0.7 to 1.3 V from 10 kohm | sensor voltage |
 | VFORCE | analog in | 0.7 to 1.3 V from 1 kohm | tester force pin, used when TM is high |
 | REFCLK | digital in | 4 MHz | window time base |
-| EN | digital in | | high wakes the analog and starts a conversion, low is power-down and reset |
+| EN | digital in | | high wakes the analog and starts a conversion, low is power-down and reset; must be low while VDDD comes up, because conv_ctrl has no power-on reset |
 | TM | digital in | | test mode |
 | WSEL[1:0] | digital in | 00: 16 us, 01: 32 us, 1x: 64 us | window length |
 | TRIM_GAIN[15:0] | digital in, static | 0 to 65535 | trim gain in mV per 64 us count, 2^-16 mV a step; 0 leaves COUNT raw |
@@ -148,7 +148,7 @@ ptat makes VPTAT from the ΔVBE of one vertical PNP and a bank of eight at equal
 
 The shaper compares D1 and D2 with a small NMOS pair whose tail is a quarter of the oscillator's, so it switches at the crossing of the drains, and a skewed inverter and a buffer give CLKOSC at full logic levels.
 
-The conversion control (rtl/conv_ctrl.sv) synchronises EN, TM and WSEL, waits 8 oscillator cycles for a ready flag, opens the window at the later of that flag and three REFCLK cycles, gates a saturating 12-bit counter in the oscillator domain, and copies the count into COUNT once the gate has come back low. Timeouts give DONE with COUNT at 0 when the oscillator does not answer. With a trim gain loaded and TM low, it first corrects the count to millivolts, COUNT = TRIM_OFFSET + ((TRIM_GAIN x N64 + 2^15) >> 16) with N64 the count scaled to 64 us, by a shift-and-add multiply of 14 REFCLK cycles, so a trimmed DONE comes 3.5 us after a raw one. The codes are latched when the window opens. With CONT high the windows follow one another with no gap. A 14-bit counter in the oscillator domain runs on without being cleared, it is sampled at each window boundary through a two-flip-flop handshake, and each COUNT is the difference of two samples, held at 4095 above that. Every oscillator period therefore falls in exactly one window, and the sum of N counts is exact to one count. Each COUNT is written once, 1.0 us after its boundary (4.5 us when trimmed), and held for a whole window while SEQ steps. TSEL is latched with TM, WSEL and CONT, gives a raw count, and lengthens the wake wait by 20 REFCLK cycles, so that the window opens at least 6.0 us after EN, after VG has settled through ptat (doc/notes/conv_ctrl-temperature-channel.md). In ngspice the logic runs through d_cosim with Icarus, behind a sky130_fd_sc_hd__clkbuf_1 in transistors that loads the shaper as the logic's first gate does.
+The conversion control (rtl/conv_ctrl.sv) synchronises EN, TM and WSEL, waits 8 oscillator cycles for a ready flag, opens the window at the later of that flag and three REFCLK cycles, gates a saturating 12-bit counter in the oscillator domain, and copies the count into COUNT once the gate has come back low. Timeouts give DONE with COUNT at 0 when the oscillator does not answer. With a trim gain loaded and TM low, it first corrects the count to millivolts, COUNT = TRIM_OFFSET + ((TRIM_GAIN x N64 + 2^15) >> 16) with N64 the count scaled to 64 us, by a shift-and-add multiply of 14 REFCLK cycles, so a trimmed DONE comes 3.5 us after a raw one. The codes are latched when the window opens. With CONT high the windows follow one another with no gap. A 14-bit counter in the oscillator domain runs on without being cleared, it is sampled at each window boundary through a two-flip-flop handshake, and each COUNT is the difference of two samples, held at 4095 above that. Every oscillator period therefore falls in exactly one window, and the sum of N counts is exact to one count. Each COUNT is written once, about 1 us after its boundary (3.5 us more when trimmed, and up to two REFCLK cycles more with the slowest oscillator, as the datasheet's Continuous mode section gives), and held for a whole window while SEQ steps. TSEL is latched with TM, WSEL and CONT, gives a raw count, and lengthens the wake wait by 20 REFCLK cycles, so that the window opens at least 6.0 us after EN, after VG has settled through ptat (doc/notes/conv_ctrl-temperature-channel.md). In ngspice the logic runs through d_cosim with Icarus, behind a sky130_fd_sc_hd__clkbuf_1 in transistors that loads the shaper as the logic's first gate does.
 
 ![transfer](doc/img/transfer.png)
 

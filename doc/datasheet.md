@@ -1,6 +1,6 @@
 # seafoam-count voltage-to-count converter
 
-seafoam-count turns a sensor voltage of 0.7 to 1.3 V into a 12-bit count on SKY130. When EN rises, the analog chain wakes from zero current and its oscillator settles within 500 ns. The conversion control counts the oscillator over a window of 16, 32 or 64 us timed by a 4 MHz reference clock, then raises DONE with the count. When EN falls, everything returns to power-down, where the analog chain draws a few nA at typical. The count rises with the input, about 270 counts over the input range for a 16 us window at typical. A test mode takes the input from a force pin and brings the oscillator divided by 16 out on TP, so that a tester can check the oscillator and the counter separately. With the part's two trim codes loaded, COUNT reads the input in millivolts, within 3% of the input span at each corner. In continuous mode (CONT high) the windows follow one another with no gap and the oscillator's phase is carried from one to the next, so the mean of N counts resolves 1/N of a count. With TSEL high the converter reads its own temperature: an on-die PTAT voltage takes the place of VIN, and COUNT is its raw count.
+seafoam-count turns a sensor voltage of 0.7 to 1.3 V into a 12-bit count on SKY130. When EN rises, the analog chain wakes from zero current and its oscillator settles within 500 ns. The conversion control counts the oscillator over a window of 16, 32 or 64 us timed by a 4 MHz reference clock, then raises DONE with the count. When EN falls, everything returns to power-down, where the analog chain draws a few nA at typical. The count rises with the input, about 270 counts over the input range for a 16 us window at typical. A test mode takes the input from a force pin and brings the oscillator divided by 16 out on TP, so that a tester can check the oscillator and the counter separately. With trim codes found at the part's own temperature and supply (Field retrim), COUNT reads the input in millivolts within 3% of the input span at each corner; a part trimmed only on the tester, at 27 C and 1.8 V, reads up to 67 mV low at ss_cold and up to 110 mV high at ff_hot (Trimmed accuracy). In continuous mode (CONT high) the windows follow one another with no gap and the oscillator's phase is carried from one to the next, so the mean of N counts resolves 1/N of a count. With TSEL high the converter reads its own temperature: an on-die PTAT voltage takes the place of VIN, and COUNT is its raw count.
 
 The IP contains an input mux, a source-degenerated V-I converter, a tail mirror, a source-coupled NMOS relaxation oscillator with a MIM timing capacitor, a shaper, a PTAT voltage generator (ptat) for the temperature channel, and the conversion control in SystemVerilog. Every analog block but ptat is drawn: the oscillator, its tail mirror and the shaper as one cell, the core (6905 um2), and beside it the input mux (218 um2, with its three gates) and the V-I converter (4350 um2). Every transistor figure below comes from their extracted netlists, with ptat from its schematic.
 
@@ -14,7 +14,7 @@ The IP contains an input mux, a source-degenerated V-I converter, a tail mirror,
 | VIN | analog in | 0.7 to 1.3 V from up to 10 kohm | sensor voltage |
 | VFORCE | analog in | 0.7 to 1.3 V from up to 1 kohm | force pin, used when TM is high |
 | REFCLK | digital in | 4 MHz, 50% duty | window time base |
-| EN | digital in | | high wakes the IP and starts a conversion, low is power-down and reset |
+| EN | digital in | | high wakes the IP and starts a conversion, low is power-down and reset; must be low while VDDD comes up, because conv_ctrl has no power-on reset |
 | TM | digital in | | test mode |
 | WSEL[1:0] | digital in | | window: 00 is 16 us, 01 is 32 us, 10 and 11 are 64 us |
 | TRIM_GAIN[15:0] | digital in, static | | trim gain in mV per 64 us count, 2^-16 mV a step, unsigned; 0 leaves COUNT raw |
@@ -40,22 +40,22 @@ Every figure below was simulated at three corners: tt (typical devices, 1.8 V, 2
 
 ## Conversion
 
-A conversion starts when EN rises. The conversion control waits for 8 oscillator cycles and at least 3 REFCLK cycles, so that no window opens before the oscillator has settled, then opens the window for 64, 128 or 256 REFCLK cycles. The window gates a 12-bit counter in the oscillator's clock domain. Once the gate has come back to the REFCLK domain low, the count is copied into COUNT and DONE rises. COUNT and DONE hold until EN falls or TM, WSEL, CONT or TSEL changes.
+A conversion starts when EN rises. The conversion control waits for 8 oscillator cycles and at least 3 REFCLK cycles, so that no window opens before the oscillator has settled, then opens the window for 64, 128 or 256 REFCLK cycles. The window gates a 12-bit counter in the oscillator's clock domain. Once the gate has come back to the REFCLK domain low, the count is copied into COUNT and DONE rises. COUNT and DONE hold until EN falls or TM, WSEL, CONT or TSEL changes. EN low is conv_ctrl's only reset, so a part powered up with EN high can hold DONE high with a meaningless COUNT until EN falls; the ngspice view of the converter (spice/converter.spice) resets the logic itself in its first 2 ns, so no simulation of the project shows this case.
 
 ```
             _______________________________________________________________________
 EN     ____|
            |<-- about 1 us -->|<------------- 16, 32 or 64 us ------------->|
                               _____________________________________________
-window _______________________|                                             |__________
-                  (oscillator settled, 8 cycles seen)                        |<-1.0 us->|
-                                                                        (4.5 us trimmed)
-                                                                                         ______
-DONE   _________________________________________________________________________________|
-COUNT  ==== 0 ==========================================================================X= N ==
+window _______________________|                                             |______________
+                  (oscillator settled, 8 cycles seen)                        |<-about 1 us->|
+                                                                        (about 4.5 us trimmed)
+                                                                                             ______
+DONE   _____________________________________________________________________________________|
+COUNT  ==== 0 ==============================================================================X= N ==
 ```
 
-The count is the oscillator frequency times the window to within 2 counts (conversion rows below). COUNT is 0 with DONE high when the oscillator gave no ready flag within 32 REFCLK cycles of the wake wait, or its gate did not return within 16 REFCLK cycles of the window's end, so a host never waits for ever. A change of TM, WSEL, CONT or TSEL while EN is high lowers DONE at once and starts a fresh conversion, and a count never spans two windows. DONE rises 1.0 us after the window closes for a raw count and 4.5 us after it when the count is trimmed (logic bench, RTL).
+The count is the oscillator frequency times the window to within 2 counts (conversion rows below). COUNT is 0 with DONE high when the oscillator gave no ready flag within 32 REFCLK cycles of the wake wait, or its gate did not return within 16 REFCLK cycles of the window's end, so a host never waits for ever. A change of TM, WSEL, CONT or TSEL while EN is high lowers DONE at once and starts a fresh conversion, and a count never spans two windows. DONE rises 1.0 us after the window closes for a raw count and 4.5 us after it when the count is trimmed, or one REFCLK cycle (0.25 us) later with an oscillator below about 8 MHz, because the window's return crosses two CLKOSC flip-flops before its two REFCLK synchronisers. At ss_cold with 0.7 V at VIN (5.3 MHz) DONE came 1.25 us after the window closed (conversion bench, extracted leaves, run of 2026-12-26 outside CI, read from its waveform). conv_ctrl in Icarus with an ideal oscillator gave 1.0 or 1.25 us, by start phase, at 5.3, 6 and 7 MHz, and 1.0 us at every phase at the eight frequencies it ran from 8 to 38.5 MHz, a span that holds every input at tt and ff_hot (16 us windows, 32 start phases a frequency, a bench written for this reading and not kept in the project, run of 2026-12-26).
 
 ## Continuous mode
 
@@ -67,14 +67,14 @@ EN       ____|
                     |<---- window 1 ---->|<---- window 2 ---->|<---- window 3 ---->|
                      ___________________________________________________________________________
 window   ___________|  (first boundary about 1.5 us after EN)
-                                           |<- 1.0 us        |<- 1.0 us           |<- 1.0 us
+                                           |<- about 1 us    |<- about 1 us       |<- about 1 us
                                             ____________________________________________________
 DONE     __________________________________|
 COUNT    ==== 0 ===========================X===== N1 =========X===== N2 ==========X===== N3 =====
 SEQ      ==== 0 ===========================X====== 1 =========X====== 2 ==========X====== 3 =====
 ```
 
-The first boundary only starts the count. After each later boundary COUNT is written once, 1.0 us after it for a raw count and 4.5 us after it when trimmed (logic bench, RTL), and then holds for a whole window. SEQ steps with every COUNT written, and DONE rises with the first and stays high. A host reads SEQ, then COUNT, then SEQ again, and reads again if SEQ changed in between. If it polls at least once a window, with its whole read inside one window, it gets every count whole and once. A slower host sees the counts it missed as a step of SEQ by more than one. In the logic bench a host that polled every 13.5 us with a read of 2.4 us got all 20 counts of 16 us windows, and one that polled every 27.1 us saw each of its 8 misses from SEQ.
+The first boundary only starts the count. After each later boundary COUNT is written once, about 1 us after it for a raw count and 3.5 us later when trimmed, and then holds for a whole window. The boundary's sample crosses two CLKOSC flip-flops and comes back through two REFCLK synchronisers, so in the same Icarus reading as above, at the same eleven frequencies with 32 start phases each, raw and trimmed, the write came 1.0 us after the boundary at 14 MHz and above, up to one REFCLK cycle later from 6 to 11.2 MHz, and up to two cycles later, 1.5 us, at 5.3 MHz (0.7 V at ss_cold). SEQ steps with every COUNT written, and DONE rises with the first and stays high. A host reads SEQ, then COUNT, then SEQ again, and reads again if SEQ changed in between. If it polls at least once a window, with its whole read inside one window, it gets every count whole and once. A slower host sees the counts it missed as a step of SEQ by more than one. In the logic bench a host that polled every 13.5 us with a read of 2.4 us got all 20 counts of 16 us windows, and one that polled every 27.1 us saw each of its 8 misses from SEQ.
 
 CONT is latched with TM and WSEL, and a change of CONT while EN is high restarts the conversion as a change of TM or WSEL does. With TM high CONT is ignored, so the tester always gets single raw conversions of VFORCE. A loaded trim gain corrects every count as it corrects a single conversion's. If a boundary's sample does not come back within 16 REFCLK cycles (a stopped oscillator), the window reads 0 and SEQ still steps. The window after the oscillator starts again also reads 0, because its start was not sampled, and then the counts resume.
 
@@ -95,7 +95,7 @@ The continuous bench simulates the whole converter at tt with the logic in d_cos
 
 ### Energy per count
 
-The analog chain draws 214 uA from VDDA at 1.3 V input and tt (power bench, CI at f81e652), the most over the input range, of which ptat takes about 7 uA. In continuous mode each 16 us count therefore costs 1.8 V x 214 uA x 16 us = 6.2 nJ, and a 64 us count 24.6 nJ. A single 16 us conversion keeps EN high for about 18 us (the window opens about 1.0 us after EN, and DONE follows its close by 1.0 us), 6.9 nJ. A 64 us temperature conversion keeps EN high for about 71 us, 27 nJ. The conversion control's VDDD energy is not in these figures, because the logic runs in d_cosim without supply current.
+The analog chain draws 214 uA from VDDA at 1.3 V input and tt (power bench, CI at f81e652), the most over the input range, of which ptat takes about 7 uA. In continuous mode each 16 us count therefore costs 1.8 V x 214 uA x 16 us = 6.2 nJ, and a 64 us count 24.6 nJ. A single 16 us conversion keeps EN high for about 18 us (at tt the window opens about 1.0 us after EN, and DONE follows its close by about 1 us), 6.9 nJ. A 64 us temperature conversion keeps EN high for about 71 us, 27 nJ. The conversion control's VDDD energy is not in these figures, because the logic runs in d_cosim without supply current.
 
 ## Trim
 
@@ -164,11 +164,11 @@ EN     ____|
 TSEL   ====X (static)
            |<------ at least 6.0 us ------>|<------- 16, 32 or 64 us ------->|
                                             __________________________________
-window ____________________________________|                                  |________
-                 (VG settled through ptat)                                    |<-1.0 us->|
-                                                                                          _____
-DONE   __________________________________________________________________________________|
-COUNT  ==== 0 ===========================================================================X= N_T
+window ____________________________________|                                  |__________
+                 (VG settled through ptat)                                    |<-about 1 us->|
+                                                                                              _____
+DONE   ______________________________________________________________________________________|
+COUNT  ==== 0 ===============================================================================X= N_T
 ```
 
 The channel's own figures (rows of signoff/converter.toml, ptat from its schematic and the other leaves extracted, CI at f81e652; the counts from the trim bench in the same run):
@@ -239,6 +239,8 @@ Sources: **extracted leaves** means a transistor-level ngspice run in which ever
 | ptat_supply | at most 2 | mV |  | 0.743 (tt only) |  | ptat schematic | ptat_mismatch, CI at f81e652 |
 
 The mismatch row is sigma over mean of the 1.0 V-input frequency over 30 fixed-seed samples at tt; its limit, 0.0167, is 5% for 3 sigma. The resolution row rests on the model's noise estimate (see Curves) and is a stretch figure.
+
+The power bench measures powerdown_current with EN, TM and TSEL low, 1 us after EN falls. TM or TSEL held high while EN is low adds VDDA current. On the power bench's circuit at its operating point with EN low, ff_hot drew 0.161 uA with TM and TSEL low, 0.198 uA with either high and 0.235 uA with both high, alike at 0.7, 1.0 and 1.3 V, and tt drew 1.1, 1.3 and 1.6 nA (extracted leaves and ptat schematic, ngspice operating points run on 2026-12-26 outside CI). The 1 uA limit holds in every case, so a host may leave TM or TSEL high while it duty-cycles EN.
 
 The conversion bench reads these counts for 16 us windows (extracted leaves, CI at f81e652):
 
