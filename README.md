@@ -80,7 +80,7 @@ The drawn blocks have their own configurations, and both end in SIGNOFF PASS in 
 
 In the earlier CI run at a5dc568 the frontend configuration ended in SIGNOFF FAIL, because signoff refused the mux's path difference of a few uV as not printed in mV. The bench now declares the figure as printed (commit d792157).
 
-All eight planted faults were caught in that run, as in the run at c42e7c8: the clamps drawn without their deep n-well fail LVS of osc_core (core configuration); the SELF wire of input_mux drawn onto the VIN gate fails LVS of input_mux (frontend configuration); in the converter configuration the enable delay without its MOS capacitor fails wake_overshoot, R1 entered as ten segments in place of eight in schematic and layout fails f_high, a counter that wraps at 4095 fails logic_bench, a trim that scales the 16 us count by 2 instead of 4 fails logic_bench, a continuous-mode counter cleared at each boundary, so that every count is one short, fails logic_bench, and ptat's kick capacitor tied to VSS, so that a wake after a short EN low pulse never settles, fails vptat_settle. `signoff run signoff/converter.toml` ends in SIGNOFF PASS: every row is met at every corner and every fault is caught. What is still open is listed in signoff/pending, which CI prints: the drift of a part trimmed only on the tester (7, 67 and 110 mV at tt, ss_cold and ff_hot against a goal of 18 mV), the conversion bench's time (337 to 426 s a corner in CI, over its 4 minutes), the continuous bench's time (269 s in CI, over its 3 minutes), the trim bench's growth with the temperature channel (120 to 160 s a corner in CI, over the plan's one minute more a corner), and the CPU time of the whole CI run, over the plan's 50 core-minutes. None has a row of the sign-off, so signoff does not judge them. ptat, simulated wherever the vco runs, adds about a third to the CPU of every whole-circuit run (doc/design_review.rst, P5). CI took 1179 s of wall time and 80.6 core-minutes of CPU on an 8-core machine in that run (1234 s and 88.3 core-minutes at c42e7c8, 1213 s and 81.8 core-minutes at 9b19b95, after a logic-bench check was shared, and 1501 s and 106.5 core-minutes at 067d2cb, which changed documents only, with every value the same; the cause of that last run's longer times was not looked into), against 827 s and 57.3 core-minutes in the run at da9255a before the temperature channel; signoff's spec item of the converter took 697 s and its faults 424 s, with the benches side by side. The first CI run of the channel, at 4f4390a, failed: the model bench stopped at tt and ss_cold on a switching run whose stop time fell half a step after its last step (doc/notes/model-switching-stop-time.md). It took 1202 s and 81.3 core-minutes with those benches cut short.
+All eight planted faults were caught in that run, as in the run at c42e7c8: the clamps drawn without their deep n-well fail LVS of osc_core (core configuration); the SELF wire of input_mux drawn onto the VIN gate fails LVS of input_mux (frontend configuration); in the converter configuration the enable delay without its MOS capacitor fails wake_overshoot, R1 entered as ten segments in place of eight in schematic and layout fails f_high, a counter that wraps at 4095 fails logic_bench, a trim that scales the 16 us count by 2 instead of 4 fails logic_bench, a continuous-mode counter cleared at each boundary, so that every count is one short, fails logic_bench, and ptat's kick capacitor tied to VSS, so that a wake after a short EN low pulse never settles, fails vptat_settle. `signoff run signoff/converter.toml` ends in SIGNOFF PASS: every row is met at every corner and every fault is caught. What is still open is listed in signoff/pending, which CI prints: the drift of a part trimmed only on the tester (7, 67 and 110 mV at tt, ss_cold and ff_hot against a goal of 18 mV), the conversion bench's time (337 to 426 s a corner in CI, over its 4 minutes), the continuous bench's time (269 s in CI, over its 3 minutes), the trim bench's growth with the temperature channel (120 to 160 s a corner in CI, over the plan's one minute more a corner), and the CPU time of the whole CI run, over the plan's 50 core-minutes. None has a row of the sign-off, so signoff does not judge them. ptat, simulated wherever the vco runs, adds about a third to the CPU of every whole-circuit run (doc/design_review.rst, P5). CI took 1179 s of wall time and 80.6 core-minutes of CPU on an 8-core machine in that run (1234 s and 88.3 core-minutes at c42e7c8, 1213 s and 81.8 core-minutes at 9b19b95, after a logic-bench check was shared, 1501 s and 106.5 core-minutes at 067d2cb and 1319 s and 90.3 core-minutes at f413c34, both of which changed documents only, with every value the same; the cause of those runs' longer times was not looked into), against 827 s and 57.3 core-minutes in the run at da9255a before the temperature channel; signoff's spec item of the converter took 697 s and its faults 424 s, with the benches side by side. The first CI run of the channel, at 4f4390a, failed: the model bench stopped at tt and ss_cold on a switching run whose stop time fell half a step after its last step (doc/notes/model-switching-stop-time.md). It took 1202 s and 81.3 core-minutes with those benches cut short.
 
 The model's own figures, printed by the model bench in the same run under names that say they are the model's and held to no limit:
 
